@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# Makefile     build, test and sign-off of ocodacsizer blocks
+# ------------------------------------------------------------------------------
+
+SPEC     ?= specs/rdac8.tcl
+BUILD    ?= build/rdac8
+TOOL     := tclsh bin/ocodacsizer
+SOURCES  := bin/ocodacsizer $(wildcard lib/*.tcl) $(SPEC) signoff/rdac8.limits.toml
+
+.PHONY: all netlist layout benches check signoff test pending lock clean
+
+all: netlist layout benches
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+netlist: $(BUILD)/rdac8_string.spice
+layout:  $(BUILD)/rdac8_string.gds
+benches: $(BUILD)/bench/string_dc.sp
+
+$(BUILD)/rdac8_string.spice: $(SOURCES)
+	$(TOOL) netlist -spec $(SPEC) -out $(BUILD)
+
+$(BUILD)/rdac8_string.gds: $(SOURCES)
+	$(TOOL) layout -spec $(SPEC) -out $(BUILD)
+
+$(BUILD)/bench/string_dc.sp: $(SOURCES)
+	$(TOOL) benches -spec $(SPEC) -out $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+check:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/rdac8.toml
+
+test: all
+	$(MAKE) check
+	$(MAKE) signoff
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# The locked specification is copied in, never edited.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

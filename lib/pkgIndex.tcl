@@ -1,0 +1,15 @@
+# ------------------------------------------------------------------------------
+# pkgIndex.tcl     package index of the ocodacsizer library
+# ------------------------------------------------------------------------------
+
+foreach {name file} {
+    ocodacsizer::toml    toml.tcl
+    ocodacsizer::spec    spec.tcl
+    ocodacsizer::strplan strplan.tcl
+    ocodacsizer::netlist netlist.tcl
+    ocodacsizer::layout  layout.tcl
+    ocodacsizer::output  output.tcl
+    ocodacsizer::bench   bench.tcl
+} {
+    package ifneeded $name 1.0 [list source [file join $dir $file]]
+}

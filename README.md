@@ -1,0 +1,74 @@
+# ocodacsizer
+
+ocodacsizer is a Tcl sizing tool, run from tclsh, that turns a DAC
+specification into a sized, simulated and laid-out block on sky130A. It
+writes hand-written SPICE decks with ngspice control scripts, and Magic Tcl
+scripts that draw the layout with Magic's own device generators for the kit.
+
+The first block is rdac8, an 8-bit resistor-string DAC that spans 0 V to
+1.0 V from the 1.0 V front-end reference of a low-power accelerometer
+interface. Its code comes from a 1.8 V sky130_fd_sc_hd bus and its switches
+run from the 3.0 V to 3.6 V VDDA rail. This release builds the resistor
+string `rdac8_string`: 256 res_high_po units in 16 interleaved rows of 16,
+with dummy units at the row ends, a dummy row above and below, and a VSS
+substrate ring. Everything else of rdac8, and the next blocks, is listed in
+`signoff/pending`.
+
+## 1 Tools
+
+The following tools must be on the PATH.
+
+| Tool | Version | Use |
+|------|---------|-----|
+| tclsh | 8.6, with tcltest | the tool and its tests |
+| tcllib | 2.0 | installed beside tclsh; this release loads none of its packages |
+| ngspice | 45 | benches and the DC test of the string |
+| Magic | 8.3 | layout, run in batch with the kit's magicrc |
+| netgen | 1.5 | LVS, called by `signoff` |
+| KLayout | 0.30 | DRC with the kit's deck, called by `signoff` |
+| signoff | installed on the machine | sign-off: DRC, LVS, extraction and the benches on the extracted netlist |
+| make, patch | any | build; `signoff` applies the fault patches with patch |
+
+`PDK_ROOT` must name the folder that holds `sky130A`. The last line of
+`signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+## 2 Use
+
+On a fresh machine, from the project's root:
+
+    make          # netlist, layout and benches of the default specification
+    make test     # the above, the tcltest suite, then signoff run signoff/rdac8.toml
+
+`make test` fails when a test fails or when `signoff run` fails.
+`bash .ci/run` does the same from a clean build folder, with an empty HOME,
+and prints `signoff/pending` at the end.
+
+The tool itself takes a command and two options:
+
+    tclsh bin/ocodacsizer netlist [-spec specs/rdac8.tcl] [-out build/rdac8]
+    tclsh bin/ocodacsizer layout  [-spec specs/rdac8.tcl] [-out build/rdac8]
+    tclsh bin/ocodacsizer benches [-spec specs/rdac8.tcl] [-out build/rdac8]
+
+A specification that is missing, cannot be read, or names a kit that is not
+under `PDK_ROOT` stops the tool with one line on stderr and exit code 1. The
+outputs are written to a stage folder first, so a failed run leaves the
+earlier outputs as they were.
+
+## 3 Layout of the project
+
+The folders hold the following.
+
+| Path | Contents |
+|------|----------|
+| bin/ocodacsizer | command-line entry |
+| lib/ | Tcl packages: toml, spec, strplan, netlist, layout, bench, output |
+| specs/ | DAC specifications as Tcl dictionaries |
+| signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
+| doc/ | the string's datasheet and the design review table |
+| tests/ | tcltest suite, cases/, fixtures/, faults/ |
+| build/ | everything generated; never committed |
+
+The locked limits are copied in with `make lock`, which runs
+`rsync -rl --exclude pending` from the shared lock folder. The copy is
+never edited.
