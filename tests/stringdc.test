@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------------
+# stringdc.test     DC operating point of the schematic string
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+
+set lsb [expr {1.0 / 256}]
+
+# Writes the netlist and a deck into a folder of its own, runs ngspice there on
+# one thread and returns the dictionary of printed values.
+proc stringOperatingPoint {} {
+    set folder [scratchDir]
+    lassign [runTool netlist -out $folder] code output errors
+    if {$code != 0} {
+        error "netlist run failed: $errors"
+    }
+
+    # deck
+    set nodes {vrefh vrefl}
+    for {set tap 1} {$tap < 256} {incr tap} {
+        lappend nodes tap$tap
+    }
+    lappend nodes vss
+    set deck [file join $folder string_dc.sp]
+    set channel [open $deck w]
+    puts $channel [join [list \
+        "* rdac8 string DC operating point" \
+        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
+        ".include [file join $folder rdac8_string.spice]" \
+        "" \
+        "X1 $nodes rdac8_string" \
+        "VREFH vrefh 0 1.0" \
+        "VREFL vrefl 0 0" \
+        "VSS vss 0 0" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "print v(tap1) v(tap77) v(tap128) v(tap255) i(vrefh)" \
+        ".endc" \
+        ".end"] \n]
+    close $channel
+
+    # ngspice on one thread
+    set log [exec sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b string_dc.sp} sh $folder 2>@1]
+
+    # printed values
+    set printed [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set printed $name $value
+        }
+    }
+    set values [dict create]
+    foreach name {v(tap1) v(tap77) v(tap128) v(tap255) i(vrefh)} {
+        if {![dict exists $printed $name] || ![string is double -strict [dict get $printed $name]]} {
+            error "ngspice printed no $name"
+        }
+        dict set values $name [dict get $printed $name]
+    }
+    file delete -force $folder
+    return $values
+}
+
+test stringdc-taps {tap voltages lie within 0.02 LSB of k/256 V} -body {
+    set values [stringOperatingPoint]
+    lmap tap {1 77 128 255} {
+        set offset [expr {abs([dict get $values v(tap$tap)] - $tap / 256.0) / $::lsb}]
+        if {$offset < 0.02} {
+            continue
+        }
+        format "tap%d off by %.3f LSB" $tap $offset
+    }
+} -result {}
+
+test stringdc-resistance {the string measures 300 to 450 ohm a unit} -body {
+    set values [stringOperatingPoint]
+    set total [expr {1.0 / abs([dict get $values i(vrefh)])}]
+    expr {$total > 256 * 300 && $total < 256 * 450 ? "inside" : [format "%.0f ohm" $total]}
+} -result inside
+
+cleanupTests
