@@ -1,0 +1,166 @@
+=========================
+rdac8_string datasheet
+=========================
+
+rdac8_string is the resistor string of rdac8. It holds 256 equal
+res_high_po units in series between VREFH and VREFL, so tap k lies at k/256
+of VREFH. The units are folded into 16 rows of 16 over p-substrate. Each row
+has a dummy unit at both ends, and a dummy row lies above and below the
+array. Every dummy has both ends and its body on VSS. A closed p+ substrate
+ring on VSS surrounds the array.
+
+The rows are placed in the order 0, 15, 1, 14, 2, 13 and so on from the
+bottom, so a linear gradient across the array leaves a residue of
+alternating sign rather than a bow in the INL. Even rows run left to right
+and odd rows right to left. Within a row the units alternate upward and
+downward and are joined by metal 1 straps across their contact heads, so
+every row enters and leaves at the bottom of its end units. Consecutive rows
+are joined by jumpers that run on metal 3 beside the array, with metal 2
+stubs over the end dummies. The resistance of a jumper is counted in the
+unit that it follows.
+
+The netlist and the layout are written by ``ocodacsizer netlist`` and
+``ocodacsizer layout`` from one plan of the specification, so the unit at
+grid position R<row>C<column> of the layout is the instance XR<row>C<column>
+of the netlist.
+
+1 Ports
+-------
+
+The cell has the following ports. Every port is labelled on metal 1 in the
+top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VREFH
+     - input
+     - top of the string, 1.0 V
+   * - VREFL
+     - input
+     - bottom of the string and tap 0, 0 V
+   * - TAP1 to TAP255
+     - output
+     - taps 1 to 255, labelled on the strap or row entry that joins units k-1 and k
+   * - VSS
+     - ground
+     - substrate ring, dummies and the body of every unit
+
+2 Unit and array
+----------------
+
+The unit and the array have the following sizes. The unit is a provisional
+input of specs/rdac8.tcl until the sizing module chooses it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Item
+     - Value
+     - Unit
+   * - unit device
+     - sky130_fd_pr__res_high_po_2p85
+     -
+   * - unit drawn width by length
+     - 2.85 by 2.0
+     - um
+   * - unit outline with contact heads
+     - 2.85 by 6.16
+     - um
+   * - unit pitch, across and along
+     - 3.33 by 7.16
+     - um
+   * - sites, dummies included
+     - 18 by 18
+     -
+   * - substrate ring outline
+     - 73.46 by 132.48
+     - um
+   * - jumper tracks, left and right
+     - 2 and 2
+     -
+
+3 Figures after extraction
+--------------------------
+
+The string is signed off on its own with ``signoff run signoff/rdac8.toml``.
+DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes
+and R-C extraction pass. The DC bench string_dc then runs on the extracted
+netlist at every corner. It drives VREFH with 1.0 V and compares the string
+with a string of plain kit units in the same deck, so the wiring resistance
+is the difference of the two. The figures below come from the run of
+``.ci/run`` on a clean clone of commit ec0ebca on 2026-12-19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Current (uA)
+     - String (kohm)
+     - Wiring (ohm)
+     - Wiring (%)
+     - Step error (LSB)
+     - Tap error (LSB)
+   * - tt
+     - 10.23
+     - 97.76
+     - 2777
+     - 2.92
+     - 0.0072
+     - 0.0072
+   * - ss_hot
+     - 8.82
+     - 113.34
+     - 2777
+     - 2.51
+     - 0.0062
+     - 0.0062
+   * - ff_cold
+     - 12.03
+     - 83.11
+     - 2777
+     - 3.46
+     - 0.0084
+     - 0.0084
+   * - fs_cold
+     - 10.43
+     - 95.89
+     - 2777
+     - 2.98
+     - 0.0073
+     - 0.0073
+   * - sf_hot
+     - 9.94
+     - 100.61
+     - 2777
+     - 2.84
+     - 0.0070
+     - 0.0070
+
+Step error is the greatest error of a tap step against VREFH/256, and tap
+error the greatest error of a tap against k/256 of VREFH. The project's own
+rows hold them to 0.05 LSB and 0.1 LSB, a share of the 0.25 LSB DNL and
+0.5 LSB INL rows of the specification that leaves the rest to mismatch of
+the units. Note that Magic's extraction gives the wiring the same resistance
+at every corner. Most of it, about 5.3 ohm at each end of a unit, lies between
+the unit's body and its metal 1 strap. It is the same for every unit, so it
+moves the string resistance but hardly the steps. The greatest step errors
+lie at the 15 steps that carry a row jumper (taps 15 to 16, 31 to 32 and so
+on).
+
+The area of the cell as LVS reports it is 9784 um2, and its wiring
+capacitance from extraction is 489 fF.
+
+4 Limits of this release
+------------------------
+
+The taps end on their straps inside the array. Their routing to the row
+trees comes with the trees. Mismatch of the units is not simulated here,
+because the linearity bench with its 40 samples needs the whole DAC. Every
+such item stands in signoff/pending.
