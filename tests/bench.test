@@ -47,7 +47,7 @@ proc runBench {spec netlistText} {
     return $figures
 }
 
-# Step error of a unit with extra ohms, by hand.
+# Step error of a unit with extra ohms, from the divider equation
 proc handStepError {figures units extras unit} {
     set added 0.0
     foreach {index ohms} $extras {
