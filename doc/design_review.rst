@@ -2,13 +2,14 @@
 rdac8 design review
 ===================
 
-The rdac8 plan and specification were read for faults before design work
-began. Each fault found is kept here with the case in which the plan fails,
-the change that removes it and the test or run that will show it removed.
-So far only the resistor string cell rdac8_string has been built and signed
-off, with its netlist and layout generators and their tcltests. None of the
-covering tests or runs exists yet, and each of them stands as a row of
-signoff/pending.
+The rdac8 plan and specification were read for faults, R1 to R9 before
+design work began and R10 and R11 in a second reading. Each fault found is
+kept here with the case in which the plan fails, the change that removes it
+and the test or run that will show it removed. So far only the resistor
+string cell rdac8_string has been built, with its netlist and layout
+generators and their tcltests, and it passes DRC, LVS and extraction in
+sign-off. None of the covering tests or runs exists yet, and each of them
+stands as a row of signoff/pending.
 
 1 Findings
 ----------

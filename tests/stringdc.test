@@ -62,10 +62,12 @@ proc stringOperatingPoint {} {
     return $values
 }
 
+# one operating point serves both tests
+set values [stringOperatingPoint]
+
 test stringdc-taps {tap voltages lie within 0.02 LSB of k/256 V} -body {
-    set values [stringOperatingPoint]
     lmap tap {1 77 128 255} {
-        set offset [expr {abs([dict get $values v(tap$tap)] - $tap / 256.0) / $::lsb}]
+        set offset [expr {abs([dict get $::values v(tap$tap)] - $tap / 256.0) / $::lsb}]
         if {$offset < 0.02} {
             continue
         }
@@ -74,8 +76,7 @@ test stringdc-taps {tap voltages lie within 0.02 LSB of k/256 V} -body {
 } -result {}
 
 test stringdc-resistance {the string measures 300 to 450 ohm a unit} -body {
-    set values [stringOperatingPoint]
-    set total [expr {1.0 / abs([dict get $values i(vrefh)])}]
+    set total [expr {1.0 / abs([dict get $::values i(vrefh)])}]
     expr {$total > 256 * 300 && $total < 256 * 450 ? "inside" : [format "%.0f ohm" $total]}
 } -result inside
 
