@@ -3,20 +3,22 @@ rdac8 design review
 ===================
 
 The rdac8 plan and specification were read for faults, R1 to R9 before
-design work began and R10 and R11 in a second reading. Each fault found is
-kept here with the case in which the plan fails, the change that removes it
-and the test or run that will show it removed. So far only the resistor
-string cell rdac8_string has been built, with its netlist and layout
-generators and their tcltests, and it passes DRC, LVS and extraction in
-sign-off. None of the covering tests or runs exists yet, and each of them
-stands as a row of signoff/pending.
+design work began, R10 and R11 in a second reading, R12 against the landed
+string and R13 to R15 in a reading of the fixes made for R10 to R12. Each
+fault found is kept here with the case in which the plan fails, the change
+that removes it and the test or run that will show it removed. So far only
+the resistor string cell rdac8_string has been built, with its netlist and
+layout generators and their tcltests, and it passes DRC, LVS and extraction
+in sign-off. Of the covering tests and runs only that of R12 exists. Each of
+the others stands as a row of signoff/pending.
 
 1 Findings
 ----------
 
-The findings are listed in the following table. R8 and R9 carry no severity
-grade. The figures of R10 and R11 are hand calculations on the plan as
-written, and nothing was simulated for them.
+The findings are listed in the following table. R8, R9 and R12 carry no
+severity grade. The figures of R10, R11 and R13 to R15 are hand calculations
+on the plan as written, and nothing was simulated for them. Those of R12
+come from its tcltests.
 
 .. list-table::
    :header-rows: 1
@@ -111,16 +113,15 @@ written, and nothing was simulated for them.
        load_inverted fault must fail. Not built yet (project:review:R9,
        project:fault:load_inverted).
    * - R10 Feed-through measured only at 2 pF
-     - VOUT may drive up to 2 pF, but the feed-through row names no load and the bench uses
-       2 pF, the kindest case. With 1.1 fF of coupling (inside the 1.2 fF budget) and a 0.2 pF
-       bus, a 3.3 V level-shifter edge gives 1.65 mV (0.42 LSB) at 2 pF but 14.5 mV (3.7 LSB)
-       into a 50 fF comparator input. The output time constant of about 10 ns barely lowers
-       the peak of a sub-nanosecond edge.
+     - VOUT may drive up to 2 pF, but the feed-through row names no load and the bench used
+       2 pF, the kindest case. With 1.1 fF of coupling (inside the 1.2 fF budget of the plan)
+       and a 0.2 pF bus, a 3.3 V level-shifter edge gives 1.65 mV (0.42 LSB) at 2 pF but
+       14.5 mV (3.7 LSB) into a 50 fF comparator input.
      - Serious
-     - The bench also runs without external load and prints the greater glitch. The coupling
-       budget and keep-out come from the bus alone (C_c <= 0.5 LSB x C_bus / VDDA, about
-       0.12 fF at 0.2 pF and 3.3 V). A 2 um spacing may not reach this, so shields are expected.
-     - feedthrough row with both loads. Not built yet
+     - The coupling budget is taken from the capacitance of the output bus and selected tree
+       alone, and the bench runs with no external load and at 2 pF, printing the greater
+       glitch (R14 replaced a first fix at 50 fF, R15 split the budget).
+     - feedthrough row at both loads and every corner. Not built yet
        (project:review:R10_feedthrough_load).
    * - R11 No setup or hold time of D[7:0] at the falling edge of LOAD
      - The decimator registers D and LOAD on one clock, so LOAD falls as D changes (0x80 to
@@ -129,11 +130,53 @@ written, and nothing was simulated for them.
        a mixture such as 0xFF until the next load. The benches drop LOAD before they move the
        bus, so no row sees this.
      - Serious
-     - Setup and hold of D around the falling LOAD edge are specified, measured at every
-       corner on the extracted netlist and stated in the datasheet. The Verilog model checks
-       them with $setup and $hold.
-     - A timing bench on the extracted netlist at every corner. Not built yet
-       (project:review:R11_load_setup_hold).
+     - A delay stage on each D bit after its level shifter makes the hold time at the pins
+       negative. Own rows at every corner require the old code to stay within 0.5 LSB when D
+       moves 0.5 ns before LOAD falls, and the new code to be taken within 0.5 LSB when D
+       moves 100 ns before.
+     - loadtiming bench with both code transitions on the extracted netlist at every corner.
+       Not built yet (project:review:R11_load_setup_hold).
+   * - R12 Row order does not turn a gradient into an alternating residue
+     - The plan and the string's datasheet said that the order 0, 15, 1, 14, ... leaves a
+       residue of alternating sign. At 0.1 % per row pitch it leaves an S-shaped bow of
+       0.29 LSB against 0.51 LSB for rows in sequence, because the greatest running sum of row
+       offsets is 18 row pitches against 32.
+     - Not graded
+     - The order stays, because no order with jumpers of at most two row pitches does better,
+       and the claim is corrected in the datasheet and in the comment on rowOrder.
+     - tcltests strplan-bow-rows-ratio (0.56 within 0.02 of rows in sequence, on the plan's
+       own placement), strplan-bow-rows-hand, strplan-bow-columns, strplan-bow-serpentine
+       and strplan-bow-best-short (all 2262 short-jumper orders).
+   * - R13 The Verilog model cannot state a negative hold
+     - D moves from 0x80 to 0x00 0.3 ns before LOAD falls. The circuit keeps 0x80 (0.5 V), but
+       a model that follows D while LOAD is high gives 0 V, 128 LSB off. $hold takes no
+       negative limit, and Icarus parses timing checks without running them, so a test of
+       the model would pass.
+     - Serious
+     - The model latches a copy of D delayed by the least measured hold margin, states the
+       window as one $setuphold with a negative limit, and says in its notes that Icarus does
+       not run it.
+     - Model-against-schematic tcltest with D leading LOAD by less than the hold margin and by
+       more than the setup time. Not built yet (project:review:R13_model_negative_hold).
+   * - R14 Feed-through at 50 fF is kinder than no load
+     - 0.125 fF of coupling at ff_cold (3.6 V) with a 0.2 pF bus gives 1.80 mV (0.46 LSB) into
+       50 fF, which passes, but 2.25 mV (0.58 LSB) with nothing on VOUT, which the port
+       allows.
+     - Serious
+     - The feed-through bench runs with no external load and at 2 pF.
+     - feedthrough row at both loads. Not built yet (project:review:R14_feedthrough_no_load).
+   * - R15 Feed-through budget left nothing for supply bounce
+     - A full bus toggle switches eight level shifters and delay stages at once, about 1.15 mA
+       through the bench's 10 ohm VDDA feed if half of their 1.15 pC moves in 0.5 ns. The
+       closed switches of the output path couple about 8.5 fF from their gates at VDDA, so a
+       20 mV dip gives 0.71 LSB with no load, while the wiring alone was allowed all 0.5 LSB.
+     - Serious
+     - The budget is split into 0.3 LSB for wiring (about 0.065 fF at 0.2 pF and 3.6 V) and
+       0.2 LSB for bounce, the bounce predicted from the measured switching charge. The gate
+       drivers of the trees and row switches run from an RC-filtered branch of VDDA where the
+       prediction exceeds its share.
+     - feedthrough row and a tcltest of the bounce prediction against the bench. Not built yet
+       (project:review:R15_supply_bounce).
 
 2 Closing a row
 ---------------

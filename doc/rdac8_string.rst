@@ -10,8 +10,13 @@ array. Every dummy has both ends and its body on VSS. A closed p+ substrate
 ring on VSS surrounds the array.
 
 The rows are placed in the order 0, 15, 1, 14, 2, 13 and so on from the
-bottom, so a linear gradient across the array leaves a residue of
-alternating sign rather than a bow in the INL. Even rows run left to right
+bottom. A linear gradient from row to row still gives an S-shaped bow in the
+INL, but a smaller one than rows in sequence. The greatest running sum of
+row offsets is 18 row pitches against 32, so at 0.1 % per row pitch the bow
+is 0.29 LSB against 0.51 LSB, 0.57 times as large (tcltest
+strplan-bow-rows-ratio). No order whose jumpers span at most two row pitches
+does better. A gradient from column to column bows each row by the same
+amount in either order (0.039 LSB at 0.1 % per column pitch). Even rows run left to right
 and odd rows right to left. Within a row the units alternate upward and
 downward and are joined by metal 1 straps across their contact heads, so
 every row enters and leaves at the bottom of its end units. Consecutive rows

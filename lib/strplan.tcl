@@ -17,8 +17,11 @@ namespace eval ::ocodacsizer::strplan {
 # Row order
 # ------------------------------------------------------------------------------
 
-# Places hold rows 0, n-1, 1, n-2, ... from the bottom, so a linear gradient
-# leaves a residue of alternating sign instead of a bow.
+# Places hold rows 0, n-1, 1, n-2, ... from the bottom. A linear gradient
+# across the rows still bows the INL, but the greatest running sum of row
+# offsets falls from n^2/8 row pitches in sequence to about 0.56 of that
+# (18 against 32 at 16 rows). No order with jumpers of at most two row
+# pitches does better.
 proc ::ocodacsizer::strplan::rowOrder {rows} {
     if {![string is entier -strict $rows] || $rows < 2 || $rows % 2} {
         error "row count '$rows' must be an even whole number of 2 or more"
@@ -63,7 +66,8 @@ proc ::ocodacsizer::strplan::tapNet {units tap} {
 # Plan
 # ------------------------------------------------------------------------------
 
-# Returns the plan of a string with the given rows and columns of units.
+# Returns the plan of a string with the given rows and columns of units, its
+# rows placed in rowOrder unless another order is given from the bottom.
 # Grid rows run 0 to rows+1 and grid columns 0 to columns+1, the outer ones
 # holding dummies. Even rows run left to right, odd rows right to left, and
 # within a row the units alternate upward and downward, so every row enters
@@ -72,11 +76,16 @@ proc ::ocodacsizer::strplan::tapNet {units tap} {
 #   units    list of {unit gridRow gridColumn fromNet toNet rising}
 #   dummies  list of {gridRow gridColumn}
 #   jumpers  list of {net fromGridRow toGridRow side}
-proc ::ocodacsizer::strplan::plan {rows columns} {
+proc ::ocodacsizer::strplan::plan {rows columns {order ""}} {
     if {![string is entier -strict $columns] || $columns < 2 || $columns % 2} {
         error "column count '$columns' must be an even whole number of 2 or more"
     }
-    set order [rowOrder $rows]
+    set interleaved [rowOrder $rows]
+    if {$order eq ""} {
+        set order $interleaved
+    } elseif {[lsort -dictionary $order] ne [lsort -integer $interleaved]} {
+        error "row order '$order' is not an order of rows 0 to [expr {$rows - 1}]"
+    }
     set total [expr {$rows * $columns}]
 
     set units {}

@@ -119,4 +119,136 @@ test strplan-tracks-plan {no two overlapping jumpers of the plan share a track} 
     set clashes
 } -result {}
 
+test strplan-order-given {a given order places row r at its place} -body {
+    set units [dict get [strplan plan 4 2 {0 1 2 3}] units]
+    lmap unit [lsort -integer -index 0 $units] {lindex $unit 1}
+} -result {1 1 2 2 3 3 4 4}
+
+test strplan-order-missing-row {an order that repeats a row is refused} -body {
+    strplan plan 4 2 {0 1 1 3}
+} -returnCodes error -match glob -result {*row order '0 1 1 3'*}
+
+test strplan-order-short {an order with too few rows is refused} -body {
+    strplan plan 4 2 {0 1 2}
+} -returnCodes error -match glob -result {*row order '0 1 2'*}
+
+test strplan-order-word {an order holding a word is refused} -body {
+    strplan plan 4 2 {0 1 two 3}
+} -returnCodes error -match glob -result {*row order '0 1 two 3'*}
+
+# ------------------------------------------------------------------------------
+# Gradient bow
+# ------------------------------------------------------------------------------
+
+# Greatest |INL| in LSB, against the line through codes 0 and 255, of the
+# plan's units with a linear gradient over one grid axis (1 rows, 2 columns).
+# Each unit is 1 + gradient * (position - mean position) in layout order.
+proc gradientBow {plan axis gradient} {
+    set positions [lmap unit [lsort -integer -index 0 [dict get $plan units]] {
+        lindex $unit $axis
+    }]
+    set mean [expr {[tcl::mathop::+ {*}$positions] / double([llength $positions])}]
+    set taps {0.0}
+    set voltage 0.0
+    foreach position $positions {
+        set voltage [expr {$voltage + 1.0 + $gradient * ($position - $mean)}]
+        lappend taps $voltage
+    }
+    set last [expr {[llength $positions] - 1}]
+    set step [expr {[lindex $taps $last] / $last}]
+    set worst 0.0
+    for {set code 0} {$code <= $last} {incr code} {
+        set inl [expr {abs([lindex $taps $code] / $step - $code)}]
+        set worst [expr {max($worst, $inl)}]
+    }
+    return $worst
+}
+
+set sequence {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+set planInterleaved [strplan plan 16 16]
+set planSequence    [strplan plan 16 16 $sequence]
+
+test strplan-bow-rows-ratio {interleaved rows bow 0.56 times as much as rows in sequence} -body {
+    set ratio [expr {[gradientBow $planInterleaved 1 0.001] / [gradientBow $planSequence 1 0.001]}]
+    expr {abs($ratio - 0.56) <= 0.02 ? "0.56" : $ratio}
+} -result 0.56
+
+# Rows in sequence bow by 16 units times the running sum of row offsets,
+# -7.5 - 6.5 - ... - 0.5 = -32 row pitches, and the interleaved order by 18.
+test strplan-bow-rows-hand {bows of 0.1 % per row pitch agree with the running sums} -body {
+    set figures {}
+    foreach plan [list $planSequence $planInterleaved] pitches {32 18} {
+        set hand [expr {16 * $pitches * 0.001}]
+        set bow [gradientBow $plan 1 0.001]
+        lappend figures [expr {abs($bow / $hand - 1) < 0.02 ? "near" : [format "%.4f against %.4f" $bow $hand]}]
+    }
+    set figures
+} -result {near near}
+
+test strplan-bow-columns {a column gradient bows the same in both orders} -body {
+    set bowInterleaved [gradientBow $planInterleaved 2 0.001]
+    set bowSequence    [gradientBow $planSequence 2 0.001]
+    list [expr {abs($bowInterleaved - $bowSequence) < 1e-12}] [expr {$bowInterleaved > 0.03 && $bowInterleaved < 0.045}]
+} -result {1 1}
+
+# Every row sums to zero under a column gradient, so the serpentine leaves the
+# bow inside a row alone. It moves the endpoint line, through the column of
+# unit 255, by about a fifth.
+test strplan-bow-serpentine {rows all run one way move the column-gradient bow} -body {
+    set units {}
+    foreach unit [dict get $planInterleaved units] {
+        lassign $unit index gridRow gridColumn
+        lset unit 2 [expr {$index % 16 + 1}]
+        lappend units $unit
+    }
+    set oneWay [dict replace $planInterleaved units $units]
+    set ratio [expr {[gradientBow $oneWay 2 0.001] / [gradientBow $planInterleaved 2 0.001]}]
+    expr {abs($ratio - 1) > 0.1 ? "moved" : $ratio}
+} -result moved
+
+# Greatest running sum of row offsets, in row pitches, of rows placed at
+# the given places.
+proc runningSum {places} {
+    set mean [expr {([llength $places] - 1) / 2.0}]
+    set sum 0.0
+    set worst 0.0
+    foreach place $places {
+        set sum [expr {$sum + $place - $mean}]
+        set worst [expr {max($worst, abs($sum))}]
+    }
+    return $worst
+}
+
+# Depth-first walk over every order whose consecutive rows lie at most two
+# places apart; returns {orders least}.
+proc shortJumperOrders {rows path used} {
+    if {[llength $path] == $rows} {
+        return [list 1 [runningSum $path]]
+    }
+    set count 0
+    set least Inf
+    foreach step {-2 -1 1 2} {
+        set place [expr {[lindex $path end] + $step}]
+        if {$place < 0 || $place >= $rows || [dict exists $used $place]} {
+            continue
+        }
+        lassign [shortJumperOrders $rows [linsert $path end $place] [dict replace $used $place 1]] orders sum
+        incr count $orders
+        set least [expr {min($least, $sum)}]
+    }
+    return [list $count $least]
+}
+
+test strplan-bow-best-short {no order with jumpers of at most two pitches beats the interleaved one} -body {
+    set count 0
+    set least Inf
+    for {set start 0} {$start < 16} {incr start} {
+        lassign [shortJumperOrders 16 [list $start] [dict create $start 1]] orders sum
+        incr count $orders
+        set least [expr {min($least, $sum)}]
+    }
+    set places [lmap row $sequence {strplan placeOfRow 16 $row}]
+    list $count $least [runningSum $places] [runningSum $sequence]
+} -result {2262 18.0 18.0 32.0}
+
 cleanupTests
