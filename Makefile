@@ -7,13 +7,16 @@ BUILD    ?= build/rdac8
 TOOL     := tclsh bin/ocodacsizer
 SOURCES  := bin/ocodacsizer $(wildcard lib/*.tcl) $(SPEC) signoff/rdac8.limits.toml
 
-.PHONY: all netlist layout benches check signoff test pending lock clean
+.PHONY: all budget netlist layout benches check signoff test pending lock clean
 
 all: netlist layout benches
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
+
+budget:
+	$(TOOL) budget
 
 netlist: $(BUILD)/rdac8_string.spice
 layout:  $(BUILD)/rdac8_string.gds

@@ -10,6 +10,7 @@ foreach {name file} {
     ocodacsizer::layout  layout.tcl
     ocodacsizer::output  output.tcl
     ocodacsizer::bench   bench.tcl
+    ocodacsizer::budget  budget.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

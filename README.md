@@ -46,9 +46,16 @@ and prints `signoff/pending` at the end.
 
 The tool itself takes a command and two options:
 
+    tclsh bin/ocodacsizer budget  [-range V] [-bits N] [-bandwidths LIST] [-nyquist LIST]
+                                  [-share F] [-jitterbits N] [-dict]
     tclsh bin/ocodacsizer netlist [-spec specs/rdac8.tcl] [-out build/rdac8]
     tclsh bin/ocodacsizer layout  [-spec specs/rdac8.tcl] [-out build/rdac8]
     tclsh bin/ocodacsizer benches [-spec specs/rdac8.tcl] [-out build/rdac8]
+
+`budget` prints the reference noise and jitter budget of the interface
+(doc/budget.rst), from inputs that default to the interface's, as a table or
+with `-dict` as a Tcl dictionary in SI units. A budget input out of its range
+stops the tool with one line on stderr and exit code 1.
 
 A specification that is missing, cannot be read, or names a kit that is not
 under `PDK_ROOT` stops the tool with one line on stderr and exit code 1. The
@@ -62,10 +69,10 @@ The folders hold the following.
 | Path | Contents |
 |------|----------|
 | bin/ocodacsizer | command-line entry |
-| lib/ | Tcl packages: toml, spec, strplan, netlist, layout, bench, output |
+| lib/ | Tcl packages: budget, toml, spec, strplan, netlist, layout, bench, output |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | the string's datasheet and the design review table |
+| doc/ | the reference budget, the string's datasheet and the design review table |
 | tests/ | tcltest suite, cases/, fixtures/, faults/ |
 | build/ | everything generated; never committed |
 
