@@ -6,10 +6,12 @@ SPEC     ?= specs/rdac8.tcl
 BUILD    ?= build/rdac8
 TOOL     := tclsh bin/ocodacsizer
 SOURCES  := bin/ocodacsizer $(wildcard lib/*.tcl) $(SPEC) signoff/rdac8.limits.toml
+KIT      ?= sky130A
+JOBS     ?=
 
-.PHONY: all budget netlist layout benches check signoff test pending lock clean
+.PHONY: all budget char netlist layout benches check signoff test pending lock clean
 
-all: netlist layout benches
+all: char netlist layout benches
 
 # ------------------------------------------------------------------------------
 # Build
@@ -17,6 +19,12 @@ all: netlist layout benches
 
 budget:
 	$(TOOL) budget
+
+# Coefficients are measured before anything that sizes from them.
+char: build/char/$(KIT).tcl
+
+build/char/$(KIT).tcl: $(SOURCES) $(wildcard char/*.sp)
+	$(TOOL) characterise -spec $(SPEC) $(if $(JOBS),-j $(JOBS))
 
 netlist: $(BUILD)/rdac8_string.spice
 layout:  $(BUILD)/rdac8_string.gds

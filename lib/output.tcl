@@ -26,17 +26,21 @@ proc ::ocodacsizer::output::writeText {path text} {
     close $channel
 }
 
-# Moves the named files from the stage folder into the output folder, then
-# removes the stage folder.
+# Moves the named files and folders from the stage folder into the output
+# folder, then removes the stage folder.
 proc ::ocodacsizer::output::commit {stageDir outDir names} {
     foreach name $names {
-        if {![file isfile [file join $stageDir $name]]} {
+        if {![file exists [file join $stageDir $name]]} {
             error "stage lacks $name"
         }
     }
     file mkdir $outDir
     foreach name $names {
-        file rename -force [file join $stageDir $name] [file join $outDir $name]
+        set target [file join $outDir $name]
+        if {[file isdirectory $target]} {
+            file delete -force $target
+        }
+        file rename -force [file join $stageDir $name] $target
     }
     file delete -force $stageDir
 }

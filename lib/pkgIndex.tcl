@@ -3,14 +3,16 @@
 # ------------------------------------------------------------------------------
 
 foreach {name file} {
-    ocodacsizer::toml    toml.tcl
-    ocodacsizer::spec    spec.tcl
-    ocodacsizer::strplan strplan.tcl
-    ocodacsizer::netlist netlist.tcl
-    ocodacsizer::layout  layout.tcl
-    ocodacsizer::output  output.tcl
-    ocodacsizer::bench   bench.tcl
-    ocodacsizer::budget  budget.tcl
+    ocodacsizer::toml      toml.tcl
+    ocodacsizer::spec      spec.tcl
+    ocodacsizer::strplan   strplan.tcl
+    ocodacsizer::netlist   netlist.tcl
+    ocodacsizer::layout    layout.tcl
+    ocodacsizer::output    output.tcl
+    ocodacsizer::bench     bench.tcl
+    ocodacsizer::budget    budget.tcl
+    ocodacsizer::spicerun  spicerun.tcl
+    ocodacsizer::char      char.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }
