@@ -286,6 +286,7 @@ proc ::ocodacsizer::char::fitLine {points} {
     if {[llength $xs] < 2} {
         error "a line fit needs points at two or more lengths, got [llength $xs]"
     }
+    set points [lsort -real -index 0 [lsort -real -index 1 $points]]
     set count [llength $points]
     set sumX 0.0
     set sumY 0.0

@@ -10,7 +10,7 @@ namespace eval ::ocodacsizer::spicerun {
 
     # lines of a log that void its run
     variable errorPatterns {
-        {^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {^\s*(Error|ERROR|Fatal|FATAL)\M}
         {\merror:}
         {simulation\(s\) aborted}
         {[Tt]imestep too small}
@@ -75,9 +75,10 @@ proc ::ocodacsizer::spicerun::parse {deck text} {
         if {[regexp {condition met: stop} $line]} {
             error "deck $deck: the run reached its step limit ('$line')"
         }
-        if {![regexp {^([A-Za-z][A-Za-z0-9_]*) = (.*)$} $line -> name value]} {
+        if {![regexp {^([A-Za-z][A-Za-z0-9_]*)\s*=(.*)$} $line -> name value]} {
             continue
         }
+        set value [string trim $value]
         if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
             error "deck $deck: cannot read '$line'"
         }
