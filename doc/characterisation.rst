@@ -1,0 +1,205 @@
+==========================
+sky130A characterisation
+==========================
+
+Every coefficient that the sizing uses is measured in ngspice on the kit's
+models by ``ocodacsizer characterise`` (``make char``), which writes
+build/char/sky130A.tcl. The file is a Tcl dictionary keyed by coefficient,
+device, size and corner. It is stamped with the ngspice version, the kit
+path and the limits file whose corners it covers.
+
+1 Runs
+------
+
+The characterisation makes one run for each locked corner and one mismatch
+run for each resistor size, 20 runs in all. A corner run loads the kit's
+section of that corner, with the resistor and capacitor files of a low or
+high corner swapped in as the sign-off corners define them, and includes
+the decks of char/ below. A mismatch run loads the typical mismatch
+section with a seed of its own (101 to 115) and holds 1000 equal units, so
+one operating point gives the spread of one size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Deck
+     - Measurement
+   * - res_dc.sp
+     - res_high_po at drawn widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um and
+       lengths of 1, 2 and 4 um. A line fit over length gives the body
+       resistance (slope) and the head resistance (intercept).
+   * - res_mismatch.sp
+     - 1000 units of one size on the mismatch section. The relative spread
+       of every size is fitted with separate body and head terms.
+   * - switch_ron.sp
+     - nfet_g5v0d10v5 and pfet_g5v0d10v5 of 0.5, 1, 2 and 4 um by 0.5 um,
+       on-resistance from 1 mV across the switch at taps from 0 V to 1.0 V
+       in steps of 0.1 V. A twin at 0 V takes out drain leakage.
+   * - switch_qinj.sp
+     - Charge that a 1 ns gate edge injects onto a held 100 fF node at taps
+       of 0 V, 0.5 V and 1.0 V.
+   * - switch_cap.sp
+     - Gate capacitance of a closed switch and drain capacitance of an open
+       one, per um of width, from an AC run at 1 MHz.
+   * - drive.sp
+     - Drive currents of the level shifter and of its input inverter at both
+       temperature ends (-40 C and 100 C), both VCCD ends (1.6 V and 1.95 V)
+       and both VDDA ends (3.0 V and 3.6 V).
+
+The switch decks run twice in each corner run, with the gates at the
+corner's VDDA and at 3.3 V. Runs go side by side, up to ``-j`` of them
+(the number of cores unless given), each as one ngspice process on one
+thread in the folder of its worker. A transient is stopped after 20000
+steps, and DC and AC runs have a fixed number of points. A run that
+prints an ngspice error, a figure that is no number or no figure where
+one is expected stops the tool with the run's name and the line, and the
+earlier coefficient file stays as it was.
+
+2 Coefficients at tt
+--------------------
+
+The tables below were printed by ``tclsh doc/chartable.tcl`` from the file
+that ``make char`` wrote at commit fdbd5fb on 2026-12-19. Sheet and head
+resistance are at tt. The body columns give the body resistance at ss_hot
+and ff_cold over that at tt, and the spread is that of one unit of 2 um
+length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 16 16 18
+
+The spreads of all 15 sizes are fitted with the two terms below. The kit
+draws its body and head terms as 2.06 % um and 6.3 % sqrt(um), but the
+fitted head term also carries the part of the body that the line fit puts
+into the intercept (the 0.247 um of extra length), so it comes out lower.
+The fit gives every measured spread within 10 %.
+
+   * - Width (um)
+     - Sheet (ohm/sq)
+     - Head (ohm)
+     - Body, ss_hot
+     - Body, ff_cold
+     - Spread at 2 um (%)
+   * - 0.35
+     - 348.2
+     - 963.3
+     - 1.149
+     - 0.857
+     - 3.16
+   * - 0.69
+     - 325.0
+     - 525.7
+     - 1.169
+     - 0.841
+     - 2.43
+   * - 1.41
+     - 324.7
+     - 277.9
+     - 1.179
+     - 0.835
+     - 1.82
+   * - 2.85
+     - 324.6
+     - 143.2
+     - 1.183
+     - 0.831
+     - 1.27
+   * - 5.73
+     - 324.6
+     - 72.8
+     - 1.186
+     - 0.830
+     - 0.92
+
+The switch figures are for nfet_g5v0d10v5 with its gate at 3.3 V. The
+charge is that injected onto 100 fF when the gate falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+The capacitances are per um of a 4 um switch, with the gate at 3.3 V and
+the taps at 0.5 V. The PMOS is off at that tap, so its gate capacitance
+has no channel.
+
+   * - Mismatch term
+     - Fitted
+     - Unit
+   * - body, A_body
+     - 2.114
+     - % um
+   * - head, A_head
+     - 5.059
+     - % sqrt(um)
+
+The drive currents are at VCCD of 1.6 V and VDDA of 3.6 V, for the NMOS
+gate at VCCD and the PMOS gate at 0 V below VDDA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Width (um)
+     - Ron at 0 V (ohm)
+     - Ron at 0.5 V (ohm)
+     - Ron at 1.0 V (ohm)
+     - Charge at 0.5 V (fC)
+   * - 0.5
+     - 4379
+     - 5225
+     - 6780
+     - -0.96
+   * - 1
+     - 2197
+     - 2623
+     - 3417
+     - -1.71
+   * - 2
+     - 1086
+     - 1290
+     - 1667
+     - -2.89
+   * - 4
+     - 535
+     - 634
+     - 815
+     - -4.76 The kit's fs section makes the g5v0d10v5 NMOS slow and the PMOS fast,
+so the level-shifter corner is fs_cold.
+
+3 Cost
+------
+
+At commit fdbd5fb on this machine the 20 runs took 44 s of user time and
+4 s of system time in all (under one core-minute), 8.7 s of wall time on 8
+cores and 26.6 s under ``taskset -c 0,1``, where ``-j`` defaults to the 2
+cores left.
+
+4 Checks
+--------
+
+tests/char.test holds one point of each kind of coefficient against a
+second method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Coefficient
+     - Second method
+   * - body and head resistance, corner ratios
+     - The kit's sheet resistance, width and length bias and temperature
+       coefficients, by hand, at tt, ss_hot and ff_cold.
+   * - mismatch spread
+     - The kit's mismatch terms by hand for the 2.85 um by 2 um unit, within
+       8 %, which allows for the 2.2 % error of a spread of 1000 units.
+   * - on-resistance
+     - The slope of a DC sweep of the 1 mV source at the middle tap.
+   * - injected charge
+     - The integral of the current through the switch.
+   * - gate and junction capacitance
+     - The charge that a 10 mV ramp moves, in a second run at fs_cold.
+   * - drive current
+     - A plain operating point at -40 C in the same second run, which also
+       shows that changing the temperature inside a run gives the same
+       current.

@@ -22,12 +22,13 @@ The following tools must be on the PATH.
 |------|---------|-----|
 | tclsh | 8.6, with tcltest | the tool and its tests |
 | tcllib | 2.0 | installed beside tclsh; this release loads none of its packages |
-| ngspice | 45 | benches and the DC test of the string |
+| ngspice | 45 | characterisation, benches and the DC test of the string |
 | Magic | 8.3 | layout, run in batch with the kit's magicrc |
 | netgen | 1.5 | LVS, called by `signoff` |
 | KLayout | 0.30 | DRC with the kit's deck, called by `signoff` |
 | signoff | installed on the machine | sign-off: DRC, LVS, extraction and the benches on the extracted netlist |
 | make, patch | any | build; `signoff` applies the fault patches with patch |
+| nproc, stdbuf | coreutils | core count and line-buffered ngspice output of the characterisation |
 
 `PDK_ROOT` must name the folder that holds `sky130A`. The last line of
 `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -37,20 +38,26 @@ The following tools must be on the PATH.
 
 On a fresh machine, from the project's root:
 
-    make          # netlist, layout and benches of the default specification
+    make          # characterisation, netlist, layout and benches of the default specification
     make test     # the above, the tcltest suite, then signoff run signoff/rdac8.toml
 
 `make test` fails when a test fails or when `signoff run` fails.
 `bash .ci/run` does the same from a clean build folder, with an empty HOME,
 and prints `signoff/pending` at the end.
 
-The tool itself takes a command and two options:
+The tool takes a command and its options:
 
     tclsh bin/ocodacsizer budget  [-range V] [-bits N] [-bandwidths LIST] [-nyquist LIST]
                                   [-share F] [-jitterbits N] [-dict]
+    tclsh bin/ocodacsizer characterise [-spec specs/rdac8.tcl] [-out build/char] [-j N]
     tclsh bin/ocodacsizer netlist [-spec specs/rdac8.tcl] [-out build/rdac8]
     tclsh bin/ocodacsizer layout  [-spec specs/rdac8.tcl] [-out build/rdac8]
     tclsh bin/ocodacsizer benches [-spec specs/rdac8.tcl] [-out build/rdac8]
+
+`characterise` measures every device coefficient of the kit in ngspice at
+the locked corners and writes build/char/KIT.tcl (doc/characterisation.rst).
+It runs up to N ngspice processes at once, one thread each, N being the
+number of cores unless `-j` gives it, and prints a line as each run ends.
 
 `budget` prints the reference noise and jitter budget of the interface
 (doc/budget.rst), from inputs that default to the interface's, as a table or
@@ -69,10 +76,11 @@ The folders hold the following.
 | Path | Contents |
 |------|----------|
 | bin/ocodacsizer | command-line entry |
-| lib/ | Tcl packages: budget, toml, spec, strplan, netlist, layout, bench, output |
+| lib/ | Tcl packages: budget, char, spicerun, toml, spec, strplan, netlist, layout, bench, output |
+| char/ | characterisation decks (SPICE with ngspice control scripts) |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | the reference budget, the string's datasheet and the design review table |
+| doc/ | the reference budget, the characterisation, the string's datasheet and the design review table |
 | tests/ | tcltest suite, cases/, fixtures/, faults/ |
 | build/ | everything generated; never committed |
 
