@@ -9,9 +9,9 @@ SOURCES  := bin/ocodacsizer $(wildcard lib/*.tcl) $(SPEC) signoff/rdac8.limits.t
 KIT      ?= sky130A
 JOBS     ?=
 
-.PHONY: all budget char netlist layout benches check signoff test pending lock clean
+.PHONY: all budget char size netlist layout benches check signoff test pending lock clean
 
-all: char netlist layout benches
+all: char size netlist layout benches
 
 # ------------------------------------------------------------------------------
 # Build
@@ -26,18 +26,24 @@ char: build/char/$(KIT).tcl
 build/char/$(KIT).tcl: $(SOURCES) $(wildcard char/*.sp)
 	$(TOOL) characterise -spec $(SPEC) $(if $(JOBS),-j $(JOBS))
 
+# The sizing picks the unit before anything is drawn.
+size: $(BUILD)/sizing.tcl
+
+$(BUILD)/sizing.tcl: $(SOURCES) build/char/$(KIT).tcl
+	$(TOOL) size -spec $(SPEC) -char build/char/$(KIT).tcl -out $(BUILD)
+
 netlist: $(BUILD)/rdac8_string.spice
 layout:  $(BUILD)/rdac8_string.gds
 benches: $(BUILD)/bench/string_dc.sp
 
-$(BUILD)/rdac8_string.spice: $(SOURCES)
-	$(TOOL) netlist -spec $(SPEC) -out $(BUILD)
+$(BUILD)/rdac8_string.spice: $(SOURCES) $(BUILD)/sizing.tcl
+	$(TOOL) netlist -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
-$(BUILD)/rdac8_string.gds: $(SOURCES)
-	$(TOOL) layout -spec $(SPEC) -out $(BUILD)
+$(BUILD)/rdac8_string.gds: $(SOURCES) $(BUILD)/sizing.tcl
+	$(TOOL) layout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
-$(BUILD)/bench/string_dc.sp: $(SOURCES)
-	$(TOOL) benches -spec $(SPEC) -out $(BUILD)
+$(BUILD)/bench/string_dc.sp: $(SOURCES) $(BUILD)/sizing.tcl
+	$(TOOL) benches -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

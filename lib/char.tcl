@@ -15,16 +15,16 @@ namespace eval ::ocodacsizer::char {
     variable resLengths   {1 2 4}
     variable switchWidths {0.5 1 2 4}
     variable switchLength 0.5
-    variable capWidths    {1 4}
     variable tapSteps     10
     variable qinjSteps    {0 5 10}
 
-    # drive devices of drive.sp: name {device width length}
+    # drive devices of drive.sp: name {coefficient device width length}
     variable drives {
-        ng5 {nfet_g5v0d10v5 1 0.5}
-        pg5 {pfet_g5v0d10v5 1 0.5}
-        n18 {nfet_01v8      1 0.15}
-        p18 {pfet_01v8      1 0.15}
+        ng5 {idrive      nfet_g5v0d10v5 1 0.5}
+        pg5 {idrive      pfet_g5v0d10v5 1 0.5}
+        nl5 {idriveLogic nfet_g5v0d10v5 1 0.5}
+        n18 {idrive      nfet_01v8      1 0.15}
+        p18 {idrive      pfet_01v8      1 0.15}
     }
 
     variable cornerFragments {res_dc switch_ron switch_qinj switch_cap drive}
@@ -51,6 +51,7 @@ namespace eval ::ocodacsizer::char {
         cgate       F/um
         cjunction   F/um
         idrive      A/um
+        idriveLogic A/um
     }
 }
 
@@ -397,7 +398,6 @@ proc ::ocodacsizer::char::reduce {spec logs} {
     variable resLengths
     variable switchWidths
     variable switchLength
-    variable capWidths
     variable tapSteps
     variable qinjSteps
     variable drives
@@ -465,20 +465,27 @@ proc ::ocodacsizer::char::reduce {spec logs} {
 
         # capacitance per um
         foreach {tag device} $switches {
-            foreach width $capWidths {
+            foreach width $switchWidths {
                 set size [Size $width $switchLength]
                 foreach {supply vdda} $supplies {
                     set suffix "${tag}_w[Tag $width]_g$supply"
-                    dict set result cgate $device $size $corner $vdda [Figure $figures $run cgate_$suffix]
-                    dict set result cjunction $device $size $corner $vdda [Figure $figures $run cjunc_$suffix]
+                    dict set result cgate $device $size $corner $vdda \
+                            [Round [expr {[Figure $figures $run cgate_$suffix] / $width}]]
+                    dict set result cjunction $device $size $corner $vdda \
+                            [Round [expr {[Figure $figures $run cjunc_$suffix] / $width}]]
                 }
             }
+        }
+        foreach {tag device} {n18 nfet_01v8 p18 pfet_01v8} {
+            lassign [dict get $drives $tag] name device width length
+            dict set result cgate $device [Size $width $length] $corner [Key [dict get $setting params vccd]] \
+                    [Round [expr {[Figure $figures $run cgate_$tag] / $width}]]
         }
 
         # drive currents, keyed by process section
         set section [dict get $setting process]
         dict for {tag drive} $drives {
-            lassign $drive device width length
+            lassign $drive name device width length
             foreach t {0 1} {
                 foreach c {0 1} {
                     foreach a {0 1} {
@@ -486,7 +493,7 @@ proc ::ocodacsizer::char::reduce {spec logs} {
                         if {$current <= 0} {
                             error "deck $run: idrive_${tag}_t${t}_c${c}_a$a = $current, a drive current must be above 0"
                         }
-                        dict set result idrive $device [Size $width $length] $section \
+                        dict set result $name $device [Size $width $length] $section \
                                 [Key [lindex [dict get $ends temp] $t]] \
                                 [Key [lindex [dict get $ends vccd] $c]] \
                                 [Key [lindex [dict get $ends vdda] $a]] \

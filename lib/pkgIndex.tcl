@@ -13,6 +13,7 @@ foreach {name file} {
     ocodacsizer::budget    budget.tcl
     ocodacsizer::spicerun  spicerun.tcl
     ocodacsizer::char      char.tcl
+    ocodacsizer::size      size.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

@@ -7,7 +7,7 @@ package require ocodacsizer::toml
 package provide ocodacsizer::spec 1.0
 
 namespace eval ::ocodacsizer::spec {
-    namespace export load
+    namespace export load loadSizing withUnit
 
     # res_high_po drawn widths (um) and their model suffixes
     variable drawnWidths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
@@ -53,14 +53,15 @@ proc ::ocodacsizer::spec::load {path root} {
 }
 
 proc ::ocodacsizer::spec::Check {spec path root} {
-    variable drawnWidths
-    variable lengthRange
     variable bitsRange
 
-    foreach key {name kit bits vrefh limits unit} {
+    foreach key {name kit bits vrefh limits} {
         if {![dict exists $spec $key]} {
             error "specification file $path: no entry $key"
         }
+    }
+    if {[dict exists $spec unit]} {
+        error "specification file $path: unit is chosen by the sizing (ocodacsizer size), not given in the specification"
     }
 
     # name and kit
@@ -85,36 +86,6 @@ proc ::ocodacsizer::spec::Check {spec path root} {
         error "specification file $path: vrefh = '$vrefh', must be a voltage above 0"
     }
 
-    # unit resistor
-    set unit [dict get $spec unit]
-    if {[catch {dict size $unit}]} {
-        error "specification file $path: unit is not a dictionary"
-    }
-    foreach key {width length} {
-        if {![dict exists $unit $key]} {
-            error "specification file $path: unit has no $key"
-        }
-    }
-    set width [dict get $unit width]
-    set suffix ""
-    foreach {drawn name} $drawnWidths {
-        if {[string is double -strict $width] && abs($width - $drawn) < 1e-9} {
-            set suffix $name
-        }
-    }
-    if {$suffix eq ""} {
-        error "specification file $path: unit width '$width' is not a drawn width of res_high_po ([dict keys $drawnWidths] um)"
-    }
-    set length [dict get $unit length]
-    lassign $lengthRange least greatest
-    if {![string is double -strict $length] || $length < $least || $length > $greatest} {
-        error "specification file $path: unit length '$length' must lie from $least to $greatest um"
-    }
-    if {abs(round($length / 0.005) * 0.005 - $length) > 1e-9} {
-        error "specification file $path: unit length '$length' is off the 0.005 um grid"
-    }
-    dict set spec unit model "sky130_fd_pr__res_high_po_$suffix"
-
     # locked limits
     set limitsPath [dict get $spec limits]
     if {[file pathtype $limitsPath] ne "absolute"} {
@@ -135,6 +106,82 @@ proc ::ocodacsizer::spec::CheckKit {kit path} {
     if {$kit ni $knownKits} {
         error "specification file $path: kit '$kit' is not one the generators know ($knownKits)"
     }
+}
+
+# ------------------------------------------------------------------------------
+# Unit resistor
+# ------------------------------------------------------------------------------
+
+# Reads a sizing file in a safe interpreter and returns its dictionary.
+proc ::ocodacsizer::spec::loadSizing {path} {
+    if {![file isfile $path]} {
+        error "sizing file $path not found (ocodacsizer size writes it)"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set sandbox [interp create -safe]
+    try {
+        $sandbox eval $text
+        if {![$sandbox eval {info exists sizing}]} {
+            error "sets no variable sizing"
+        }
+        set sizing [$sandbox eval {set sizing}]
+    } on error {message} {
+        error "sizing file $path: [lindex [split $message \n] 0]"
+    } finally {
+        interp delete $sandbox
+    }
+    if {[catch {dict size $sizing}]} {
+        error "sizing file $path: sizing is not a dictionary"
+    }
+    if {![dict exists $sizing unit]} {
+        error "sizing file $path: no entry unit"
+    }
+    return $sizing
+}
+
+# Checks a unit from source against the kit's drawn widths and length grid;
+# returns the spec with the unit and its model set.
+proc ::ocodacsizer::spec::withUnit {spec unit source} {
+    variable drawnWidths
+    variable lengthRange
+
+    if {[catch {dict size $unit}]} {
+        error "$source: unit is not a dictionary"
+    }
+    foreach key {width length} {
+        if {![dict exists $unit $key]} {
+            error "$source: unit has no $key"
+        }
+    }
+
+    # width
+    set width [dict get $unit width]
+    set suffix ""
+    foreach {drawn name} $drawnWidths {
+        if {[string is double -strict $width] && abs($width - $drawn) < 1e-9} {
+            set suffix $name
+        }
+    }
+    if {$suffix eq ""} {
+        error "$source: unit width '$width' is not a drawn width of res_high_po ([dict keys $drawnWidths] um)"
+    }
+
+    # length
+    set length [dict get $unit length]
+    lassign $lengthRange least greatest
+    if {![string is double -strict $length] || $length < $least || $length > $greatest} {
+        error "$source: unit length '$length' must lie from $least to $greatest um"
+    }
+    if {abs(round($length / 0.005) * 0.005 - $length) > 1e-9} {
+        error "$source: unit length '$length' is off the 0.005 um grid"
+    }
+
+    dict set spec unit [dict create width $width length $length \
+            model "sky130_fd_pr__res_high_po_$suffix"]
+    return $spec
 }
 
 # ------------------------------------------------------------------------------

@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # rdac8.tcl     specification of the 8-bit resistor-string DAC
 # ------------------------------------------------------------------------------
-#
-# The unit size is provisional until the sizing module chooses it.
 
 set spec {
     name     rdac8
@@ -10,8 +8,33 @@ set spec {
     bits     8
     vrefh    1.0
     limits   signoff/rdac8.limits.toml
-    unit {
-        width    2.85
-        length   2.0
+
+    sizing {
+        load              2e-12
+        busAllowance      0.2e-12
+        rippleBand        {1 100e3}
+        noiseBand         {1 12800}
+        switchLength      0.5
+
+        irefFactor        1.2
+        settlingFactor    1.5
+        psrrMargin        6
+        dnlSigmas         4.5
+        inlPercentile     0.9
+        dnlWiring         0.05
+        inlWiring         0.1
+
+        shifterRatio      2
+        latchRatio        2
+        fanout            4
+        pullUpWidth       0.5
+        minimumWidth      0.42
+
+        feedthroughWiring 0.3
+        feedthroughBounce 0.2
+        supplyResistance  10
+        busEdge           0.5e-9
+
+        montecarlo        {seed 1 sets 200}
     }
 }

@@ -7,7 +7,7 @@ package require ocodacsizer::spec
 package require ocodacsizer::netlist
 package require ocodacsizer::bench
 
-set spec [::ocodacsizer::spec::load [file join $::projectRoot specs rdac8.tcl] $::projectRoot]
+set spec [testSpec]
 
 # Inserts an ideal series resistor into the units named in extras (unit ohms ...).
 proc stringWithExtras {spec extras} {

@@ -226,7 +226,7 @@ proc leaves {coefficients} {
 test char-reduce-same {the built logs reduce to the built coefficients} -body {
     set fresh [leaves [char reduce $spec [builtLogs]]]
     list [llength $fresh] [expr {$fresh eq [leaves [dict get $built coefficients]]}]
-} -result {109 1}
+} -result {120 1}
 
 # ------------------------------------------------------------------------------
 # Coefficients against the kit by hand

@@ -16,7 +16,7 @@ proc folderContents {folder} {
 # {exitCode stderrLines sameContents stageFolders}.
 proc badRun {args} {
     set out [file join [scratchDir] out]
-    lassign [runTool netlist -out $out] code
+    lassign [runTool netlist -sizing $::sizingUnit -out $out] code
     if {$code != 0 || [llength [glob -nocomplain -directory $out *]] == 0} {
         error "good run failed"
     }
@@ -40,23 +40,47 @@ proc caseFile {name} {
 # ------------------------------------------------------------------------------
 
 test cli-spec-missing {a missing spec file fails cleanly} -body {
-    lassign [badRun netlist -spec [caseFile spec_absent.tcl]] code lines same stages
+    lassign [badRun netlist -sizing $::sizingUnit -spec [caseFile spec_absent.tcl]] code lines same stages
     list $code [llength $lines] [string match "ocodacsizer: error: *spec_absent.tcl*" [lindex $lines 0]] $same $stages
 } -result {1 1 1 1 {}}
 
 test cli-spec-garbled {a garbled spec file fails cleanly} -body {
-    lassign [badRun netlist -spec [caseFile spec_garbled.tcl]] code lines same stages
+    lassign [badRun netlist -sizing $::sizingUnit -spec [caseFile spec_garbled.tcl]] code lines same stages
     list $code [llength $lines] [string match "ocodacsizer: error: *spec_garbled.tcl*" [lindex $lines 0]] $same $stages
 } -result {1 1 1 1 {}}
 
 test cli-spec-nokit {a spec naming kit nokit fails cleanly} -body {
-    lassign [badRun netlist -spec [caseFile spec_nokit.tcl]] code lines same stages
+    lassign [badRun netlist -sizing $::sizingUnit -spec [caseFile spec_nokit.tcl]] code lines same stages
     list $code [llength $lines] [string match "ocodacsizer: error: *nokit*" [lindex $lines 0]] $same $stages
 } -result {1 1 1 1 {}}
 
 test cli-layout-nokit {layout with kit nokit fails cleanly} -body {
-    lassign [badRun layout -spec [caseFile spec_nokit.tcl]] code lines same stages
+    lassign [badRun layout -sizing $::sizingUnit -spec [caseFile spec_nokit.tcl]] code lines same stages
     list $code [llength $lines] [string match "ocodacsizer: error: *nokit*" [lindex $lines 0]] $same $stages
+} -result {1 1 1 1 {}}
+
+# ------------------------------------------------------------------------------
+# Bad sizing files
+# ------------------------------------------------------------------------------
+
+test cli-sizing-missing {a missing sizing file fails cleanly} -body {
+    lassign [badRun netlist -sizing [caseFile sizing_absent.tcl]] code lines same stages
+    list $code [llength $lines] [string match "ocodacsizer: error: sizing file *sizing_absent.tcl not found*" [lindex $lines 0]] $same $stages
+} -result {1 1 1 1 {}}
+
+test cli-sizing-default {the default sizing file follows the spec name, not -out} -body {
+    lassign [badRun netlist -spec [caseFile spec_unsized.tcl]] code lines same stages
+    list $code [llength $lines] [string match "ocodacsizer: error: sizing file [file join $::projectRoot build unsized sizing.tcl] not found*" [lindex $lines 0]] $same $stages
+} -result {1 1 1 1 {}}
+
+test cli-benches-undrawn {benches with an undrawn width fail cleanly} -body {
+    lassign [badRun benches -sizing [caseFile sizing_width_undrawn.tcl]] code lines same stages
+    list $code [llength $lines] [string match "ocodacsizer: error: *sizing_width_undrawn.tcl: unit width '2.84'*" [lindex $lines 0]] $same $stages
+} -result {1 1 1 1 {}}
+
+test cli-layout-sizing {layout with a garbled sizing file fails cleanly} -body {
+    lassign [badRun layout -sizing [caseFile sizing_garbled.tcl]] code lines same stages
+    list $code [llength $lines] [string match "ocodacsizer: error: sizing file *sizing_garbled.tcl: missing close-brace" [lindex $lines 0]] $same $stages
 } -result {1 1 1 1 {}}
 
 # The tool is run with a PATH that holds tclsh alone, so Magic fails after the
@@ -67,7 +91,7 @@ test cli-layout-magic {a layout without Magic leaves no stage behind} -setup {
     set savedPath $::env(PATH)
     set ::env(PATH) $binFolder
 } -body {
-    lassign [badRun layout] code lines same stages
+    lassign [badRun layout -sizing $::sizingUnit] code lines same stages
     list $code [llength $lines] [string match "ocodacsizer: error: *magic*" [lindex $lines 0]] $same $stages
 } -cleanup {
     set ::env(PATH) $savedPath
@@ -84,12 +108,12 @@ test cli-command-unknown {an unknown command exits non-zero} -body {
 } -result {1 1}
 
 test cli-option-unknown {an unknown option exits non-zero} -body {
-    lassign [runTool netlist -colour red] code output errors
+    lassign [runTool netlist -sizing $::sizingUnit -colour red] code output errors
     list [expr {$code != 0}] [string match "ocodacsizer: error: *-colour*" $errors]
 } -result {1 1}
 
 test cli-option-value {an option without a value exits non-zero} -body {
-    lassign [runTool netlist -spec] code output errors
+    lassign [runTool netlist -sizing $::sizingUnit -spec] code output errors
     list [expr {$code != 0}] [string match "ocodacsizer: error: *-spec*" $errors]
 } -result {1 1}
 

@@ -8,7 +8,7 @@ package require ocodacsizer::netlist
 package require ocodacsizer::layout
 package require ocodacsizer::output
 
-set layoutSpec [::ocodacsizer::spec::load [file join $::projectRoot specs rdac8.tcl] $::projectRoot]
+set layoutSpec [testSpec]
 
 # Reads the place, pin and expectBox lines of a script in a safe interpreter;
 # returns {places pins pinOrder unitBox}, places and pins keyed by name.
@@ -122,7 +122,7 @@ test layout-pin-order {pins follow the port order of the netlist} -body {
 
 test layout-gds {the layout command writes a GDS} -body {
     set folder [scratchDir]
-    lassign [runTool layout -out $folder] code output errors
+    lassign [runTool layout -sizing $::sizingUnit -out $folder] code output errors
     set gds [file join $folder rdac8_string.gds]
     list $code $errors [file isfile $gds] [expr {[file isfile $gds] && [file size $gds] > 0}] \
             [lsort [glob -nocomplain -tails -directory [file dirname $folder] *.stage*]]

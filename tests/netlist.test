@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 # instances}, instances mapping each name to its three nodes.
 proc writtenNetlist {} {
     set folder [scratchDir]
-    lassign [runTool netlist -out $folder] code output errors
+    lassign [runTool netlist -sizing $::sizingUnit -out $folder] code output errors
     if {$code != 0} {
         error "netlist run failed: $errors"
     }

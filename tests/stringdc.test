@@ -10,7 +10,7 @@ set lsb [expr {1.0 / 256}]
 # one thread and returns the dictionary of printed values.
 proc stringOperatingPoint {} {
     set folder [scratchDir]
-    lassign [runTool netlist -out $folder] code output errors
+    lassign [runTool netlist -sizing $::sizingUnit -out $folder] code output errors
     if {$code != 0} {
         error "netlist run failed: $errors"
     }

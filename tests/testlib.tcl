@@ -9,6 +9,7 @@ namespace import ::tcltest::*
 set ::projectRoot [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $::projectRoot lib]
 set ::tool [file join $::projectRoot bin ocodacsizer]
+set ::sizingUnit [file join $::projectRoot tests cases sizing_unit.tcl]
 
 # Runs the tool; returns {exitCode stdout stderr}.
 proc runTool {args} {
@@ -39,4 +40,13 @@ proc scratchDir {} {
     set dir [file join [::tcltest::temporaryDirectory] scratch[pid][clock clicks]]
     file mkdir $dir
     return $dir
+}
+
+# Returns specs/rdac8.tcl loaded with the unit of tests/cases/sizing_unit.tcl,
+# so the generator tests do not follow what the sizing picks.
+proc testSpec {} {
+    package require ocodacsizer::spec
+    set spec [::ocodacsizer::spec::load [file join $::projectRoot specs rdac8.tcl] $::projectRoot]
+    set sizing [::ocodacsizer::spec::loadSizing $::sizingUnit]
+    return [::ocodacsizer::spec::withUnit $spec [dict get $sizing unit] $::sizingUnit]
 }

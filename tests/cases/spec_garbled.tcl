@@ -8,7 +8,3 @@ set spec {
     bits     8
     vrefh    1.0
     limits   signoff/rdac8.limits.toml
-    unit {
-        width    2.85
-        length   2.0
-}

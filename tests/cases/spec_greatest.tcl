@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# spec_greatest.tcl     greatest bits, width and length accepted
+# spec_greatest.tcl     greatest bits accepted
 # ------------------------------------------------------------------------------
 
 set spec {
@@ -8,8 +8,4 @@ set spec {
     bits     10
     vrefh    1.0
     limits   signoff/rdac8.limits.toml
-    unit {
-        width    5.73
-        length   100.0
-    }
 }

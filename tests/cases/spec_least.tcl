@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# spec_least.tcl     least bits, width and length accepted
+# spec_least.tcl     least bits accepted
 # ------------------------------------------------------------------------------
 
 set spec {
@@ -8,8 +8,4 @@ set spec {
     bits     4
     vrefh    1.0
     limits   signoff/rdac8.limits.toml
-    unit {
-        width    0.35
-        length   0.5
-    }
 }

@@ -8,8 +8,4 @@ set spec {
     bits     8
     vrefh    1.0
     limits   tests/cases/limits_garbled.toml
-    unit {
-        width    2.85
-        length   2.0
-    }
 }

@@ -7,8 +7,4 @@ set spec {
     kit      sky130A
     bits     8
     limits   signoff/rdac8.limits.toml
-    unit {
-        width    2.85
-        length   2.0
-    }
 }

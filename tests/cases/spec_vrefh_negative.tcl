@@ -8,8 +8,4 @@ set spec {
     bits     8
     vrefh    -1
     limits   signoff/rdac8.limits.toml
-    unit {
-        width    2.85
-        length   2.0
-    }
 }

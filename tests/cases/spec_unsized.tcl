@@ -1,15 +1,11 @@
 # ------------------------------------------------------------------------------
-# spec_length_offgrid.tcl     unit length off the manufacturing grid
+# spec_unsized.tcl     specification with no sizing under build
 # ------------------------------------------------------------------------------
 
 set spec {
-    name     rdac8
+    name     unsized
     kit      sky130A
     bits     8
     vrefh    1.0
     limits   signoff/rdac8.limits.toml
-    unit {
-        width    2.85
-        length   2.0025
-    }
 }

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# spec_width_undrawn.tcl     unit width that is not a drawn width
+# spec_with_unit.tcl     specification that still gives the unit
 # ------------------------------------------------------------------------------
 
 set spec {
@@ -9,7 +9,7 @@ set spec {
     vrefh    1.0
     limits   signoff/rdac8.limits.toml
     unit {
-        width    2.84
+        width    2.85
         length   2.0
     }
 }

@@ -1,0 +1,92 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# sizetable.tcl     tables of the sizing report
+# ------------------------------------------------------------------------------
+#
+# Prints the tables of doc/sizing.rst from a sizing file (default
+# build/rdac8/sizing.tcl).
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require ocodacsizer::spec
+
+set path [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build rdac8 sizing.tcl]}]
+if {[catch {::ocodacsizer::spec::loadSizing $path} sizing]} {
+    puts stderr "sizetable: error: $sizing"
+    exit 1
+}
+
+proc table {widths header rows} {
+    puts ".. list-table::"
+    puts "   :header-rows: 1"
+    puts "   :widths: $widths"
+    puts ""
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            puts [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    puts ""
+}
+
+proc point {where} {
+    lassign $where section temp vccd vdda
+    return "$section, $temp C, VCCD $vccd V, VDDA $vdda V"
+}
+
+proc size {entry} {
+    return [format "%s by %s" [dict get $entry width] [dict get $entry length]]
+}
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+set unit [dict get $sizing unit]
+set rows [list \
+    [list "unit res_high_po" [size $unit] [format "%.1f ohm at tt, spread %.2f %%" [dict get $unit resistance] [expr {100 * [dict get $unit spread]}]]] \
+    [list "tree and row switches, nfet_g5v0d10v5" [size [dict get $sizing switch]] "[dict get $sizing switch count] in all"] \
+    [list "level-shifter pull-down, nfet_g5v0d10v5" [size [dict get $sizing shifter pullDown]] \
+        [format "least ratio %.3f at %s" [dict get $sizing shifter leastRatio] [point [dict get $sizing shifter at]]]] \
+    [list "level-shifter pull-up, pfet_g5v0d10v5" [size [dict get $sizing shifter pullUp]] ""] \
+    [list "latch pass NMOS" [size [dict get $sizing latch passN]] [format "least ratio %.3f at %s" [dict get $sizing latch leastRatio] [point [dict get $sizing latch leastAt]]]] \
+    [list "latch pass PMOS" [size [dict get $sizing latch passP]] [format "greatest ratio %.3f at %s" [dict get $sizing latch greatestRatio] [point [dict get $sizing latch greatestAt]]]] \
+    [list "latch keepers" [size [dict get $sizing latch keeperN]] ""]]
+dict for {line driver} [dict get $sizing drivers] {
+    lappend rows [list "$line driver, NMOS and PMOS per stage" \
+        [join [lmap stage [dict get $driver stages] {join $stage /}] ", "] \
+        [format "%.1f fF load" [expr {1e15 * [dict get $driver load]}]]]
+}
+table "34 26 40" {"Device" "W by L (um)" "Note"} $rows
+
+# ------------------------------------------------------------------------------
+# Window
+# ------------------------------------------------------------------------------
+
+set window [dict get $sizing window]
+set optimal [dict get $sizing areaOptimal]
+table "50 25 25" {"Resistance window at tt" "String (kohm)" "Set by"} [list \
+    [list "lower bound" [format %.1f [expr {[dict get $window lower] / 1e3}]] [dict get $window lowerBy]] \
+    [list "upper bound" [format %.1f [expr {[dict get $window upper] / 1e3}]] [dict get $window upperBy]] \
+    [list "chosen unit" [format %.1f [expr {[dict get $unit string] / 1e3}]] "[size $unit] um, [format %.0f [dict get $unit area]] um2"] \
+    [list "area-optimal unit without the window" [format %.1f [expr {[dict get $optimal string] / 1e3}]] "[size $optimal] um, [format %.0f [dict get $optimal area]] um2"]]
+
+# ------------------------------------------------------------------------------
+# Predictions
+# ------------------------------------------------------------------------------
+
+set rows {}
+foreach name {iref psrr settling_rise settling_fall settling_mid logic_delay noise dnl inl feedthrough_bounce feedthrough_coupling} {
+    set entry [dict get $sizing predictions $name]
+    set limit [dict get $entry limit]
+    lappend rows [list $name [format %.4g [dict get $entry value]] [expr {$limit eq "" ? "" : [format %.4g $limit]}] \
+            [dict get $entry unit] [dict get $entry corner]]
+}
+table "28 18 18 14 22" {"Prediction" "Value" "Limit" "Unit" "Worst corner"} $rows
+
+set montecarlo [dict get $sizing montecarlo]
+puts [format "Monte Carlo factors: DNL %.3f, INL %.3f (median %.3f) from %d sets of %d strings, seed %d." \
+        [dict get $montecarlo dnl] [dict get $montecarlo inl] [dict get $montecarlo median] \
+        [dict get $montecarlo sets] [dict get $montecarlo samples] [dict get $montecarlo seed]]

@@ -1,0 +1,841 @@
+# ------------------------------------------------------------------------------
+# size.tcl     equation sizing of the resistor-string DAC
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+package require ocodacsizer::char
+package require ocodacsizer::layout
+package provide ocodacsizer::size 1.0
+
+namespace eval ::ocodacsizer::size {
+    namespace export entries limits pick unitResistance unitSpread ron thevenin \
+            transfer closedSwitches rippleGain settling noise mcFactors shifter \
+            latch chain size write load
+
+    variable boltzmann 1.380649e-23
+
+    # length grid of the unit, um
+    variable lengthGrid 0.005
+
+    # widths are drawn on this grid, um
+    variable widthGrid 0.01
+
+    # sizing entries of a specification: name {least greatest}
+    variable entryRanges {
+        load              {0 1e-9}
+        busAllowance      {0 1e-9}
+        switchLength      {0.15 10}
+        irefFactor        {1 10}
+        settlingFactor    {1 10}
+        psrrMargin        {0 40}
+        dnlSigmas         {1 10}
+        inlPercentile     {0.5 0.999}
+        dnlWiring         {0 1}
+        inlWiring         {0 1}
+        shifterRatio      {1 10}
+        latchRatio        {1 10}
+        fanout            {1.5 10}
+        pullUpWidth       {0.42 10}
+        minimumWidth      {0.15 10}
+        feedthroughWiring {0 1}
+        feedthroughBounce {0 1}
+        supplyResistance  {0 1000}
+        busEdge           {1e-12 1e-6}
+    }
+
+    variable Cache [dict create]
+}
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+proc ::ocodacsizer::size::Number {name value least greatest} {
+    if {![string is double -strict $value] || [catch {expr {$value >= $least && $value <= $greatest}} inside] || !$inside} {
+        error "specification: sizing entry $name = '$value' must be a number from $least to $greatest"
+    }
+    return $value
+}
+
+# The sizing entries of a specification, checked.
+proc ::ocodacsizer::size::entries {spec} {
+    variable entryRanges
+    if {![dict exists $spec sizing]} {
+        error "specification: no entry sizing"
+    }
+    set given [dict get $spec sizing]
+    if {[catch {dict size $given}]} {
+        error "specification: sizing is not a dictionary"
+    }
+    dict for {name value} $given {
+        if {![dict exists $entryRanges $name] && $name ni {rippleBand noiseBand montecarlo}} {
+            error "specification: sizing entry '$name' is unknown"
+        }
+    }
+    set result [dict create]
+    dict for {name range} $entryRanges {
+        if {![dict exists $given $name]} {
+            error "specification: sizing has no entry $name"
+        }
+        dict set result $name [Number $name [dict get $given $name] {*}$range]
+    }
+    foreach name {rippleBand noiseBand} {
+        if {![dict exists $given $name]} {
+            error "specification: sizing has no entry $name"
+        }
+        set band [dict get $given $name]
+        if {[catch {llength $band} count] || $count != 2} {
+            error "specification: sizing entry $name = '$band' must be {low high} in Hz"
+        }
+        lassign $band low high
+        Number "$name low" $low 1e-3 1e9
+        Number "$name high" $high 1e-3 1e9
+        if {$high <= $low} {
+            error "specification: sizing entry $name = '$band' must rise from low to high"
+        }
+        dict set result $name $band
+    }
+    if {![dict exists $given montecarlo]} {
+        error "specification: sizing has no entry montecarlo"
+    }
+    set montecarlo [dict get $given montecarlo]
+    foreach {key least greatest} {seed 1 2147483647 sets 20 100000} {
+        if {[catch {dict get $montecarlo $key} value] || ![string is entier -strict $value]
+                || $value < $least || $value > $greatest} {
+            error "specification: sizing entry montecarlo $key must be a whole number from $least to $greatest"
+        }
+    }
+    dict set result montecarlo $montecarlo
+    return $result
+}
+
+# Limits of the specification rows that the sizing meets, in SI units.
+proc ::ocodacsizer::size::limits {spec entries} {
+    set rows [dict get $spec limits]
+    set result [dict create]
+    foreach {key row bound unit scale} {
+        dnl          dnl_mc        max LSB 1
+        inl          inl_mc        max LSB 1
+        psrr         psrr          min dB  1
+        settling     settling      max us  1e-6
+        settlingMid  settling_mid  max us  1e-6
+        iref         iref          max uA  1e-6
+        noise        noise         max uV  1e-6
+        feedthrough  feedthrough   max LSB 1
+    } {
+        if {![dict exists $rows $row $bound]} {
+            error "specification: limits have no row $row with a $bound"
+        }
+        if {[dict exists $rows $row unit] && [dict get $rows $row unit] ne $unit} {
+            error "specification: row $row is in [dict get $rows $row unit], the sizing reads $unit"
+        }
+        dict set result $key [expr {[dict get $rows $row $bound] * $scale}]
+    }
+    foreach row {dnl_mc inl_mc} {
+        if {![dict exists $rows $row samples] || ![string is entier -strict [dict get $rows $row samples]]
+                || [dict get $rows $row samples] < 1} {
+            error "specification: row $row has no count of samples"
+        }
+    }
+    dict set result samples [dict get $rows inl_mc samples]
+    if {[dict get $entries dnlWiring] >= [dict get $result dnl]} {
+        error "specification: sizing entry dnlWiring leaves nothing of the dnl_mc row to mismatch"
+    }
+    if {[dict get $entries inlWiring] >= [dict get $result inl]} {
+        error "specification: sizing entry inlWiring leaves nothing of the inl_mc row to mismatch"
+    }
+    if {[dict get $entries feedthroughWiring] + [dict get $entries feedthroughBounce] > [dict get $result feedthrough]} {
+        error "specification: feed-through shares exceed the feedthrough row"
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Picking
+# ------------------------------------------------------------------------------
+
+# Least or greatest of {key value} pairs; ties go to the first key in
+# dictionary order, so the order of the pairs never matters.
+proc ::ocodacsizer::size::pick {mode pairs} {
+    if {$mode ni {least greatest}} {
+        error "pick mode '$mode' is not least or greatest"
+    }
+    if {![llength $pairs]} {
+        error "nothing to pick the $mode of"
+    }
+    set best {}
+    foreach pair [lsort -dictionary -index 0 $pairs] {
+        lassign $pair key value
+        if {![string is double -strict $value]} {
+            error "cannot pick the $mode of '$value' ($key)"
+        }
+        if {$best eq "" || ($mode eq "least" ? $value < [lindex $best 1] : $value > [lindex $best 1])} {
+            set best [list $key $value]
+        }
+    }
+    return $best
+}
+
+# Rounds up to the drawing grid.
+proc ::ocodacsizer::size::Grid {value grid} {
+    return [format %.6g [expr {$grid * ceil($value / $grid - 1e-9)}]]
+}
+
+# ------------------------------------------------------------------------------
+# Device figures
+# ------------------------------------------------------------------------------
+
+proc ::ocodacsizer::size::unitResistance {char width length corner} {
+    return [expr {[::ocodacsizer::char::value $char rbody res_high_po $width $corner] * $length
+            + [::ocodacsizer::char::value $char rhead res_high_po $width $corner]}]
+}
+
+# Relative spread of a unit at the typical corner,
+#   sigma^2 = A_body^2 (R_body/R)^2 / (W L) + A_head^2 (R_head/R)^2 / W
+proc ::ocodacsizer::size::unitSpread {char width length} {
+    set body [expr {[::ocodacsizer::char::value $char rbody res_high_po $width tt] * $length}]
+    set head [::ocodacsizer::char::value $char rhead res_high_po $width tt]
+    set total [expr {$body + $head}]
+    set aBody [::ocodacsizer::char::value $char amatch res_high_po body tt]
+    set aHead [::ocodacsizer::char::value $char amatch res_high_po head tt]
+    return [expr {sqrt(($aBody * $body / $total) ** 2 / ($width * $length) + ($aHead * $head / $total) ** 2 / $width)}]
+}
+
+# On-resistance at a tap voltage, linear between the measured taps.
+proc ::ocodacsizer::size::ron {char width length corner supply tap} {
+    set curve [::ocodacsizer::char::value $char ron nfet_g5v0d10v5 [format %gx%g $width $length] $corner $supply]
+    set points [lsort -real -index 0 [lmap {voltage ohm} $curve {list $voltage $ohm}]]
+    if {$tap < [lindex $points 0 0] - 1e-9 || $tap > [lindex $points end 0] + 1e-9} {
+        error "tap voltage $tap V lies outside the measured [lindex $points 0 0] to [lindex $points end 0] V"
+    }
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low v0 r0
+        lassign $high v1 r1
+        if {$tap <= $v1 + 1e-12} {
+            return [expr {$r0 + ($r1 - $r0) * ($tap - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return [lindex $points end 1]
+}
+
+# ------------------------------------------------------------------------------
+# String and tree
+# ------------------------------------------------------------------------------
+
+proc ::ocodacsizer::size::thevenin {unit code units} {
+    return [expr {$unit * $code * ($units - $code) / double($units)}]
+}
+
+# Resistance from a current injected at tap j to the voltage of tap k.
+proc ::ocodacsizer::size::transfer {unit j k units} {
+    set low [expr {min($j, $k)}]
+    set high [expr {max($j, $k)}]
+    return [expr {$unit * $low * ($units - $high) / double($units)}]
+}
+
+# Closed switches of the selected row at a code, one {level childTap
+# parentTap onPath} each, level 1 at the taps and level L+1 the row switch.
+# Every node of a closed tree hangs from exactly one tap, its childTap or
+# parentTap; onPath says whether that tap is the selected one.
+proc ::ocodacsizer::size::closedSwitches {code columns} {
+    set levels [expr {int(round(log($columns) / log(2)))}]
+    if {(1 << $levels) != $columns} {
+        error "column count $columns is not a power of 2"
+    }
+    set row [expr {$code / $columns}]
+    set within [expr {$code % $columns}]
+
+    # odd rows take the complement lines, so the tree index runs backwards
+    set reversed [expr {$row % 2}]
+    set index [expr {$reversed ? $columns - 1 - $within : $within}]
+
+    set switches {}
+    for {set level 1} {$level <= $levels} {incr level} {
+        set bit [expr {($index >> ($level - 1)) & 1}]
+        for {set child 0} {$child < ($columns >> ($level - 1))} {incr child} {
+            if {($child & 1) != $bit} {
+                continue
+            }
+            set low [expr {$index & ((1 << ($level - 1)) - 1)}]
+            set bottom [expr {($child << ($level - 1)) | $low}]
+            set tap [expr {$row * $columns + ($reversed ? $columns - 1 - $bottom : $bottom)}]
+            lappend switches [list $level $tap [expr {$bottom == $index}]]
+        }
+    }
+    lappend switches [list [expr {$levels + 1}] $code 1]
+    return $switches
+}
+
+# Ripple from VDDA to VOUT at one frequency. Each closed gate couples half
+# its capacitance into each terminal. A node off the selected path passes
+# its current to its tap, a node on it adds the path's switches.
+proc ::ocodacsizer::size::rippleGain {unit switchOhms gateFarads code rows columns frequency} {
+    set units [expr {$rows * $columns}]
+    set total 0.0
+    foreach closed [closedSwitches $code $columns] {
+        lassign $closed level tap onPath
+        if {$onPath} {
+            set child  [expr {[thevenin $unit $code $units] + ($level - 1) * $switchOhms}]
+            set parent [expr {$child + $switchOhms}]
+        } else {
+            set child  [transfer $unit $tap $code $units]
+            set parent $child
+        }
+        set total [expr {$total + $gateFarads / 2 * ($child + $parent)}]
+    }
+    set gain [expr {2 * acos(-1) * $frequency * $total}]
+    return [list $gain [expr {-20 * log10($gain)}] $total]
+}
+
+# ------------------------------------------------------------------------------
+# Dynamic figures
+# ------------------------------------------------------------------------------
+
+# Settling of one step to 0.5 LSB: ln(step / 0.5 LSB) times the time
+# constant of the end code.
+proc ::ocodacsizer::size::settling {stepLsb ohms farads delay} {
+    return [expr {log($stepLsb / 0.5) * $ohms * $farads + $delay}]
+}
+
+proc ::ocodacsizer::size::noise {ohms celsius bandwidth} {
+    variable boltzmann
+    return [expr {sqrt(4 * $boltzmann * ($celsius + 273.15) * $ohms * $bandwidth)}]
+}
+
+# ------------------------------------------------------------------------------
+# Monte Carlo of the string
+# ------------------------------------------------------------------------------
+
+# DNL and INL factors of a string of equal units with a small relative
+# spread: the DNL spread over the unit spread, and the given percentile of
+# the worst |INL| of each set of samples over the mid-scale INL spread,
+# sqrt(units)/2 unit spreads. To first order INL/sigma is the running sum of
+# unit deviations less its endpoint line, so no spread need be chosen.
+proc ::ocodacsizer::size::mcFactors {units samples percentile seed sets} {
+    variable Cache
+    set key [list $units $samples $percentile $seed $sets]
+    if {[dict exists $Cache $key]} {
+        return [dict get $Cache $key]
+    }
+    if {$units < 4 || $units % 2} {
+        error "Monte Carlo needs an even unit count of 4 or more, got $units"
+    }
+    expr {srand($seed)}
+    set twoPi [expr {2 * acos(-1)}]
+    set last [expr {$units - 1}]
+    set worstList {}
+    set dnlSquares 0.0
+    set dnlCount 0
+    for {set set 0} {$set < $sets} {incr set} {
+        set worst 0.0
+        for {set sample 0} {$sample < $samples} {incr sample} {
+            set sums [list 0.0]
+            set sum 0.0
+            for {set unit 0} {$unit < $units} {incr unit 2} {
+                set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+                set angle [expr {$twoPi * rand()}]
+                lappend sums [set sum [expr {$sum + $radius * cos($angle)}]] \
+                        [set sum [expr {$sum + $radius * sin($angle)}]]
+            }
+            set slope [expr {[lindex $sums $last] / $last}]
+            set code 0
+            foreach value [lrange $sums 0 $last] {
+                set inl [expr {abs($value - $code * $slope)}]
+                if {$inl > $worst} {
+                    set worst $inl
+                }
+                incr code
+            }
+
+            # DNL of the first set
+            if {$set == 0} {
+                foreach low [lrange $sums 0 $last-1] high [lrange $sums 1 $last] {
+                    set dnlSquares [expr {$dnlSquares + ($high - $low - $slope) ** 2}]
+                    incr dnlCount
+                }
+            }
+        }
+        lappend worstList [expr {$worst / (sqrt($units) / 2.0)}]
+    }
+    set worstList [lsort -real $worstList]
+    set rank [expr {min($sets - 1, int(ceil($percentile * $sets)) - 1)}]
+    set result [dict create dnl [expr {sqrt($dnlSquares / $dnlCount)}] \
+            inl [lindex $worstList $rank] median [lindex $worstList [expr {$sets / 2}]] \
+            units $units samples $samples percentile $percentile seed $seed sets $sets]
+    dict set Cache $key $result
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Code path
+# ------------------------------------------------------------------------------
+
+# Ratios of two drive currents at every point measured, {key ratio} each.
+proc ::ocodacsizer::size::Ratios {char upper lower} {
+    lassign $upper upperName upperDevice upperSize
+    lassign $lower lowerName lowerDevice lowerSize
+    set pairs {}
+    dict for {section temps} [dict get $char coefficients $upperName $upperDevice $upperSize] {
+        dict for {temp cores} $temps {
+            dict for {core analogs} $cores {
+                dict for {analog current} $analogs {
+                    set other [::ocodacsizer::char::value $char $lowerName $lowerDevice $lowerSize $section $temp $core $analog]
+                    lappend pairs [list "$section $temp $core $analog" [expr {$current / $other}]]
+                }
+            }
+        }
+    }
+    return $pairs
+}
+
+# Level shifter: the pull-down is sized on the least ratio of NMOS current
+# at VCCD to PMOS current at VDDA over every point of the dict.
+proc ::ocodacsizer::size::shifter {char entries} {
+    set ratios [Ratios $char {idrive nfet_g5v0d10v5 1x0.5} {idrive pfet_g5v0d10v5 1x0.5}]
+    lassign [pick least $ratios] where least
+    set pullUp [dict get $entries pullUpWidth]
+    set pullDown [Grid [expr {[dict get $entries shifterRatio] * $pullUp / $least}] 0.01]
+    return [dict create pullDown [dict create width $pullDown length 0.5] \
+            pullUp [dict create width $pullUp length 0.5] \
+            leastRatio $least at $where achieved [expr {$pullDown * $least / $pullUp}] \
+            equation "W_n = shifterRatio W_p / least(I_n(VCCD) / I_p(VDDA))" \
+            inputs [dict create shifterRatio [dict get $entries shifterRatio] pullUpWidth $pullUp points [llength $ratios]]]
+}
+
+# Latch: the pass devices must overpower the keeper at every point, so
+# the NMOS takes the least logic ratio and the PMOS the greatest.
+proc ::ocodacsizer::size::latch {char entries} {
+    set ratios [Ratios $char {idriveLogic nfet_g5v0d10v5 1x0.5} {idrive pfet_g5v0d10v5 1x0.5}]
+    lassign [pick least $ratios] leastWhere least
+    lassign [pick greatest $ratios] greatestWhere greatest
+    set keeper [dict get $entries minimumWidth]
+    set ratio [dict get $entries latchRatio]
+    return [dict create \
+            passN [dict create width [Grid [expr {$ratio * $keeper / $least}] 0.01] length 0.5] \
+            passP [dict create width [Grid [expr {$ratio * $keeper * $greatest}] 0.01] length 0.5] \
+            keeperN [dict create width $keeper length 0.5] keeperP [dict create width $keeper length 0.5] \
+            leastRatio $least leastAt $leastWhere greatestRatio $greatest greatestAt $greatestWhere \
+            equation "W_passN = latchRatio W_keeper / least(I_n / I_p), W_passP = latchRatio W_keeper greatest(I_n / I_p)"]
+}
+
+# Driver chain from an input capacitance to a load with stage fan-out of at
+# most fanout. Returns the input capacitance of every stage, first first.
+proc ::ocodacsizer::size::chain {load input fanout} {
+    if {!($load > 0) || !($input > 0) || !($fanout > 1)} {
+        error "a driver chain needs a load, an input capacitance and a fan-out above 1"
+    }
+    set stages [expr {max(1, int(ceil(log($load / $input) / log($fanout) - 1e-9)))}]
+    set scale [expr {($load / $input) ** (1.0 / $stages)}]
+    set result {}
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        lappend result [expr {$input * $scale ** $stage}]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# Figures of a design at one corner.
+proc ::ocodacsizer::size::Corner {spec char entries design corner} {
+    set rows [dict get $spec rows]
+    set columns [dict get $spec columns]
+    set units [dict get $spec units]
+    set vrefh [dict get $spec vrefh]
+    set levels [expr {int(round(log($columns) / log(2)))}]
+    set path [expr {$levels + 1}]
+    set setting [dict get $spec corners $corner]
+    set supply [dict get $setting vdd]
+    lassign [dict values [dict filter $design key width length switchWidth]] width length switchWidth
+    set switchLength [dict get $entries switchLength]
+    set switchSize [format %gx%g $switchWidth $switchLength]
+
+    set unit [unitResistance $char $width $length $corner]
+    set gate [expr {$switchWidth * [::ocodacsizer::char::value $char cgate nfet_g5v0d10v5 $switchSize $corner $supply]}]
+    set junction [expr {$switchWidth * [::ocodacsizer::char::value $char cjunction nfet_g5v0d10v5 $switchSize $corner $supply]}]
+    set junctions [expr {3 * $levels + $rows}]
+    set bus [expr {[dict get $entries busAllowance] + $junctions * $junction}]
+    set farads [expr {[dict get $entries load] + $bus}]
+    set half [expr {$units / 2}]
+    set ronFull [ron $char $switchWidth $switchLength $corner $supply [expr {($units - 1) * $vrefh / $units}]]
+    set ronZero [ron $char $switchWidth $switchLength $corner $supply 0]
+    set ronHalf [ron $char $switchWidth $switchLength $corner $supply [expr {$half * $vrefh / $units}]]
+    set delay [dict get $design logicDelay $corner]
+
+    set rise [settling [expr {$units - 1}] [expr {[thevenin $unit [expr {$units - 1}] $units] + $path * $ronFull}] $farads $delay]
+    set fall [settling [expr {$units - 1}] [expr {$path * $ronZero}] $farads $delay]
+    set midUp [settling $half [expr {[thevenin $unit $half $units] + $path * $ronHalf}] $farads $delay]
+    set midDown [settling $half [expr {$path * $ronZero}] $farads $delay]
+    lassign [rippleGain $unit $ronHalf $gate $half $rows $columns [lindex [dict get $entries rippleBand] 1]] gain psrr
+
+    lassign [dict get $entries noiseBand] low high
+    set outputOhms [expr {[thevenin $unit $half $units] + $path * $ronHalf}]
+    return [dict create unit $unit total [expr {$unit * $units}] iref [expr {$vrefh / ($unit * $units)}] \
+            rise $rise fall $fall mid [expr {max($midUp, $midDown)}] psrr $psrr gain $gain \
+            noise [noise $outputOhms [dict get $setting temp] [expr {$high - $low}]] outputOhms $outputOhms \
+            ronFull $ronFull ronZero $ronZero ronHalf $ronHalf gate $gate junction $junction bus $bus \
+            farads $farads delay $delay supply $supply]
+}
+
+# Checks of a design at every corner: {name ok} for iref (lower bound of
+# the window) and for the upper bounds.
+proc ::ocodacsizer::size::Checks {spec char entries limits design} {
+    set lower 1
+    set upper 1
+    foreach corner [dict keys [dict get $spec corners]] {
+        set figures [Corner $spec $char $entries $design $corner]
+        if {[dict get $figures iref] * [dict get $entries irefFactor] > [dict get $limits iref]} {
+            set lower 0
+        }
+        if {[dict get $figures psrr] < [dict get $limits psrr] + [dict get $entries psrrMargin]
+                || [dict get $figures rise] * [dict get $entries settlingFactor] > [dict get $limits settling]
+                || [dict get $figures mid] * [dict get $entries settlingFactor] > [dict get $limits settlingMid]} {
+            set upper 0
+        }
+    }
+    return [list $lower $upper]
+}
+
+# Smallest grid length, from least to greatest, at which test holds;
+# test must turn from false to true as the length grows. Returns "" when it
+# never holds.
+proc ::ocodacsizer::size::FirstLength {test least greatest} {
+    variable lengthGrid
+    set low [expr {int(round($least / $lengthGrid))}]
+    set high [expr {int(round($greatest / $lengthGrid))}]
+    if {![{*}$test [expr {$high * $lengthGrid}]]} {
+        return ""
+    }
+    if {[{*}$test [expr {$low * $lengthGrid}]]} {
+        return [expr {$low * $lengthGrid}]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$test [expr {$middle * $lengthGrid}]]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [format %.3f [expr {$high * $lengthGrid}]]
+}
+
+proc ::ocodacsizer::size::Area {spec width length} {
+    dict set spec unit [dict create width $width length $length]
+    lassign [::ocodacsizer::layout::stringArea [::ocodacsizer::layout::stringGeometry $spec]] x y
+    return [expr {$x * $y}]
+}
+
+# Logic delay from the LOAD edge to the switch gates at every corner: the
+# level shifter, the latch and the driver chain, each stage taken as its
+# load swung by half its supply at the stage's current.
+proc ::ocodacsizer::size::Nearest {value ends} {
+    lassign $ends low high
+    return [expr {abs($value - $low) <= abs($value - $high) ? $low : $high}]
+}
+
+proc ::ocodacsizer::size::LogicDelay {spec char entries shifter chainStages} {
+    set result [dict create]
+    set ends [dict get $char ends]
+    dict for {corner setting} [dict get $spec corners] {
+        set section [dict get $setting process]
+        set vdda [dict get $setting vdd]
+        set point [list $section [Nearest [dict get $setting temp] [dict get $ends temp]] \
+                [Nearest [dict get $setting params vccd] [dict get $ends vccd]] [Nearest $vdda [dict get $ends vdda]]]
+        set nLogic [::ocodacsizer::char::value $char idriveLogic nfet_g5v0d10v5 1x0.5 {*}$point]
+        set pLogic [::ocodacsizer::char::value $char idrive pfet_g5v0d10v5 1x0.5 {*}$point]
+        set nShift [::ocodacsizer::char::value $char idrive nfet_g5v0d10v5 1x0.5 {*}$point]
+        set cgate [::ocodacsizer::char::value $char cgate nfet_g5v0d10v5 1x0.5 $corner $vdda]
+
+        # shifter node: both drains and the other side's gate
+        set pullDown [dict get $shifter pullDown width]
+        set pullUp [dict get $shifter pullUp width]
+        set node [expr {($pullDown + 2 * $pullUp) * $cgate}]
+        set current [expr {$pullDown * $nShift - $pullUp * $pLogic}]
+        set delay [expr {$node * $vdda / 2 / $current}]
+
+        # latch and chain stages, each driving the next
+        set weakest [expr {min($nLogic, $pLogic)}]
+        set loads [concat [lrange $chainStages 1 end] [list [expr {[lindex $chainStages end] * [dict get $entries fanout]}]]]
+        foreach input $chainStages next $loads {
+            set width [expr {$input / (2 * $cgate)}]
+            set delay [expr {$delay + $next * $vdda / 2 / ($width * $weakest)}]
+        }
+        dict set result $corner $delay
+    }
+    return $result
+}
+
+# Sizes the DAC. Returns the sizing dictionary.
+proc ::ocodacsizer::size::size {spec char} {
+    set lengthRange $::ocodacsizer::spec::lengthRange
+    set entries [entries $spec]
+    set limits [limits $spec $entries]
+    foreach corner [dict keys [dict get $spec corners]] {
+        if {![dict exists $char corners $corner]} {
+            error "characterisation has no corner $corner of the specification (make char)"
+        }
+    }
+    set units [dict get $spec units]
+    set rows [dict get $spec rows]
+    set columns [dict get $spec columns]
+    set levels [expr {int(round(log($columns) / log(2)))}]
+    set switchLength [dict get $entries switchLength]
+
+    # mismatch budget
+    set montecarlo [mcFactors $units [dict get $limits samples] [dict get $entries inlPercentile] \
+            [dict get $entries montecarlo seed] [dict get $entries montecarlo sets]]
+    set dnlSpread [expr {([dict get $limits dnl] - [dict get $entries dnlWiring]) / ([dict get $entries dnlSigmas] * [dict get $montecarlo dnl])}]
+    set inlSpread [expr {([dict get $limits inl] - [dict get $entries inlWiring]) / ([dict get $montecarlo inl] * sqrt($units) / 2)}]
+    set spreadLimit [expr {min($dnlSpread, $inlSpread)}]
+
+    # code path
+    set shifter [shifter $char $entries]
+    set latch [latch $char $entries]
+    set cgate [::ocodacsizer::char::value $char cgate nfet_g5v0d10v5 1x0.5 tt [dict get $spec corners tt vdd]]
+    set inputCap [expr {2 * [dict get $entries minimumWidth] * $cgate}]
+
+    # switch widths, smallest first
+    set switchWidths [lsort -real [lmap size [dict keys [dict get $char coefficients ron nfet_g5v0d10v5]] {
+        lindex [split $size x] 0
+    }]]
+    set widths [lsort -real [lmap key [dict keys [dict get $char coefficients rbody res_high_po]] {set key}]]
+    set tried {}
+    set chosen {}
+    foreach switchWidth $switchWidths {
+        set loads [dict create \
+            leaf [expr {$columns / 2 * $switchWidth * $cgate}] \
+            column [expr {$rows * $columns / 4 * $switchWidth * $cgate}] \
+            row [expr {$switchWidth * $cgate + 2 * $inputCap}]]
+        set chainStages [chain [dict get $loads column] $inputCap [dict get $entries fanout]]
+        set delays [LogicDelay $spec $char $entries $shifter $chainStages]
+
+        set candidates {}
+        foreach width $widths {
+            set design [dict create width $width length 1 switchWidth $switchWidth logicDelay $delays]
+            set spreadTest [list apply {{char width limit length} {
+                expr {[::ocodacsizer::size::unitSpread $char $width $length] <= $limit}
+            }} $char $width $spreadLimit]
+            set lowerTest [list apply {{spec char entries limits design length} {
+                dict set design length $length
+                lindex [::ocodacsizer::size::Checks $spec $char $entries $limits $design] 0
+            }} $spec $char $entries $limits $design]
+            set upperFails [list apply {{spec char entries limits design length} {
+                dict set design length $length
+                expr {![lindex [::ocodacsizer::size::Checks $spec $char $entries $limits $design] 1]}
+            }} $spec $char $entries $limits $design]
+
+            set spreadLength [FirstLength $spreadTest {*}$lengthRange]
+            set lowerLength [FirstLength $lowerTest {*}$lengthRange]
+            set failLength [FirstLength $upperFails {*}$lengthRange]
+            set upperLength [expr {$failLength eq "" ? [lindex $lengthRange 1] : $failLength - $::ocodacsizer::size::lengthGrid}]
+            set record [dict create width $width spreadLength $spreadLength lowerLength $lowerLength upperLength $upperLength]
+            if {$spreadLength ne ""} {
+                dict set record spreadArea [Area $spec $width $spreadLength]
+            }
+            if {$spreadLength eq "" || $lowerLength eq "" || $upperLength < [lindex $lengthRange 0]} {
+                dict set record fits 0
+            } else {
+                set length [expr {max($spreadLength, $lowerLength)}]
+                dict set record fits [expr {$length <= $upperLength + 1e-9}]
+                dict set record length $length
+                dict set record area [Area $spec $width $length]
+                if {[dict get $record fits]} {
+                    lappend candidates [list $width [dict get $record area]]
+                }
+            }
+            dict set tried $switchWidth $width $record
+        }
+
+        # falling steps do not depend on the unit
+        if {[llength $candidates]} {
+            lassign [pick least $candidates] width
+            set length [dict get $tried $switchWidth $width length]
+            set design [dict create width $width length $length switchWidth $switchWidth logicDelay $delays]
+            set falls [lmap corner [dict keys [dict get $spec corners]] {
+                dict get [Corner $spec $char $entries $design $corner] fall
+            }]
+            if {[tcl::mathfunc::max {*}$falls] * [dict get $entries settlingFactor] <= [dict get $limits settling]} {
+                set chosen $design
+                dict set chosen loads $loads
+                dict set chosen chainStages $chainStages
+                break
+            }
+        }
+    }
+    if {$chosen eq ""} {
+        error "no switch width of [join $switchWidths {, }] um and no unit meets the spread limit of [format %.4f $spreadLimit] inside the resistance window at every corner"
+    }
+    return [Report $spec $char $entries $limits $montecarlo $spreadLimit $dnlSpread $inlSpread $shifter $latch $cgate $inputCap $chosen $tried]
+}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+# Worst of a figure over the corners, in the row's unit; a limit of "" is
+# a figure that only feeds another.
+proc ::ocodacsizer::size::Prediction {pairs mode limit unit scale equation inputs} {
+    lassign [pick $mode $pairs] corner value
+    if {$limit ne ""} {
+        set limit [format %.6g [expr {$limit * $scale}]]
+    }
+    return [dict create value [format %.6g [expr {$value * $scale}]] unit $unit corner $corner \
+            limit $limit equation $equation inputs $inputs]
+}
+
+# {corner value} of one figure at every corner
+proc ::ocodacsizer::size::Each {figures name} {
+    set pairs {}
+    dict for {corner values} $figures {
+        lappend pairs [list $corner [dict get $values $name]]
+    }
+    return $pairs
+}
+
+proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimit dnlSpread inlSpread shifter latch cgate inputCap chosen tried} {
+    set units [dict get $spec units]
+    set rows [dict get $spec rows]
+    set columns [dict get $spec columns]
+    set levels [expr {int(round(log($columns) / log(2)))}]
+    set width [dict get $chosen width]
+    set length [dict get $chosen length]
+    set switchWidth [dict get $chosen switchWidth]
+    set switchLength [dict get $entries switchLength]
+
+    # every corner
+    set figures [dict create]
+    foreach corner [dict keys [dict get $spec corners]] {
+        dict set figures $corner [Corner $spec $char $entries $chosen $corner]
+    }
+    set tt [dict get $figures tt]
+    set spread [unitSpread $char $width $length]
+    set predictions [dict create]
+
+    dict set predictions iref [Prediction [Each $figures iref] greatest [dict get $limits iref] uA 1e6 \
+            "I = VREFH / (units R_u)" [dict create vrefh [dict get $spec vrefh] units $units irefFactor [dict get $entries irefFactor]]]
+    dict set predictions psrr [Prediction [Each $figures psrr] least [dict get $limits psrr] dB 1 \
+            "PSRR = -20 log(2 pi f sum(C_g/2 (T_child + T_parent)))" \
+            [dict create frequency [lindex [dict get $entries rippleBand] 1] code [expr {$units / 2}] \
+            closedSwitches [llength [closedSwitches [expr {$units / 2}] $columns]] psrrMargin [dict get $entries psrrMargin] \
+            gateFarads [dict get $tt gate] ronHalf [dict get $tt ronHalf]]]
+    dict set predictions settling_rise [Prediction [Each $figures rise] greatest [dict get $limits settling] us 1e6 \
+            "t = ln(2 (units - 1)) (R_th(units - 1) + [expr {$levels + 1}] R_on(VREFH)) C + t_logic" \
+            [dict create load [dict get $entries load] bus [dict get $tt bus] ronFull [dict get $tt ronFull] settlingFactor [dict get $entries settlingFactor]]]
+    dict set predictions settling_fall [Prediction [Each $figures fall] greatest [dict get $limits settling] us 1e6 \
+            "t = ln(2 (units - 1)) [expr {$levels + 1}] R_on(0 V) C + t_logic" \
+            [dict create load [dict get $entries load] bus [dict get $tt bus] ronZero [dict get $tt ronZero]]]
+    dict set predictions settling_mid [Prediction [Each $figures mid] greatest [dict get $limits settlingMid] us 1e6 \
+            "t = ln(units) (R_th(units / 2) + [expr {$levels + 1}] R_on(VREFH / 2)) C + t_logic" \
+            [dict create load [dict get $entries load] bus [dict get $tt bus] ronHalf [dict get $tt ronHalf]]]
+    dict set predictions logic_delay [Prediction [Each $figures delay] greatest "" us 1e6 \
+            "sum of C_stage (VDDA / 2) / I_stage over shifter, latch and chain" [dict create stages [llength [dict get $chosen chainStages]]]]
+    dict set predictions noise [Prediction [Each $figures noise] greatest [dict get $limits noise] uV 1e6 \
+            "v = sqrt(4 k T R_out B)" [dict create band [dict get $entries noiseBand] outputOhms [dict get $tt outputOhms]]]
+    dict set predictions dnl_sigma [dict create value [format %.6g $spread] unit "" corner tt \
+            limit [format %.6g $dnlSpread] equation "sigma_u = sqrt(A_body^2 (R_body/R)^2 / (W L) + A_head^2 (R_head/R)^2 / W)" \
+            inputs [dict create aBody [::ocodacsizer::char::value $char amatch res_high_po body tt] \
+                    aHead [::ocodacsizer::char::value $char amatch res_high_po head tt]]]
+    dict set predictions dnl [dict create value [format %.6g [expr {[dict get $entries dnlSigmas] * [dict get $montecarlo dnl] * $spread}]] \
+            unit LSB corner tt limit [format %.6g [expr {[dict get $limits dnl] - [dict get $entries dnlWiring]}]] \
+            equation "DNL = dnlSigmas f_dnl sigma_u" inputs [dict create dnlSigmas [dict get $entries dnlSigmas] fDnl [dict get $montecarlo dnl]]]
+    dict set predictions inl [dict create value [format %.6g [expr {[dict get $montecarlo inl] * sqrt($units) / 2 * $spread}]] \
+            unit LSB corner tt limit [format %.6g [expr {[dict get $limits inl] - [dict get $entries inlWiring]}]] \
+            equation "INL = f_inl sqrt(units) / 2 sigma_u" inputs [dict create fInl [dict get $montecarlo inl] samples [dict get $limits samples]]]
+
+    # feed-through shares at the highest VDDA, with no load on VOUT
+    lassign [pick greatest [Each $figures supply]] supplyCorner supply
+    set lsb [expr {[dict get $spec vrefh] / $units}]
+    set node [dict get $figures $supplyCorner bus]
+    set coupling [expr {[dict get $entries feedthroughWiring] * $lsb * $node / $supply}]
+    set pathGates [expr {($levels + 1) * [dict get $figures $supplyCorner gate]}]
+    set shifterNode [expr {([dict get $shifter pullDown width] + 2 * [dict get $shifter pullUp width]) * $cgate}]
+    set charge [expr {2 * [dict get $spec bits] * 2 * $shifterNode * $supply}]
+    set dip [expr {[dict get $entries supplyResistance] * $charge / 2 / [dict get $entries busEdge]}]
+    set bounce [expr {$dip * $pathGates / ($pathGates + $node) / $lsb}]
+    dict set predictions feedthrough_bounce [dict create value [format %.6g $bounce] unit LSB corner $supplyCorner \
+            limit [dict get $entries feedthroughBounce] \
+            equation "glitch = R_supply (Q / 2) / t_edge C_path / (C_path + C_node)" \
+            inputs [dict create charge $charge dip $dip pathGates $pathGates node $node edge [dict get $entries busEdge]]]
+    dict set predictions feedthrough_coupling [dict create value [format %.6g [expr {$coupling * 1e15}]] unit fF corner $supplyCorner \
+            limit "" equation "C_c <= feedthroughWiring LSB C_node / VDDA" \
+            inputs [dict create share [dict get $entries feedthroughWiring] node $node supply $supply]]
+
+    # window of the chosen width, as string resistance at tt
+    set record [dict get $tried $switchWidth $width]
+    set window [dict create \
+        lower [format %.6g [expr {[unitResistance $char $width [dict get $record lowerLength] tt] * $units}]] \
+        upper [format %.6g [expr {[unitResistance $char $width [dict get $record upperLength] tt] * $units}]] \
+        lowerBy "iref at every corner" upperBy "psrr, settling and settling_mid at every corner"]
+
+    # area-optimal unit without the window
+    set spreadOnly {}
+    dict for {candidateWidth candidate} [dict get $tried $switchWidth] {
+        if {[dict get $candidate spreadLength] ne ""} {
+            lappend spreadOnly [list $candidateWidth [dict get $candidate spreadArea]]
+        }
+    }
+    lassign [pick least $spreadOnly] optimalWidth
+    set optimal [dict get $tried $switchWidth $optimalWidth]
+    set optimalLength [dict get $optimal spreadLength]
+
+    # drivers
+    set drivers [dict create]
+    dict for {line load} [dict get $chosen loads] {
+        set stages [chain $load $inputCap [dict get $entries fanout]]
+        dict set drivers $line [dict create load $load stages [lmap input $stages {
+            set nmos [Grid [expr {max([dict get $entries minimumWidth], $input / (3 * $cgate))}] 0.01]
+            list $nmos [Grid [expr {2 * $nmos}] 0.01]
+        }]]
+    }
+
+    return [dict create \
+        unit [dict create width $width length $length \
+                resistance [format %.6g [dict get $tt unit]] string [format %.6g [dict get $tt total]] \
+                spread [format %.6g $spread] spreadLimit [format %.6g $spreadLimit] \
+                area [format %.6g [Area $spec $width $length]]] \
+        switch [dict create width $switchWidth length $switchLength count [expr {$rows * (2 * $columns - 1)}]] \
+        rowSwitch [dict create width $switchWidth length $switchLength] \
+        window $window \
+        areaOptimal [dict create width $optimalWidth length $optimalLength \
+                string [format %.6g [expr {[unitResistance $char $optimalWidth $optimalLength tt] * $units}]] \
+                area [format %.6g [dict get $optimal spreadArea]] inWindow [expr {$optimalLength <= [dict get $optimal upperLength] + 1e-9}]] \
+        candidates [dict get $tried $switchWidth] \
+        montecarlo $montecarlo \
+        shifter $shifter latch $latch drivers $drivers \
+        filteredGateSupply [expr {$bounce > [dict get $entries feedthroughBounce]}] \
+        predictions $predictions \
+        corners $figures]
+}
+
+# ------------------------------------------------------------------------------
+# File
+# ------------------------------------------------------------------------------
+
+proc ::ocodacsizer::size::write {path stamp sizing} {
+    set lines {}
+    lappend lines "# [string repeat - 78]"
+    lappend lines [format "# %-18s sizes and predictions of the DAC" [file tail $path]]
+    lappend lines "# [string repeat - 78]"
+    lappend lines "# Generated by ocodacsizer size from the specification and the characterisation. Not edited."
+    lappend lines ""
+    lappend lines "set sizing \{"
+    lappend lines "    stamp [list $stamp]"
+    dict for {key value} $sizing {
+        if {$key in {predictions candidates corners drivers}} {
+            lappend lines "    $key \{"
+            dict for {name entry} $value {
+                lappend lines "        [list $name] [list $entry]"
+            }
+            lappend lines "    \}"
+        } else {
+            lappend lines "    $key [list $value]"
+        }
+    }
+    lappend lines "\}" ""
+    set channel [open $path w]
+    fconfigure $channel -translation lf -encoding utf-8
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+}

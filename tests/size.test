@@ -1,0 +1,383 @@
+# ------------------------------------------------------------------------------
+# size.test     tests of the sizing equations and the unit choice
+# ------------------------------------------------------------------------------
+#
+# The sizing reads build/char/sky130A.tcl, which make char writes before the
+# tests run.
+
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+package require ocodacsizer::spec
+package require ocodacsizer::char
+package require ocodacsizer::size
+package require ocodacsizer::output
+
+set spec [::ocodacsizer::spec::load [file join $::projectRoot specs rdac8.tcl] $::projectRoot]
+if {[catch {::ocodacsizer::char::load [file join $::projectRoot build char sky130A.tcl]} char]} {
+    puts "size.test: $char"
+    set char {}
+}
+
+proc size {command args} {
+    return [::ocodacsizer::size::$command {*}$args]
+}
+
+proc within {value target tolerance} {
+    if {abs($value / $target - 1) <= $tolerance} {
+        return 1
+    }
+    return [list $value $target]
+}
+
+# one sizing of the default specification serves several tests
+set sized {}
+proc sized {} {
+    if {$::sized eq ""} {
+        set ::sized [size size $::spec $::char]
+    }
+    return $::sized
+}
+
+proc withEntry {name value} {
+    set copy $::spec
+    dict set copy sizing $name $value
+    return $copy
+}
+
+# ------------------------------------------------------------------------------
+# Picking
+# ------------------------------------------------------------------------------
+
+test size-pick-least {least of unequal values in both orders} -body {
+    list [size pick least {{a 3.0} {b 1.5} {c 2.0}}] [size pick least {{c 2.0} {b 1.5} {a 3.0}}]
+} -result {{b 1.5} {b 1.5}}
+
+test size-pick-greatest {greatest of unequal values in both orders} -body {
+    list [size pick greatest {{a 3.0} {b 1.5} {c 2.0}}] [size pick greatest {{c 2.0} {b 1.5} {a 3.0}}]
+} -result {{a 3.0} {a 3.0}}
+
+test size-pick-tie {a tie goes to the first key whatever the order} -body {
+    list [size pick least {{y 1.0} {x 1.0}}] [size pick least {{x 1.0} {y 1.0}}]
+} -result {{x 1.0} {x 1.0}}
+
+test size-pick-empty {picking from nothing fails} -body {
+    size pick least {}
+} -returnCodes error -result {nothing to pick the least of}
+
+test size-pick-garbled {picking a word fails} -body {
+    size pick greatest {{a 1.0} {b high}}
+} -returnCodes error -result {cannot pick the greatest of 'high' (b)}
+
+# ------------------------------------------------------------------------------
+# Equations against hand calculations
+# ------------------------------------------------------------------------------
+
+test size-hand-unit {unit resistance from the fit against the measured 2.85 um by 2 um unit} -body {
+    within [size unitResistance $char 2.85 2 tt] [::ocodacsizer::char::value $char rdc res_high_po 2.85x2 tt] 0.005
+} -result 1
+
+test size-hand-spread {predicted unit spread against the spread of 1000 units} -body {
+    within [size unitSpread $char 1.41 2] [::ocodacsizer::char::value $char rsigma res_high_po 1.41x2 tt] 0.1
+} -result 1
+
+test size-hand-ron {on-resistance halfway between two measured taps} -body {
+    set low [::ocodacsizer::char::value $char ron nfet_g5v0d10v5 1x0.5 tt 3.3 0.5]
+    set high [::ocodacsizer::char::value $char ron nfet_g5v0d10v5 1x0.5 tt 3.3 0.6]
+    within [size ron $char 1 0.5 tt 3.3 0.55] [expr {($low + $high) / 2}] 1e-9
+} -result 1
+
+test size-ron-outside {a tap above the measured range fails} -body {
+    size ron $char 1 0.5 tt 3.3 1.2
+} -returnCodes error -match glob -result {tap voltage 1.2 V lies outside*}
+
+test size-hand-thevenin {Thevenin resistance at mid-scale is a quarter of the string} -body {
+    list [size thevenin 100.0 128 256] [size thevenin 100.0 255 256] [size thevenin 100.0 0 256]
+} -result {6400.0 99.609375 0.0}
+
+test size-hand-transfer {transfer resistance between two taps, in both orders} -body {
+    list [size transfer 1.0 100 128 256] [size transfer 1.0 128 100 256]
+} -result {50.0 50.0}
+
+test size-closed-count {16 closed switches at mid-scale, 5 of them on the path} -body {
+    set switches [size closedSwitches 128 16]
+    set levels {}
+    foreach level {1 2 3 4 5} {
+        lappend levels [llength [lsearch -all -index 0 $switches $level]]
+    }
+    list [llength $switches] $levels [llength [lsearch -all -index 2 $switches 1]]
+} -result {16 {8 4 2 1 1} 5}
+
+test size-closed-taps {closed leaves sit on every other tap of the row} -body {
+    lsort -integer [lmap switch [lsearch -all -inline -index 0 [size closedSwitches 128 16] 1] {lindex $switch 1}]
+} -result {128 130 132 134 136 138 140 142}
+
+test size-closed-reversed {an odd row reaches its tap through the complement lines} -body {
+    set switches [size closedSwitches 150 16]
+    list [lsort -integer [lmap switch [lsearch -all -inline -index 0 $switches 1] {lindex $switch 1}]] \
+         [lindex [lsearch -inline -index 2 [lsearch -all -inline -index 0 $switches 1] 1] 1]
+} -result {{144 146 148 150 152 154 156 158} 150}
+
+# Path switch l holds R_th + (l - 1) R_on and R_th + l R_on, the others
+# twice the transfer resistance of their tap: leaves at 130 to 142, level
+# 2 at 132, 136 and 140, level 3 at 136.
+test size-hand-ripple {ripple sum of the closed gates at mid-scale} -body {
+    set unit 400.0
+    set ohms 5000.0
+    set gate 1e-15
+    set sum [expr {10 * 64 * $unit + 25 * $ohms}]
+    foreach tap {130 132 134 136 138 140 142 132 136 140 136} {
+        set sum [expr {$sum + 2 * [size transfer $unit $tap 128 256]}]
+    }
+    set hand [expr {2 * acos(-1) * 1e5 * $gate / 2 * $sum}]
+    lassign [size rippleGain $unit $ohms $gate 128 16 16 1e5] gain decibels
+    list [within $gain $hand 1e-9] [within $decibels [expr {-20 * log10($hand)}] 1e-9]
+} -result {1 1}
+
+test size-hand-ripple-rough {ripple near 16 gates at the mid-scale Thevenin resistance} -body {
+    lassign [size rippleGain 400.0 0.0 1e-15 128 16 16 1e5] gain
+    within $gain [expr {2 * acos(-1) * 1e5 * 16 * 1e-15 * 64 * 400.0}] 0.05
+} -result 1
+
+test size-hand-settling {settling of a full-scale step is ln(510) time constants} -body {
+    within [size settling 255 10e3 2e-12 0] [expr {log(510) * 10e3 * 2e-12}] 1e-12
+} -result 1
+
+test size-hand-noise {noise of 25 kohm at 27 C over 12.8 kHz} -body {
+    within [size noise 25e3 27 12799] [expr {sqrt(4 * 1.380649e-23 * 300.15 * 25e3 * 12799)}] 1e-12
+} -result 1
+
+test size-hand-noise-value {the same noise is about 2.30 uV} -body {
+    format %.2f [expr {1e6 * [size noise 25e3 27 12799]}]
+} -result 2.30
+
+test size-chain {a load 64 times the input takes three stages of 4} -body {
+    lmap input [size chain 64e-15 1e-15 4] {format %.3g [expr {$input * 1e15}]}
+} -result {1 4 16}
+
+test size-chain-small {a load below the input takes one stage} -body {
+    llength [size chain 0.5e-15 1e-15 4]
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Monte Carlo factors
+# ------------------------------------------------------------------------------
+
+test size-mc-inl {the 90th percentile of the worst of 40 is 3.4 to 3.8 mid-scale spreads} -body {
+    set factors [size mcFactors 256 40 0.9 [dict get $spec sizing montecarlo seed] [dict get $spec sizing montecarlo sets]]
+    set inl [dict get $factors inl]
+    expr {$inl >= 3.4 && $inl <= 3.8 ? "inside" : $inl}
+} -result inside
+
+test size-mc-dnl {the DNL spread is the unit spread} -body {
+    set factors [size mcFactors 256 40 0.9 [dict get $spec sizing montecarlo seed] [dict get $spec sizing montecarlo sets]]
+    within [dict get $factors dnl] 1.0 0.05
+} -result 1
+
+test size-mc-median {the median worst of 40 lies below the 90th percentile} -body {
+    set factors [size mcFactors 256 40 0.9 1 40]
+    expr {[dict get $factors median] < [dict get $factors inl]}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Level shifter and latch
+# ------------------------------------------------------------------------------
+
+# A dict with drive currents at three points, given as {section temp n p}.
+proc driveDict {points} {
+    set result [dict create]
+    foreach point $points {
+        lassign $point section temp nmos pmos
+        dict set result coefficients idrive nfet_g5v0d10v5 1x0.5 $section $temp 1.6 3.6 $nmos
+        dict set result coefficients idriveLogic nfet_g5v0d10v5 1x0.5 $section $temp 1.6 3.6 [expr {3 * $nmos}]
+        dict set result coefficients idrive pfet_g5v0d10v5 1x0.5 $section $temp 1.6 3.6 $pmos
+    }
+    return $result
+}
+
+test size-shifter-least {the pull-down is sized on the least ratio in both orders} -body {
+    set points {{tt -40 100e-6 200e-6} {fs -40 60e-6 240e-6} {sf 100 150e-6 100e-6}}
+    set forward [size shifter [driveDict $points] [dict get $spec sizing]]
+    set backward [size shifter [driveDict [lreverse $points]] [dict get $spec sizing]]
+    list [dict get $forward pullDown width] [dict get $forward at] [expr {$forward eq $backward}]
+} -result {4 {fs -40 1.6 3.6} 1}
+
+test size-shifter-hand {the pull-down at the fs_cold ratio of the kit} -body {
+    set shifter [size shifter $char [dict get $spec sizing]]
+    set least [expr {[::ocodacsizer::char::value $char idrive nfet_g5v0d10v5 1x0.5 fs -40 1.6 3.6]
+            / [::ocodacsizer::char::value $char idrive pfet_g5v0d10v5 1x0.5 fs -40 1.6 3.6]}]
+    list [dict get $shifter at] [within [dict get $shifter pullDown width] [expr {2 * 0.5 / $least}] 0.01] \
+         [expr {[dict get $shifter achieved] >= 2}]
+} -result {{fs -40 1.6 3.6} 1 1}
+
+test size-latch-both {the latch takes the least and greatest logic ratio in both orders} -body {
+    set points {{tt -40 100e-6 200e-6} {fs -40 60e-6 240e-6} {sf 100 150e-6 100e-6}}
+    set forward [size latch [driveDict $points] [dict get $spec sizing]]
+    set backward [size latch [driveDict [lreverse $points]] [dict get $spec sizing]]
+    list [dict get $forward leastAt] [dict get $forward greatestAt] [expr {$forward eq $backward}]
+} -result {{fs -40 1.6 3.6} {sf 100 1.6 3.6} 1}
+
+test size-shifter-missing {a dict without PMOS drive currents fails} -body {
+    set partial [driveDict {{tt -40 100e-6 200e-6}}]
+    dict unset partial coefficients idrive pfet_g5v0d10v5
+    size shifter $partial [dict get $spec sizing]
+} -returnCodes error -match glob -result {characterisation has no idrive pfet_g5v0d10v5*}
+
+# ------------------------------------------------------------------------------
+# Unit choice
+# ------------------------------------------------------------------------------
+
+test size-unit-window {the chosen unit lies inside its window and meets the spread} -body {
+    set sized [sized]
+    set string [dict get $sized unit string]
+    list [expr {$string >= [dict get $sized window lower] && $string <= [dict get $sized window upper]}] \
+         [expr {[dict get $sized unit spread] <= [dict get $sized unit spreadLimit]}]
+} -result {1 1}
+
+test size-unit-above-window {the area-optimal unit lies above the window and is not picked} -body {
+    set sized [sized]
+    set optimal [dict get $sized areaOptimal]
+    list [dict get $optimal inWindow] [expr {[dict get $optimal area] < [dict get $sized unit area]}] \
+         [expr {[dict get $optimal width] != [dict get $sized unit width]}] \
+         [expr {[dict get $optimal string] > [dict get $sized window upper]}]
+} -result {0 1 1 1}
+
+test size-unit-tighter-inl {a tighter INL limit picks a larger unit} -body {
+    set tighter $spec
+    dict set tighter limits inl_mc max 0.4
+    set sizedTight [size size $tighter $char]
+    list [expr {[dict get $sizedTight unit area] > [dict get [sized] unit area]}] \
+         [expr {[dict get $sizedTight unit spread] < [dict get [sized] unit spread]}]
+} -result {1 1}
+
+test size-unit-corner-order {corners in the reverse order give the same sizing} -body {
+    set corners [dict get $spec corners]
+    set reversed [dict create]
+    foreach name [lreverse [dict keys $corners]] {
+        dict set reversed $name [dict get $corners $name]
+    }
+    set other [size size [dict replace $spec corners $reversed] $char]
+    list [expr {[dict get $other unit] eq [dict get [sized] unit]}] \
+         [expr {[dict get $other predictions] eq [dict get [sized] predictions]}]
+} -result {1 1}
+
+test size-predictions-meet {every binding prediction meets its limit with margin} -body {
+    set sized [sized]
+    set failing {}
+    dict for {name entry} [dict get $sized predictions] {
+        set value [dict get $entry value]
+        set limit [dict get $entry limit]
+        if {$limit eq ""} {
+            continue
+        }
+        set ok [expr {$name eq "psrr" ? $value >= $limit : $value <= $limit}]
+        if {!$ok} {
+            lappend failing $name
+        }
+    }
+    set failing
+} -result {}
+
+test size-noise-band {the noise band ends at the 25 Hz Nyquist bandwidth of the budget} -body {
+    package require ocodacsizer::budget
+    expr {[lindex [dict get $spec sizing noiseBand] 1] == [::ocodacsizer::budget::mode [::ocodacsizer::budget::compute] 25 nyquist]}
+} -result 1
+
+test size-empty-window {an iref limit that empties the window fails clearly} -body {
+    set starved $spec
+    dict set starved limits iref max 2
+    size size $starved $char
+} -returnCodes error -match glob -result {no switch width of * and no unit meets*}
+
+# ------------------------------------------------------------------------------
+# Specification and dict
+# ------------------------------------------------------------------------------
+
+foreach {name value message} {
+    irefFactor       0.999       {*irefFactor = '0.999' must be a number from 1 to 10}
+    settlingFactor   0.99        {*settlingFactor = '0.99'*}
+    psrrMargin       -0.1        {*psrrMargin = '-0.1'*}
+    dnlSigmas        0.99        {*dnlSigmas = '0.99'*}
+    inlPercentile    0.9991      {*inlPercentile = '0.9991'*}
+    fanout           1.49        {*fanout = '1.49'*}
+    pullUpWidth      0.41        {*pullUpWidth = '0.41'*}
+    load             -1e-15      {*load = '-1e-15'*}
+    busEdge          0           {*busEdge = '0'*}
+    shifterRatio     high        {*shifterRatio = 'high'*}
+    rippleBand       {100e3 1}   {*rippleBand = '100e3 1' must rise*}
+    noiseBand        {12800}     {*noiseBand = '12800' must be {low high}*}
+    montecarlo       {seed 1 sets 19} {*montecarlo sets must be*}
+    montecarlo       {sets 200}  {*montecarlo seed must be*}
+} {
+    test size-entry-$name-[string map {{ } _} $value] "sizing entry $name = $value fails" -body {
+        size entries [withEntry $name $value]
+    } -returnCodes error -match glob -result $message
+}
+
+test size-entry-missing {a missing sizing entry is named} -body {
+    set copy $spec
+    dict unset copy sizing fanout
+    size entries $copy
+} -returnCodes error -result {specification: sizing has no entry fanout}
+
+test size-entry-unknown {an unknown sizing entry is named} -body {
+    size entries [withEntry fanOut 4]
+} -returnCodes error -result {specification: sizing entry 'fanOut' is unknown}
+
+test size-entry-none {a specification without sizing entries fails} -body {
+    size entries [dict remove $spec sizing]
+} -returnCodes error -result {specification: no entry sizing}
+
+test size-entry-garbled {sizing entries that are no dictionary fail} -body {
+    size entries [dict replace $spec sizing {load}]
+} -returnCodes error -result {specification: sizing is not a dictionary}
+
+test size-wiring-share {a wiring share that takes the whole INL row fails} -body {
+    set copy [withEntry inlWiring 0.5]
+    size limits $copy [size entries $copy]
+} -returnCodes error -match glob -result {*inlWiring leaves nothing of the inl_mc row*}
+
+test size-feedthrough-shares {feed-through shares above the row fail} -body {
+    set copy [withEntry feedthroughBounce 0.21]
+    size limits $copy [size entries $copy]
+} -returnCodes error -result {specification: feed-through shares exceed the feedthrough row}
+
+test size-limits-row {limits without the psrr row fail} -body {
+    set copy $spec
+    dict unset copy limits psrr
+    size limits $copy [size entries $copy]
+} -returnCodes error -result {specification: limits have no row psrr with a min}
+
+test size-char-corner {a dict without a corner of the specification fails} -body {
+    set partial $char
+    dict unset partial corners sf_hot
+    size size $spec $partial
+} -returnCodes error -result {characterisation has no corner sf_hot of the specification (make char)}
+
+test size-char-coefficient {a dict without the mismatch terms fails} -body {
+    set partial $char
+    dict unset partial coefficients amatch
+    size size $spec $partial
+} -returnCodes error -match glob -result {characterisation has no amatch res_high_po body tt*}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+test size-cli-char-missing {size with a missing coefficient file fails and keeps the earlier sizing} -body {
+    set out [file join [scratchDir] rdac8]
+    file mkdir $out
+    ::ocodacsizer::output::writeText [file join $out sizing.tcl] "set sizing {earlier}\n"
+    lassign [runTool size -char [file join $::projectRoot tests cases char_absent.tcl] -out $out] code output errors
+    set same [expr {[ReadFile [file join $out sizing.tcl]] eq "set sizing {earlier}\n"}]
+    set stages [glob -nocomplain -tails -directory [file dirname $out] *.stage*]
+    file delete -force [file dirname $out]
+    list $code [llength [split [string trimright $errors \n] \n]] $same $stages [string match "*char_absent.tcl not found*" $errors]
+} -result {1 1 1 {} 1}
+
+test size-cli-garbled-char {size with a garbled coefficient file fails} -body {
+    set out [file join [scratchDir] rdac8]
+    lassign [runTool size -char [file join $::projectRoot tests cases char_garbled.tcl] -out $out] code output errors
+    file delete -force [file dirname $out]
+    list $code [string match "*char_garbled.tcl:*" $errors]
+} -result {1 1}
+
+cleanupTests

@@ -51,8 +51,15 @@ The tool takes a command and its options:
                                   [-share F] [-jitterbits N] [-dict]
     tclsh bin/ocodacsizer characterise [-spec specs/rdac8.tcl] [-out build/char] [-j N]
     tclsh bin/ocodacsizer netlist [-spec specs/rdac8.tcl] [-out build/rdac8]
+                                  [-sizing build/rdac8/sizing.tcl]
     tclsh bin/ocodacsizer layout  [-spec specs/rdac8.tcl] [-out build/rdac8]
+                                  [-sizing build/rdac8/sizing.tcl]
     tclsh bin/ocodacsizer benches [-spec specs/rdac8.tcl] [-out build/rdac8]
+                                  [-sizing build/rdac8/sizing.tcl]
+
+`netlist`, `layout` and `benches` take the width and length of the unit
+resistor from the sizing file given by `-sizing`, by default
+build/NAME/sizing.tcl for the specification named NAME, independent of `-out`.
 
 `characterise` measures every device coefficient of the kit in ngspice at
 the locked corners and writes build/char/KIT.tcl (doc/characterisation.rst).
