@@ -41,11 +41,14 @@ one operating point gives the spread of one size.
        of 0 V, 0.5 V and 1.0 V.
    * - switch_cap.sp
      - Gate capacitance of a closed switch and drain capacitance of an open
-       one, per um of width, from an AC run at 1 MHz.
+       one at every switch width, per um of width, from an AC run at 1 MHz,
+       and the gate capacitance of the nfet_01v8 and pfet_01v8 input devices
+       closed by VCCD.
    * - drive.sp
-     - Drive currents of the level shifter and of its input inverter at both
-       temperature ends (-40 C and 100 C), both VCCD ends (1.6 V and 1.95 V)
-       and both VDDA ends (3.0 V and 3.6 V).
+     - Drive currents of the level shifter, of its input inverter and of an
+       nfet_g5v0d10v5 in VDDA logic at both temperature ends (-40 C and
+       100 C), both VCCD ends (1.6 V and 1.95 V) and both VDDA ends (3.0 V
+       and 3.6 V).
 
 The switch decks run twice in each corner run, with the gates at the
 corner's VDDA and at 3.3 V. Runs go side by side, up to ``-j`` of them

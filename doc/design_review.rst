@@ -6,11 +6,12 @@ The rdac8 plan and specification were read for faults, R1 to R9 before
 design work began, R10 and R11 in a second reading, R12 against the landed
 string and R13 to R15 in a reading of the fixes made for R10 to R12. Each
 fault found is kept here with the case in which the plan fails, the change
-that removes it and the test or run that will show it removed. So far only
-the resistor string cell rdac8_string has been built, with its netlist and
-layout generators and their tcltests, and it passes DRC, LVS and extraction
-in sign-off. Of the covering tests and runs only that of R12 exists. Each of
-the others stands as a row of signoff/pending.
+that removes it and the test or run that will show it removed. So far the
+resistor string cell rdac8_string, the characterisation and the sizing
+have been built. The string passes DRC, LVS and extraction in sign-off with
+the unit that the sizing picks. The covering test of R12 exists, and the
+sizing tests cover part of R2, R3 and R6. Everything else that covers a
+finding stands as a row of signoff/pending.
 
 1 Findings
 ----------
@@ -37,7 +38,8 @@ come from its tcltests.
      - The leaf lines of each tree are gated with its row select. The prediction sums every
        closed gate, weighted by its transfer resistance.
      - psrr row at every corner and a tcltest of the rejection prediction against an AC run
-       of the schematic. Not built yet (project:review:R1).
+       of the schematic. The prediction exists (tcltest size-hand-ripple holds it against a
+       hand sum). The AC run and the row are not built yet (project:review:R1).
    * - R2 No upper bound on the string resistance
      - The head term of the mismatch model favours a narrow, long unit. The smallest area is
        reached at 0.35 um by 5.3 um (6.3 kohm, 1.6 Mohm in all), which settles at mid-scale in
@@ -45,8 +47,9 @@ come from its tcltests.
      - Serious
      - A resistance window is set first, bounded below by the reference current at ff_cold and
        above by rejection and mid-scale settling at ss_hot. The smallest unit inside it is used.
-     - A sizing tcltest whose area-optimal unit lies above the window and must be rejected,
-       with the psrr and settling_mid rows. Not built yet (project:review:R2).
+     - A sizing tcltest whose area-optimal unit lies above the window and must be rejected
+       (size-unit-above-window, passing), with the psrr and settling_mid rows, which are not
+       built yet (project:review:R2).
    * - R3 Three sigma is the median worst INL of 40 samples
      - The worst INL of a string is the peak of a Brownian bridge. Over 40 samples its median
        is 3.0 and its 90th percentile 3.55 times the mid-scale spread. A unit sized at 3 sigma
@@ -56,7 +59,8 @@ come from its tcltests.
      - INL is sized at the 90th percentile of the worst of 40 (about 3.6 times the spread),
        from a Monte Carlo of the string run by the tool. DNL keeps 4.5 sigma.
      - inl_mc row and a tcltest of the predicted DNL spread against a mismatch run of the
-       schematic. Not built yet (project:review:R3).
+       schematic. The factors are computed by the sizing and held by size-mc-inl (3.4 to
+       3.8). The row and the mismatch run are not built yet (project:review:R3).
    * - R4 Settling predicted at mid-scale but specified at full scale
      - The planned formula uses R_total/4, while the binding steps end at code 255 (about one
        unit and five switches) or code 0 (five switches). At tt it predicts 0.83 us against
@@ -66,7 +70,8 @@ come from its tcltests.
      - Rising, falling and mid-scale steps each get a prediction from the Thevenin resistance
        at the end code and R_on at that tap voltage.
      - settling and settling_mid rows and a tcltest per edge against a transient of the
-       schematic. Not built yet (project:review:R4).
+       schematic. The sizing predicts each edge. The rows and the transients are not built
+       yet (project:review:R4).
    * - R5 Latched code undefined in operating-point benches
      - With LOAD low every latch is bistable and an operating point has no history. A
        thick-oxide latch settled the same way for D = 0 and D = 3.3 V, so a ripple bench meant
@@ -87,7 +92,8 @@ come from its tcltests.
        VDDA 3.0 V, VCCD 1.95 V). The pull-down is sized on the least ratio over
        every process section, temperature and supply in the characterisation dict.
      - Every row at fs_cold and a tcltest of the ratio selection with unequal values in both
-       orders. Not built yet (project:review:R6).
+       orders. The selection test passes (size-shifter-least). The rows at fs_cold are not
+       built yet (project:review:R6).
    * - R7 CI time met only on 8 cores
      - Over 70 ngspice processes at about 8 s of model loading each, 45 linearity runs, the
        transients, extraction and three fault rebuilds take about 76 min on 2 cores, against
@@ -175,8 +181,9 @@ come from its tcltests.
        0.2 LSB for bounce, the bounce predicted from the measured switching charge. The gate
        drivers of the trees and row switches run from an RC-filtered branch of VDDA where the
        prediction exceeds its share.
-     - feedthrough row and a tcltest of the bounce prediction against the bench. Not built yet
-       (project:review:R15_supply_bounce).
+     - feedthrough row and a tcltest of the bounce prediction against the bench. The sizing
+       predicts the bounce from characterised capacitances. The bench, the measured switching
+       charge and the test are not built yet (project:review:R15_supply_bounce).
 
 2 Closing a row
 ---------------

@@ -58,8 +58,9 @@ top cell.
 2 Unit and array
 ----------------
 
-The unit and the array have the following sizes. The unit is a provisional
-input of specs/rdac8.tcl until the sizing module chooses it.
+The unit and the array have the following sizes. The unit is the one that
+the sizing picks (doc/sizing.rst) and that build/rdac8/sizing.tcl hands to
+the netlist and layout generators.
 
 .. list-table::
    :header-rows: 1
@@ -72,19 +73,19 @@ input of specs/rdac8.tcl until the sizing module chooses it.
      - sky130_fd_pr__res_high_po_2p85
      -
    * - unit drawn width by length
-     - 2.85 by 2.0
+     - 2.85 by 1.69
      - um
    * - unit outline with contact heads
-     - 2.85 by 6.16
+     - 2.85 by 5.85
      - um
    * - unit pitch, across and along
-     - 3.33 by 7.16
+     - 3.33 by 6.85
      - um
    * - sites, dummies included
      - 18 by 18
      -
    * - substrate ring outline
-     - 73.46 by 132.48
+     - 73.46 by 126.90
      - um
    * - jumper tracks, left and right
      - 2 and 2

@@ -80,4 +80,15 @@ test stringdc-resistance {the string measures 300 to 450 ohm a unit} -body {
     expr {$total > 256 * 300 && $total < 256 * 450 ? "inside" : [format "%.0f ohm" $total]}
 } -result inside
 
+# The sizing's unit resistance is a line fit over three lengths, so the
+# 2.85 um by 2.0 um string of the test unit checks it at one point.
+test stringdc-sizing-unit {the sizing's string resistance against the simulated string} -body {
+    package require ocodacsizer::char
+    package require ocodacsizer::size
+    set char [::ocodacsizer::char::load [file join $::projectRoot build char sky130A.tcl]]
+    set predicted [expr {256 * [::ocodacsizer::size::unitResistance $char 2.85 2.0 tt]}]
+    set simulated [expr {1.0 / abs([dict get $::values i(vrefh)])}]
+    expr {abs($predicted / $simulated - 1) < 0.005 ? "within 0.5 %" : [format "%.0f against %.0f ohm" $predicted $simulated]}
+} -result {within 0.5 %}
+
 cleanupTests

@@ -8,11 +8,12 @@ scripts that draw the layout with Magic's own device generators for the kit.
 The first block is rdac8, an 8-bit resistor-string DAC that spans 0 V to
 1.0 V from the 1.0 V front-end reference of a low-power accelerometer
 interface. Its code comes from a 1.8 V sky130_fd_sc_hd bus and its switches
-run from the 3.0 V to 3.6 V VDDA rail. This release builds the resistor
-string `rdac8_string`: 256 res_high_po units in 16 interleaved rows of 16,
-with dummy units at the row ends, a dummy row above and below, and a VSS
-substrate ring. Everything else of rdac8, and the next blocks, is listed in
-`signoff/pending`.
+run from the 3.0 V to 3.6 V VDDA rail. This release measures the kit's
+device coefficients in ngspice, sizes the whole DAC from them, and builds
+the resistor string `rdac8_string` with the unit that the sizing picks: 256
+res_high_po units in 16 interleaved rows of 16, with dummy units at the row
+ends, a dummy row above and below, and a VSS substrate ring. Everything else
+of rdac8, and the next blocks, is listed in `signoff/pending`.
 
 ## 1 Tools
 
@@ -38,7 +39,7 @@ The following tools must be on the PATH.
 
 On a fresh machine, from the project's root:
 
-    make          # characterisation, netlist, layout and benches of the default specification
+    make          # characterisation, sizing, netlist, layout and benches
     make test     # the above, the tcltest suite, then signoff run signoff/rdac8.toml
 
 `make test` fails when a test fails or when `signoff run` fails.
@@ -50,12 +51,19 @@ The tool takes a command and its options:
     tclsh bin/ocodacsizer budget  [-range V] [-bits N] [-bandwidths LIST] [-nyquist LIST]
                                   [-share F] [-jitterbits N] [-dict]
     tclsh bin/ocodacsizer characterise [-spec specs/rdac8.tcl] [-out build/char] [-j N]
+    tclsh bin/ocodacsizer size    [-spec specs/rdac8.tcl] [-out build/rdac8]
+                                  [-char build/char/sky130A.tcl]
     tclsh bin/ocodacsizer netlist [-spec specs/rdac8.tcl] [-out build/rdac8]
                                   [-sizing build/rdac8/sizing.tcl]
     tclsh bin/ocodacsizer layout  [-spec specs/rdac8.tcl] [-out build/rdac8]
                                   [-sizing build/rdac8/sizing.tcl]
     tclsh bin/ocodacsizer benches [-spec specs/rdac8.tcl] [-out build/rdac8]
                                   [-sizing build/rdac8/sizing.tcl]
+
+`size` reads the specification and the coefficient file and writes
+build/NAME/sizing.tcl with every chosen size and every predicted figure,
+each with its equation and inputs (doc/sizing.rst). The margins and design
+entries of the sizing are the `sizing` entries of the specification.
 
 `netlist`, `layout` and `benches` take the width and length of the unit
 resistor from the sizing file given by `-sizing`, by default
@@ -83,11 +91,11 @@ The folders hold the following.
 | Path | Contents |
 |------|----------|
 | bin/ocodacsizer | command-line entry |
-| lib/ | Tcl packages: budget, char, spicerun, toml, spec, strplan, netlist, layout, bench, output |
+| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, layout, bench, output |
 | char/ | characterisation decks (SPICE with ngspice control scripts) |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | the reference budget, the characterisation, the string's datasheet and the design review table |
+| doc/ | the reference budget, the characterisation, the sizing report, the string's datasheet, the design review table and the generators of their tables |
 | tests/ | tcltest suite, cases/, fixtures/, faults/ |
 | build/ | everything generated; never committed |
 
