@@ -20,20 +20,7 @@ proc value {args} {
     return [::ocodacsizer::char::value $::char {*}$args]
 }
 
-proc table {widths header rows} {
-    puts ".. list-table::"
-    puts "   :header-rows: 1"
-    puts "   :widths: $widths"
-    puts ""
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            puts [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    puts ""
-}
+source [file join $root doc rst.tcl]
 
 # ------------------------------------------------------------------------------
 # Resistor

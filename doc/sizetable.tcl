@@ -16,20 +16,7 @@ if {[catch {::ocodacsizer::spec::loadSizing $path} sizing]} {
     exit 1
 }
 
-proc table {widths header rows} {
-    puts ".. list-table::"
-    puts "   :header-rows: 1"
-    puts "   :widths: $widths"
-    puts ""
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            puts [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    puts ""
-}
+source [file join $root doc rst.tcl]
 
 proc point {where} {
     lassign $where section temp vccd vdda

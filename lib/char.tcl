@@ -584,30 +584,9 @@ proc ::ocodacsizer::char::write {path spec stamp coefficients} {
     close $channel
 }
 
-# Reads a coefficient file in a safe interpreter and returns its dictionary.
+# Reads a coefficient file and returns its dictionary.
 proc ::ocodacsizer::char::load {path} {
-    if {![file isfile $path]} {
-        error "characterisation file $path not found (make char writes it)"
-    }
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    set sandbox [interp create -safe]
-    try {
-        $sandbox eval $text
-        if {![$sandbox eval {info exists char}]} {
-            error "sets no variable char"
-        }
-        set char [$sandbox eval {set char}]
-    } on error {message} {
-        error "characterisation file $path: [lindex [split $message \n] 0]"
-    } finally {
-        interp delete $sandbox
-    }
-    if {[catch {dict size $char}]} {
-        error "characterisation file $path: char is not a dictionary"
-    }
+    set char [::ocodacsizer::spec::readDictionary $path char "characterisation file" " (make char writes it)"]
     foreach key {stamp corners ends coefficients} {
         if {![dict exists $char $key]} {
             error "characterisation file $path: no entry $key"

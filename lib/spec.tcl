@@ -7,7 +7,7 @@ package require ocodacsizer::toml
 package provide ocodacsizer::spec 1.0
 
 namespace eval ::ocodacsizer::spec {
-    namespace export load loadSizing withUnit
+    namespace export load loadSizing withUnit readDictionary
 
     # res_high_po drawn widths (um) and their model suffixes
     variable drawnWidths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
@@ -23,33 +23,39 @@ namespace eval ::ocodacsizer::spec {
 # Loading
 # ------------------------------------------------------------------------------
 
-# Reads a specification file in a safe interpreter, checks it, and returns the
-# dictionary with the locked limits and corners added.
-proc ::ocodacsizer::spec::load {path root} {
+# Reads one dictionary variable from a Tcl file in a safe interpreter. what
+# names the file in errors, missing is added to the not-found error.
+proc ::ocodacsizer::spec::readDictionary {path variable what {missing ""}} {
     if {![file isfile $path]} {
-        error "specification file $path not found"
+        error "$what $path not found$missing"
     }
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
 
     set sandbox [interp create -safe]
     try {
         $sandbox eval $text
-        if {![$sandbox eval {info exists spec}]} {
-            error "sets no variable spec"
+        if {![$sandbox eval [list info exists $variable]]} {
+            error "sets no variable $variable"
         }
-        set spec [$sandbox eval {set spec}]
+        set value [$sandbox eval [list set $variable]]
     } on error {message} {
-        error "specification file $path: [lindex [split $message \n] 0]"
+        error "$what $path: [lindex [split $message \n] 0]"
     } finally {
         interp delete $sandbox
     }
-    if {[catch {dict size $spec}]} {
-        error "specification file $path: spec is not a dictionary"
+    if {[catch {dict size $value}]} {
+        error "$what $path: $variable is not a dictionary"
     }
+    return $value
+}
 
-    return [Check $spec $path $root]
+# Reads a specification file, checks it, and returns the dictionary with the
+# locked limits and corners added.
+proc ::ocodacsizer::spec::load {path root} {
+    return [Check [readDictionary $path spec "specification file"] $path $root]
 }
 
 proc ::ocodacsizer::spec::Check {spec path root} {
@@ -112,30 +118,9 @@ proc ::ocodacsizer::spec::CheckKit {kit path} {
 # Unit resistor
 # ------------------------------------------------------------------------------
 
-# Reads a sizing file in a safe interpreter and returns its dictionary.
+# Reads a sizing file and returns its dictionary.
 proc ::ocodacsizer::spec::loadSizing {path} {
-    if {![file isfile $path]} {
-        error "sizing file $path not found (ocodacsizer size writes it)"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set sandbox [interp create -safe]
-    try {
-        $sandbox eval $text
-        if {![$sandbox eval {info exists sizing}]} {
-            error "sets no variable sizing"
-        }
-        set sizing [$sandbox eval {set sizing}]
-    } on error {message} {
-        error "sizing file $path: [lindex [split $message \n] 0]"
-    } finally {
-        interp delete $sandbox
-    }
-    if {[catch {dict size $sizing}]} {
-        error "sizing file $path: sizing is not a dictionary"
-    }
+    set sizing [readDictionary $path sizing "sizing file" " (ocodacsizer size writes it)"]
     if {![dict exists $sizing unit]} {
         error "sizing file $path: no entry unit"
     }
