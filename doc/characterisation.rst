@@ -63,7 +63,8 @@ earlier coefficient file stays as it was.
 --------------------
 
 The tables below were printed by ``tclsh doc/chartable.tcl`` from the file
-that ``make char`` wrote at commit fdbd5fb on 2026-12-19. Sheet and head
+that ``make char`` wrote at commit fdbd5fb on 2026-12-19. The CI run of
+commit da83073, whose decks measure more devices, printed the same tables. Sheet and head
 resistance are at tt. The body columns give the body resistance at ss_hot
 and ff_cold over that at tt, and the spread is that of one unit of 2 um
 length.
@@ -173,9 +174,9 @@ so the level-shifter corner is fs_cold.
 3 Cost
 ------
 
-At commit fdbd5fb on this machine the 20 runs took 44 s of user time and
-4 s of system time in all (under one core-minute), 8.7 s of wall time on 8
-cores and 26.6 s under ``taskset -c 0,1``, where ``-j`` defaults to the 2
+At commit 49e48a6 on this machine the 20 runs took 48 s of user time and
+5 s of system time in all (under one core-minute), 10.2 s of wall time on 8
+cores and 29.7 s under ``taskset -c 0,1``, where ``-j`` defaults to the 2
 cores left.
 
 4 Checks

@@ -100,7 +100,8 @@ and R-C extraction pass. The DC bench string_dc then runs on the extracted
 netlist at every corner. It drives VREFH with 1.0 V and compares the string
 with a string of plain kit units in the same deck, so the wiring resistance
 is the difference of the two. The figures below come from the run of
-``.ci/run`` on a clean clone of commit ec0ebca on 2026-12-19.
+``.ci/run`` on a clean clone of commit da83073 on 2026-12-19, with the unit
+of 2.85 um by 1.69 um that the sizing picked.
 
 .. list-table::
    :header-rows: 1
@@ -114,40 +115,40 @@ is the difference of the two. The figures below come from the run of
      - Step error (LSB)
      - Tap error (LSB)
    * - tt
-     - 10.23
-     - 97.76
-     - 2777
-     - 2.92
-     - 0.0072
-     - 0.0072
+     - 11.27
+     - 88.72
+     - 2776
+     - 3.23
+     - 0.0078
+     - 0.0079
    * - ss_hot
-     - 8.82
-     - 113.34
-     - 2777
-     - 2.51
-     - 0.0062
-     - 0.0062
+     - 9.74
+     - 102.64
+     - 2776
+     - 2.78
+     - 0.0068
+     - 0.0068
    * - ff_cold
-     - 12.03
-     - 83.11
-     - 2777
-     - 3.46
-     - 0.0084
-     - 0.0084
+     - 13.23
+     - 75.60
+     - 2776
+     - 3.81
+     - 0.0092
+     - 0.0092
    * - fs_cold
-     - 10.43
-     - 95.89
-     - 2777
-     - 2.98
-     - 0.0073
-     - 0.0073
+     - 11.48
+     - 87.11
+     - 2776
+     - 3.29
+     - 0.0080
+     - 0.0080
    * - sf_hot
-     - 9.94
-     - 100.61
-     - 2777
-     - 2.84
-     - 0.0070
-     - 0.0070
+     - 10.97
+     - 91.18
+     - 2776
+     - 3.14
+     - 0.0076
+     - 0.0077
 
 Step error is the greatest error of a tap step against VREFH/256, and tap
 error the greatest error of a tap against k/256 of VREFH. The project's own
@@ -158,10 +159,13 @@ at every corner. Most of it, about 5.3 ohm at each end of a unit, lies between
 the unit's body and its metal 1 strap. It is the same for every unit, so it
 moves the string resistance but hardly the steps. The greatest step errors
 lie at the 15 steps that carry a row jumper (taps 15 to 16, 31 to 32 and so
-on).
+on), as an operating point at tt of the netlist that ``signoff extract``
+wrote at commit 49e48a6, whose layout is that of da83073, shows.
 
-The area of the cell as LVS reports it is 9784 um2, and its wiring
-capacitance from extraction is 489 fF.
+The area of the cell as LVS reports it is 9372 um2, and its wiring
+capacitance from extraction is 486 fF. The sizing predicted 13.73 uA at
+ff_cold from the kit units alone, and the extracted string draws 13.23 uA
+there with 3.8 % of wiring added.
 
 4 Limits of this release
 ------------------------
