@@ -41,12 +41,18 @@ set rows [list \
     [list "latch pass NMOS" [size [dict get $sizing latch passN]] [format "least ratio %.3f at %s" [dict get $sizing latch leastRatio] [point [dict get $sizing latch leastAt]]]] \
     [list "latch pass PMOS" [size [dict get $sizing latch passP]] [format "greatest ratio %.3f at %s" [dict get $sizing latch greatestRatio] [point [dict get $sizing latch greatestAt]]]] \
     [list "latch keepers" [size [dict get $sizing latch keeperN]] ""]]
+foreach gate {decoder gating} name {"decoder NAND4" "leaf gating NAND2"} {
+    set widths [dict get $sizing gates $gate]
+    lappend rows [list "$name, NMOS and PMOS" "[dict get $widths nmos]/[dict get $widths pmos] by 0.5" ""]
+}
 dict for {line driver} [dict get $sizing drivers] {
     lappend rows [list "$line driver, NMOS and PMOS per stage" \
         [join [lmap stage [dict get $driver stages] {join $stage /}] ", "] \
         [format "%.1f fF load" [expr {1e15 * [dict get $driver load]}]]]
 }
 table "34 26 40" {"Device" "W by L (um)" "Note"} $rows
+puts [format "PMOS are %s times the NMOS width in VDDA logic, from the typical drive currents." [dict get $sizing logicRatio]]
+puts ""
 
 # ------------------------------------------------------------------------------
 # Window

@@ -388,6 +388,21 @@ proc ::ocodacsizer::size::Ratios {char upper lower} {
     return $pairs
 }
 
+# PMOS to NMOS width ratio of VDDA logic: the mean ratio of NMOS to PMOS
+# current over the typical section's points.
+proc ::ocodacsizer::size::Beta {char} {
+    set ratios [Ratios $char {idriveLogic nfet_g5v0d10v5 1x0.5} {idrive pfet_g5v0d10v5 1x0.5}]
+    set typical [lsearch -all -inline -index 0 -glob $ratios "tt *"]
+    if {![llength $typical]} {
+        error "characterisation has no drive currents of section tt"
+    }
+    set sum 0.0
+    foreach pair $typical {
+        set sum [expr {$sum + [lindex $pair 1]}]
+    }
+    return [expr {$sum / [llength $typical]}]
+}
+
 # Level shifter: the pull-down is sized on the least ratio of NMOS current
 # at VCCD to PMOS current at VDDA over every point of the dict.
 proc ::ocodacsizer::size::shifter {char entries} {
@@ -537,6 +552,7 @@ proc ::ocodacsizer::size::Nearest {value ends} {
 
 proc ::ocodacsizer::size::LogicDelay {spec char entries shifter chainStages} {
     set result [dict create]
+    set beta [Beta $char]
     set ends [dict get $char ends]
     dict for {corner setting} [dict get $spec corners] {
         set section [dict get $setting process]
@@ -559,7 +575,7 @@ proc ::ocodacsizer::size::LogicDelay {spec char entries shifter chainStages} {
         set weakest [expr {min($nLogic, $pLogic)}]
         set loads [concat [lrange $chainStages 1 end] [list [expr {[lindex $chainStages end] * [dict get $entries fanout]}]]]
         foreach input $chainStages next $loads {
-            set width [expr {$input / (2 * $cgate)}]
+            set width [expr {$input / ((1 + $beta) * $cgate)}]
             set delay [expr {$delay + $next * $vdda / 2 / ($width * $weakest)}]
         }
         dict set result $corner $delay
@@ -594,7 +610,16 @@ proc ::ocodacsizer::size::size {spec char} {
     set shifter [shifter $char $entries]
     set latch [latch $char $entries]
     set cgate [::ocodacsizer::char::value $char cgate nfet_g5v0d10v5 1x0.5 tt [dict get $spec corners tt vdd]]
-    set inputCap [expr {2 * [dict get $entries minimumWidth] * $cgate}]
+    set beta [Beta $char]
+    set minimum [dict get $entries minimumWidth]
+    set inputCap [expr {(1 + $beta) * $minimum * $cgate}]
+
+    # decoder NAND4 and gating NAND2, stacks widened by their height
+    set gates [dict create \
+        decoder [dict create nmos [Grid [expr {4 * $minimum}] 0.01] pmos [Grid [expr {$beta * $minimum}] 0.01]] \
+        gating [dict create nmos [Grid [expr {2 * $minimum}] 0.01] pmos [Grid [expr {$beta * $minimum}] 0.01]]]
+    set decoderInput [expr {(4 + $beta) * $minimum * $cgate}]
+    set gatingInput [expr {(2 + $beta) * $minimum * $cgate}]
 
     # switch widths, smallest first
     set switchWidths [lsort -real [lmap size [dict keys [dict get $char coefficients ron nfet_g5v0d10v5]] {
@@ -607,7 +632,9 @@ proc ::ocodacsizer::size::size {spec char} {
         set loads [dict create \
             leaf [expr {$columns / 2 * $switchWidth * $cgate}] \
             column [expr {$rows * $columns / 4 * $switchWidth * $cgate}] \
-            row [expr {$switchWidth * $cgate + 2 * $inputCap}]]
+            row [expr {$switchWidth * $cgate + 2 * $gatingInput}] \
+            address [expr {$rows / 2 * $decoderInput}] \
+            leafAddress [expr {$rows * $gatingInput}]]
         set chainStages [chain [dict get $loads column] $inputCap [dict get $entries fanout]]
         set delays [LogicDelay $spec $char $entries $shifter $chainStages]
 
@@ -667,6 +694,8 @@ proc ::ocodacsizer::size::size {spec char} {
     if {$chosen eq ""} {
         error "no switch width of [join $switchWidths {, }] um and no unit meets the spread limit of [format %.4f $spreadLimit] inside the resistance window at every corner"
     }
+    dict set chosen beta $beta
+    dict set chosen gates $gates
     return [Report $spec $char $entries $limits $montecarlo $spreadLimit $dnlSpread $inlSpread $shifter $latch $cgate $inputCap $chosen $tried]
 }
 
@@ -785,8 +814,8 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
     dict for {line load} [dict get $chosen loads] {
         set stages [chain $load $inputCap [dict get $entries fanout]]
         dict set drivers $line [dict create load $load stages [lmap input $stages {
-            set nmos [Grid [expr {max([dict get $entries minimumWidth], $input / (3 * $cgate))}] 0.01]
-            list $nmos [Grid [expr {2 * $nmos}] 0.01]
+            set nmos [Grid [expr {max([dict get $entries minimumWidth], $input / ((1 + [dict get $chosen beta]) * $cgate))}] 0.01]
+            list $nmos [Grid [expr {[dict get $chosen beta] * $nmos}] 0.01]
         }]]
     }
 
@@ -803,7 +832,8 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
                 area [format %.6g [dict get $optimal spreadArea]] inWindow [expr {$optimalLength <= [dict get $optimal upperLength] + 1e-9}]] \
         candidates [dict get $tried $switchWidth] \
         montecarlo $montecarlo \
-        shifter $shifter latch $latch drivers $drivers \
+        shifter $shifter latch $latch drivers $drivers gates [dict get $chosen gates] \
+        logicRatio [format %.4g [dict get $chosen beta]] \
         filteredGateSupply [expr {$bounce > [dict get $entries feedthroughBounce]}] \
         predictions $predictions \
         corners $figures]

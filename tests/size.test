@@ -281,6 +281,56 @@ test size-noise-band {the noise band ends at the 25 Hz Nyquist bandwidth of the 
     expr {[lindex [dict get $spec sizing noiseBand] 1] == [::ocodacsizer::budget::mode [::ocodacsizer::budget::compute] 25 nyquist]}
 } -result 1
 
+# The chosen design as the checks take it.
+proc chosenDesign {sized} {
+    set delays [dict create]
+    dict for {corner figures} [dict get $sized corners] {
+        dict set delays $corner [dict get $figures delay]
+    }
+    return [dict create width [dict get $sized unit width] length [dict get $sized unit length] \
+            switchWidth [dict get $sized switch width] logicDelay $delays]
+}
+
+# Worst of a figure of the chosen design over the corners
+proc worst {mode name} {
+    set pairs {}
+    dict for {corner figures} [dict get [sized] corners] {
+        lappend pairs [list $corner [dict get $figures $name]]
+    }
+    return [lindex [size pick $mode $pairs] 1]
+}
+
+# Checks of the chosen design with one limit set at the edge and just past
+proc edgeChecks {limit value past} {
+    set entries [size entries $::spec]
+    set limits [size limits $::spec $entries]
+    set design [chosenDesign [sized]]
+    dict set limits $limit $value
+    set atEdge [::ocodacsizer::size::Checks $::spec $::char $entries $limits $design]
+    dict set limits $limit $past
+    list $atEdge [::ocodacsizer::size::Checks $::spec $::char $entries $limits $design]
+}
+
+test size-edge-iref {the chosen unit meets iref at its edge and fails just past it} -body {
+    set edge [expr {[worst greatest iref] * [dict get $spec sizing irefFactor]}]
+    edgeChecks iref $edge [expr {$edge * (1 - 1e-6)}]
+} -result {{1 1} {0 1}}
+
+test size-edge-psrr {the chosen design meets psrr at its edge and fails just past it} -body {
+    set edge [expr {[worst least psrr] - [dict get $spec sizing psrrMargin]}]
+    edgeChecks psrr $edge [expr {$edge + 1e-6}]
+} -result {{1 1} {1 0}}
+
+test size-edge-settling {the chosen design meets settling at its edge and fails just past it} -body {
+    set edge [expr {[worst greatest rise] * [dict get $spec sizing settlingFactor]}]
+    edgeChecks settling $edge [expr {$edge * (1 - 1e-6)}]
+} -result {{1 1} {1 0}}
+
+test size-edge-settling-mid {the chosen design meets settling_mid at its edge and fails just past it} -body {
+    set edge [expr {[worst greatest mid] * [dict get $spec sizing settlingFactor]}]
+    edgeChecks settlingMid $edge [expr {$edge * (1 - 1e-6)}]
+} -result {{1 1} {1 0}}
+
 test size-empty-window {an iref limit that empties the window fails clearly} -body {
     set starved $spec
     dict set starved limits iref max 2
