@@ -46,24 +46,23 @@ allowance and the junctions of the path, with the logic delay added.
 The level-shifter pull-down is sized on the least ratio of NMOS current at
 VCCD to PMOS current at VDDA over all five process sections, both
 temperature ends and both supply ends. The latch pass devices take the
-least and the greatest logic ratio. Decoder, gating and column drivers are
-chains of fan-out ``fanout`` from a minimum inverter to their measured
-gate loads.
+least and the greatest logic ratio. The decoder is a NAND4 and the leaf
+gating a NAND2 per row, their NMOS widened by the height of the stack.
+Decoder, gating, address and column drivers are chains of fan-out
+``fanout`` from a minimum inverter to their measured gate loads, and every
+PMOS of VDDA logic is as much wider than its NMOS as the measured typical
+currents ask.
 
 2 Sizes
 -------
 
 The tables below were printed by ``tclsh doc/sizetable.tcl`` from the file
-that ``make size`` wrote at commit a68a0d5 on 2026-12-19, from the
+that ``make size`` wrote at commit 831f794 on 2026-12-19, from the
 characterisation of the same commit.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 26 40
-
-The window below is for the chosen switch width and unit width. The unit of
-least area that meets the spread alone is a narrow, long one far above the
-window, so it is not picked.
 
    * - Device
      - W by L (um)
@@ -89,15 +88,33 @@ window, so it is not picked.
    * - latch keepers
      - 0.42 by 0.5
      - 
+   * - decoder NAND4, NMOS and PMOS
+     - 1.68/0.91 by 0.5
+     - 
+   * - leaf gating NAND2, NMOS and PMOS
+     - 0.84/0.91 by 0.5
+     - 
    * - leaf driver, NMOS and PMOS per stage
-     - 0.42/0.84, 0.62/1.24
+     - 0.42/0.91
      - 6.8 fF load
    * - column driver, NMOS and PMOS per stage
-     - 0.42/0.84, 0.95/1.9, 3.18/6.36
+     - 0.42/0.91, 1.22/2.63, 3.52/7.58
      - 54.4 fF load
    * - row driver, NMOS and PMOS per stage
-     - 0.42/0.84
-     - 3.7 fF load
+     - 0.42/0.91
+     - 6.8 fF load
+   * - address driver, NMOS and PMOS per stage
+     - 0.42/0.91, 1.66/3.58
+     - 35.1 fF load
+   * - leafAddress driver, NMOS and PMOS per stage
+     - 0.42/0.91, 1.17/2.52, 3.21/6.91
+     - 47.4 fF load
+
+The window below is for the chosen switch width and unit width. The unit of
+least area that meets the spread alone is a narrow, long one far above the
+window, so it is not picked.
+
+PMOS are 2.151 times the NMOS width in VDDA logic, from the typical drive currents.
 
 3 Predictions
 -------------
@@ -107,6 +124,7 @@ inl are the rows less their wiring shares, and feedthrough_bounce is held to
 its 0.2 LSB share. feedthrough_coupling is the coupling capacitance that the
 0.3 LSB wiring share allows between code wiring and the output path with
 nothing on VOUT, a budget for the layout rather than a figure to meet.
+logic_delay is part of each settling figure.
 
 .. list-table::
    :header-rows: 1
