@@ -34,8 +34,10 @@ namespace eval ::ocodacsizer::spicerun {
 # Machine
 # ------------------------------------------------------------------------------
 
+# Cores this process may run on. nproc obeys OMP_NUM_THREADS, which the
+# runs set to 1, so it is asked without it.
 proc ::ocodacsizer::spicerun::cores {} {
-    foreach command {{nproc} {getconf _NPROCESSORS_ONLN}} {
+    foreach command {{env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} {getconf _NPROCESSORS_ONLN}} {
         if {![catch {exec {*}$command} count] && [string is entier -strict $count] && $count > 0} {
             return $count
         }

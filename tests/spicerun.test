@@ -92,6 +92,18 @@ test spicerun-run-workers {a worker count that is no whole number fails} -body {
     ::ocodacsizer::spicerun::run {} [file join [::tcltest::temporaryDirectory] unused] 0
 } -returnCodes error -result {worker count '0' must be a whole number of 1 or more}
 
+test spicerun-cores-threads {the core count ignores a thread limit of 1} -body {
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    set ::env(OMP_NUM_THREADS) 1
+    set limited [::ocodacsizer::spicerun::cores]
+    if {$saved eq ""} {
+        unset ::env(OMP_NUM_THREADS)
+    } else {
+        set ::env(OMP_NUM_THREADS) $saved
+    }
+    expr {$limited == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+} -result 1
+
 test spicerun-version {the ngspice version is read} -body {
     ::ocodacsizer::spicerun::version
 } -match regexp -result {^ngspice-\d+}
