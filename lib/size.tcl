@@ -462,7 +462,9 @@ proc ::ocodacsizer::size::Corner {spec char entries design corner} {
     set path [expr {$levels + 1}]
     set setting [dict get $spec corners $corner]
     set supply [dict get $setting vdd]
-    lassign [dict values [dict filter $design key width length switchWidth]] width length switchWidth
+    set width [dict get $design width]
+    set length [dict get $design length]
+    set switchWidth [dict get $design switchWidth]
     set switchLength [dict get $entries switchLength]
     set switchSize [format %gx%g $switchWidth $switchLength]
 
@@ -493,8 +495,8 @@ proc ::ocodacsizer::size::Corner {spec char entries design corner} {
             farads $farads delay $delay supply $supply]
 }
 
-# Checks of a design at every corner: {name ok} for iref (lower bound of
-# the window) and for the upper bounds.
+# Checks of a design at every corner: {lower upper}, 1 where iref (the
+# lower bound of the window) and the upper bounds hold.
 proc ::ocodacsizer::size::Checks {spec char entries limits design} {
     set lower 1
     set upper 1
@@ -523,7 +525,7 @@ proc ::ocodacsizer::size::FirstLength {test least greatest} {
         return ""
     }
     if {[{*}$test [expr {$low * $lengthGrid}]]} {
-        return [expr {$low * $lengthGrid}]
+        return [format %.3f [expr {$low * $lengthGrid}]]
     }
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
@@ -542,14 +544,15 @@ proc ::ocodacsizer::size::Area {spec width length} {
     return [expr {$x * $y}]
 }
 
-# Logic delay from the LOAD edge to the switch gates at every corner: the
-# level shifter, the latch and the driver chain, each stage taken as its
-# load swung by half its supply at the stage's current.
+# End of a measured range nearest to a value
 proc ::ocodacsizer::size::Nearest {value ends} {
     lassign $ends low high
     return [expr {abs($value - $low) <= abs($value - $high) ? $low : $high}]
 }
 
+# Logic delay from the LOAD edge to the switch gates at every corner: the
+# level shifter, the latch and the driver chain, each stage taken as its
+# load swung by half its supply at the stage's current.
 proc ::ocodacsizer::size::LogicDelay {spec char entries shifter chainStages} {
     set result [dict create]
     set beta [Beta $char]
