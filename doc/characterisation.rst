@@ -44,6 +44,11 @@ one operating point gives the spread of one size.
        one at every switch width, per um of width, from an AC run at 1 MHz,
        and the gate capacitance of the nfet_01v8 and pfet_01v8 input devices
        closed by VCCD.
+   * - mim_cap.sp
+     - cap_mim_m3_1 squares of 5, 10 and 20 um side, from an AC run at
+       1 MHz with the bottom plate (c1) grounded. A line fit of the square
+       root of the capacitance over side gives the area term and the growth
+       of each drawn side.
    * - drive.sp
      - Drive currents of the level shifter, of its input inverter and of an
        nfet_g5v0d10v5 in VDDA logic at both temperature ends (-40 C and
@@ -171,7 +176,56 @@ gate at VCCD and the PMOS gate at 0 V below VDDA.
      - -4.76 The kit's fs section makes the g5v0d10v5 NMOS slow and the PMOS fast,
 so the level-shifter corner is fs_cold.
 
-3 Cost
+3 MIM capacitor
+---------------
+
+The capacitance of a square cap_mim_m3_1 of drawn side s is
+
+    C = cmimArea (s + cmimEdge)^2
+
+where cmimEdge is the growth of each drawn side. The model has no
+temperature or voltage term, so the three corners on the typical cap files
+give the same figures. The table below was printed by ``tclsh
+doc/chartable.tcl`` from the file that ``make char`` wrote on the working
+tree on top of commit 91d0e71, before it was committed, on 2026-12-20. The
+last column is the measured capacitance of the 20 um square.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 22 20 22
+
+   * - Corner
+     - Cap corner
+     - Area (fF/um2)
+     - Edge (um)
+     - 20 um square (fF)
+   * - tt
+     - typ
+     - 2.000
+     - 0.150
+     - 812.0
+   * - ss_hot
+     - high
+     - 2.230
+     - 0.245
+     - 914.0
+   * - ff_cold
+     - low
+     - 1.780
+     - 0.055
+     - 715.9
+   * - fs_cold
+     - typ
+     - 2.000
+     - 0.150
+     - 812.0
+   * - sf_hot
+     - typ
+     - 2.000
+     - 0.150
+     - 812.0
+
+4 Cost
 ------
 
 At commit 49e48a6 on this machine the 20 runs took 48 s of user time and
@@ -179,7 +233,7 @@ At commit 49e48a6 on this machine the 20 runs took 48 s of user time and
 cores and 29.7 s under ``taskset -c 0,1``, where ``-j`` defaults to the 2
 cores left.
 
-4 Checks
+5 Checks
 --------
 
 tests/char.test holds one point of each kind of coefficient against a
@@ -201,6 +255,9 @@ second method.
      - The slope of a DC sweep of the 1 mV source at the middle tap.
    * - injected charge
      - The integral of the current through the switch.
+   * - MIM area and edge terms
+     - The kit's sw_cap_mim_ca and sw_cap_mim_dw by hand at tt and ff_cold,
+       within 1 % on the area term and 0.01 um on the edge.
    * - gate and junction capacitance
      - The charge that a 10 mV ramp moves, in a second run at fs_cold.
    * - drive current

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# chartable.tcl     tables of the typical coefficients for the datasheet
+# chartable.tcl     coefficient tables for the characterisation datasheet
 # ------------------------------------------------------------------------------
 #
-# Prints the tables of section 2 of doc/characterisation.rst from a
+# Prints the tables of sections 2 and 3 of doc/characterisation.rst from a
 # coefficient file (default build/char/sky130A.tcl).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -98,3 +98,17 @@ foreach section {tt ss ff sf fs} {
 }
 lassign $least ratio section temp vccd vdda
 puts [format "Least N to P ratio: %.3f at %s, %s C, VCCD %s V, VDDA %s V." $ratio $section $temp $vccd $vdda]
+
+# ------------------------------------------------------------------------------
+# MIM capacitor
+# ------------------------------------------------------------------------------
+
+puts ""
+set rows {}
+dict for {corner setting} [dict get $char corners] {
+    lappend rows [list $corner [dict get $setting cap] \
+        [format %.3f [expr {1e15 * [value cmimArea cap_mim_m3_1 fit $corner]}]] \
+        [format %.3f [value cmimEdge cap_mim_m3_1 fit $corner]] \
+        [format %.1f [expr {1e15 * [value cmim cap_mim_m3_1 20x20 $corner]}]]]
+}
+table "20 16 22 20 22" {"Corner" "Cap corner" "Area (fF/um2)" "Edge (um)" "20 um square (fF)"} $rows

@@ -8,8 +8,8 @@ package require ocodacsizer::spicerun
 package provide ocodacsizer::char 1.0
 
 namespace eval ::ocodacsizer::char {
-    namespace export decks reduce fitLine fitMismatch spread ends modelLines library \
-            write load value
+    namespace export decks reduce fitLine fitSquare fitMismatch spread ends modelLines \
+            library write load value
 
     # sizes that the decks in char/ hold
     variable resLengths   {1 2 4}
@@ -17,6 +17,7 @@ namespace eval ::ocodacsizer::char {
     variable switchLength 0.5
     variable tapSteps     10
     variable qinjSteps    {0 5 10}
+    variable mimSides     {5 10 20}
 
     # drive devices of drive.sp: name {coefficient device width length}
     variable drives {
@@ -27,7 +28,8 @@ namespace eval ::ocodacsizer::char {
         p18 {idrive      pfet_01v8      1 0.15}
     }
 
-    variable cornerFragments {res_dc switch_ron switch_qinj switch_cap drive}
+    # drive.sp moves the temperature, so it runs last
+    variable cornerFragments {res_dc switch_ron switch_qinj switch_cap mim_cap drive}
     variable mismatchCount 1000
     variable firstSeed     101
 
@@ -52,6 +54,9 @@ namespace eval ::ocodacsizer::char {
         cjunction   F/um
         idrive      A/um
         idriveLogic A/um
+        cmim        F
+        cmimArea    F/um2
+        cmimEdge    um
     }
 }
 
@@ -309,6 +314,26 @@ proc ::ocodacsizer::char::fitLine {points} {
     return [list $slope [expr {$meanY - $slope * $meanX}]]
 }
 
+# Area capacitance and side growth of squares, C = A (side + g)^2, from
+# {side C} points. The root of C is a line of slope sqrt(A) and intercept
+# sqrt(A) g. Returns {A g} in F/um2 and um.
+proc ::ocodacsizer::char::fitSquare {points} {
+    set roots {}
+    foreach point $points {
+        lassign $point side farad
+        if {[llength $point] != 2 || ![string is double -strict $side] || ![string is double -strict $farad]
+                || !($farad > 0)} {
+            error "square point '$point' is not {side C} with C above 0"
+        }
+        lappend roots [list $side [expr {sqrt($farad)}]]
+    }
+    lassign [fitLine $roots] slope intercept
+    if {!($slope > 0)} {
+        error "a square fit gives a slope of $slope in sqrt(F)/um, which must be above 0"
+    }
+    return [list [expr {$slope ** 2}] [expr {$intercept / $slope}]]
+}
+
 # Mean and relative sample spread of a list of values.
 proc ::ocodacsizer::char::spread {values} {
     set count [llength $values]
@@ -401,6 +426,7 @@ proc ::ocodacsizer::char::reduce {spec logs} {
     variable tapSteps
     variable qinjSteps
     variable drives
+    variable mimSides
     variable mismatchCount
 
     set figures [dict create]
@@ -481,6 +507,17 @@ proc ::ocodacsizer::char::reduce {spec logs} {
             dict set result cgate $device [Size $width $length] $corner [Key [dict get $setting params vccd]] \
                     [Round [expr {[Figure $figures $run cgate_$tag] / $width}]]
         }
+
+        # MIM capacitor
+        set points {}
+        foreach side $mimSides {
+            set farad [Figure $figures $run cmim_s[Tag $side]]
+            dict set result cmim cap_mim_m3_1 [Size $side $side] $corner $farad
+            lappend points [list $side $farad]
+        }
+        lassign [fitSquare $points] area edge
+        dict set result cmimArea cap_mim_m3_1 fit $corner [Round $area]
+        dict set result cmimEdge cap_mim_m3_1 fit $corner [Round $edge]
 
         # drive currents, keyed by process section
         set section [dict get $setting process]

@@ -71,6 +71,27 @@ test char-spread-one {a spread of one value fails} -body {
 } -returnCodes error -match glob -result {*two or more values, got 1}
 
 # ------------------------------------------------------------------------------
+# Square fit
+# ------------------------------------------------------------------------------
+
+# Exact capacitance of squares, C = area (side + edge)^2
+proc squarePoints {area edge sides} {
+    lmap side $sides {list $side [expr {$area * ($side + $edge) ** 2}]}
+}
+
+test char-square-fit {a square fit returns the area and edge terms} -body {
+    lmap value [char fitSquare [squarePoints 1.5e-15 0.2 {5 10 20}]] {format %.9g $value}
+} -result {1.5e-15 0.2}
+
+test char-square-order {a square fit gives the same terms in the reverse order} -body {
+    lmap value [char fitSquare [lreverse [squarePoints 1.5e-15 0.2 {5 10 20}]]] {format %.9g $value}
+} -result {1.5e-15 0.2}
+
+test char-square-garbled {a square with a word for its capacitance fails} -body {
+    char fitSquare {{5 5.3e-14} {10 wide}}
+} -returnCodes error -result {square point '10 wide' is not {side C} with C above 0}
+
+# ------------------------------------------------------------------------------
 # Mismatch fit
 # ------------------------------------------------------------------------------
 
@@ -200,6 +221,12 @@ test char-reduce-garbled {a garbled figure fails with its line} -body {
     char reduce $spec $logs
 } -returnCodes error -result {deck char_ss_hot: cannot read 'ron_n_w1_gcorner_t5 = 2.6e3.1'}
 
+test char-reduce-mim-missing {a corner log without the 10 um square fails} -body {
+    set logs [builtLogs]
+    dict set logs char_ff_cold [regsub -line {^cmim_s10 = .*$} [dict get $logs char_ff_cold] ""]
+    char reduce $spec $logs
+} -returnCodes error -result {deck char_ff_cold printed no cmim_s10}
+
 test char-reduce-mismatch-count {a mismatch log short of one unit fails} -body {
     set logs [builtLogs]
     dict set logs mm_2p85_2 [regsub -line {^rmm_999 = .*$} [dict get $logs mm_2p85_2] ""]
@@ -226,7 +253,7 @@ proc leaves {coefficients} {
 test char-reduce-same {the built logs reduce to the built coefficients} -body {
     set fresh [leaves [char reduce $spec [builtLogs]]]
     list [llength $fresh] [expr {$fresh eq [leaves [dict get $built coefficients]]}]
-} -result {120 1}
+} -result {125 1}
 
 # ------------------------------------------------------------------------------
 # Coefficients against the kit by hand
@@ -289,6 +316,44 @@ test char-fit-sizes {the fitted terms give every measured spread within 10 %} -b
     }
     set off
 } -result {}
+
+# MIM area capacitance in F/um2 and side growth in um of a cap file of the
+# kit, at the corner_factor that a section of its library sets. Every
+# section of the sky130A library sets corner_factor=1, and every section
+# but mc sets MC_PR_SWITCH=0, which leaves out the Monte Carlo term. Both
+# are read from the section of the corner rather than assumed.
+proc kitMim {capFile section} {
+    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set library [ReadFile [file join $folder sky130.lib.spice]]
+    if {![regexp -- "\n\\.lib $section\n(.*?)\n\\.endl $section" $library -> body]} {
+        error "kit library has no section $section"
+    }
+    if {![regexp -line {^\.param MC_PR_SWITCH=0$} $body]} {
+        error "section $section does not set MC_PR_SWITCH=0"
+    }
+    if {![regexp -line {^\.param corner_factor=(\S+)$} $body -> factor]} {
+        error "section $section sets no corner_factor"
+    }
+    set text [ReadFile [file join $folder continuous $capFile]]
+    set kit [dict create]
+    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
+        if {![regexp -line "^\\.param $name = \\{(\\S+)\\+corner_factor\\*(\\S+)\\}" $text -> base step]} {
+            error "$capFile has no $name of the form {base+corner_factor*step}"
+        }
+        dict set kit $name [expr {$base + $factor * $step}]
+    }
+    return [list [dict get $kit sw_cap_mim_ca] [expr {1e6 * [dict get $kit sw_cap_mim_dw]}]]
+}
+
+test char-hand-mim {MIM area and edge terms at tt and ff_cold against the kit} -body {
+    set result {}
+    foreach {corner capFile section} {tt parameters_cap_nom.spice tt ff_cold parameters_cap_low.spice ff} {
+        lassign [kitMim $capFile $section] area edge
+        lappend result [within [coefficient cmimArea cap_mim_m3_1 fit $corner] $area 0.01] \
+                [expr {abs([coefficient cmimEdge cap_mim_m3_1 fit $corner] - $edge) <= 0.01 ? 1 : $edge}]
+    }
+    set result
+} -result {1 1 1 1}
 
 # ------------------------------------------------------------------------------
 # Coefficients against a second method
