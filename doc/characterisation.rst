@@ -68,21 +68,19 @@ earlier coefficient file stays as it was.
 --------------------
 
 The tables below were printed by ``tclsh doc/chartable.tcl`` from the file
-that ``make char`` wrote at commit fdbd5fb on 2026-12-19. The CI run of
-commit da83073, whose decks measure more devices, printed the same tables. Sheet and head
-resistance are at tt. The body columns give the body resistance at ss_hot
-and ff_cold over that at tt, and the spread is that of one unit of 2 um
-length.
+that ``make char`` wrote on 2026-12-20 on the working tree on top of commit
+787dbe0. The uncommitted changes in that tree do not touch the
+characterisation.
+
+Sheet and head resistance are at tt. The body columns give the body
+resistance at ss_hot and ff_cold over that at tt, and the spread is that of
+one unit of 2 um length.
+
+The resistance and spread of res_high_po at each drawn width are given below.
 
 .. list-table::
    :header-rows: 1
    :widths: 14 18 18 16 16 18
-
-The spreads of all 15 sizes are fitted with the two terms below. The kit
-draws its body and head terms as 2.06 % um and 6.3 % sqrt(um), but the
-fitted head term also carries the part of the body that the line fit puts
-into the intercept (the 0.247 um of extra length), so it comes out lower.
-The fit gives every measured spread within 10 %.
 
    * - Width (um)
      - Sheet (ohm/sq)
@@ -121,16 +119,17 @@ The fit gives every measured spread within 10 %.
      - 0.830
      - 0.92
 
-The switch figures are for nfet_g5v0d10v5 with its gate at 3.3 V. The
-charge is that injected onto 100 fF when the gate falls.
+The spreads of all 15 sizes are fitted with a body term and a head term.
+The kit draws these terms as 2.06 % um and 6.3 % sqrt(um). The fitted head
+term comes out lower because it also carries the part of the body that the
+line fit puts into the intercept, which is the 0.247 um of extra length.
+The fit gives every measured spread within 10 %.
+
+The fitted mismatch terms are listed below.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
-
-The capacitances are per um of a 4 um switch, with the gate at 3.3 V and
-the taps at 0.5 V. The PMOS is off at that tap, so its gate capacitance
-has no channel.
 
    * - Mismatch term
      - Fitted
@@ -142,8 +141,11 @@ has no channel.
      - 5.059
      - % sqrt(um)
 
-The drive currents are at VCCD of 1.6 V and VDDA of 3.6 V, for the NMOS
-gate at VCCD and the PMOS gate at 0 V below VDDA.
+The switch figures are for nfet_g5v0d10v5 of 0.5 um length with its gate at
+3.3 V. The charge is that injected onto 100 fF at the 0.5 V tap when the
+gate falls.
+
+The on-resistance and injected charge of each switch width are as follows.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +175,61 @@ gate at VCCD and the PMOS gate at 0 V below VDDA.
      - 535
      - 634
      - 815
-     - -4.76 The kit's fs section makes the g5v0d10v5 NMOS slow and the PMOS fast,
-so the level-shifter corner is fs_cold.
+     - -4.76
+
+The capacitances are per um of width of a 4 um switch with the taps at
+0.5 V. The NMOS gate is at 3.3 V and the PMOS gate at 0 V. The PMOS is off
+at that tap, so its gate capacitance has no channel.
+
+The gate and junction capacitances of both switch devices are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Device
+     - Gate (fF/um)
+     - Junction (fF/um)
+   * - nfet_g5v0d10v5
+     - 1.701
+     - 0.331
+   * - pfet_g5v0d10v5
+     - 0.598
+     - 0.295
+
+The drive currents are for devices 1 um wide at tt, with VCCD at 1.6 V and
+VDDA at 3.6 V. The level-shifter NMOS has its gate at VCCD and its drain at
+VDDA. The level-shifter PMOS has its gate and drain at 0 V and its source
+at VDDA. The nfet_01v8 and pfet_01v8 of the input inverter have VCCD across
+gate and drain.
+
+The drive current of each device at both temperature ends is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Device, W x L (um)
+     - -40 C (uA/um)
+     - 100 C (uA/um)
+   * - nfet_g5v0d10v5, 1x0.5
+     - 91.1
+     - 78.4
+   * - pfet_g5v0d10v5, 1x0.5
+     - 208.4
+     - 173.0
+   * - nfet_01v8, 1x0.15
+     - 401.0
+     - 333.4
+   * - pfet_01v8, 1x0.15
+     - 120.0
+     - 148.3
+
+Over every process section and every end of temperature, VCCD and VDDA,
+the ratio of the level-shifter NMOS current to the PMOS current is least at
+fs, -40 C, VCCD of 1.6 V and VDDA of 3.6 V, where it is 0.313. The kit's fs
+section makes the g5v0d10v5 NMOS slow and the PMOS fast, so the
+level-shifter corner is fs_cold.
 
 3 MIM capacitor
 ---------------
