@@ -32,17 +32,17 @@ size: $(BUILD)/sizing.tcl
 $(BUILD)/sizing.tcl: $(SOURCES) build/char/$(KIT).tcl
 	$(TOOL) size -spec $(SPEC) -char build/char/$(KIT).tcl -out $(BUILD)
 
-netlist: $(BUILD)/rdac8_string.spice
+netlist: $(BUILD)/rdac8.spice
 layout:  $(BUILD)/rdac8_string.gds
-benches: $(BUILD)/bench/string_dc.sp
+benches: $(BUILD)/bench/refcurrent.sp
 
-$(BUILD)/rdac8_string.spice: $(SOURCES) $(BUILD)/sizing.tcl
+$(BUILD)/rdac8.spice: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) netlist -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 $(BUILD)/rdac8_string.gds: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) layout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
-$(BUILD)/bench/string_dc.sp: $(SOURCES) $(BUILD)/sizing.tcl
+$(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) benches -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench.tcl     ngspice benches of the resistor string
+# bench.tcl     ngspice benches of the string and the block
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
@@ -8,7 +8,19 @@ package require ocodacsizer::netlist
 package provide ocodacsizer::bench 1.0
 
 namespace eval ::ocodacsizer::bench {
-    namespace export stringDcDeck
+    namespace export stringDcDeck blockHeader refcurrentDeck benches
+
+    # bus driver of the code bus and LOAD, from the kit's standard cells
+    variable busDriver sky130_fd_sc_hd__buf_2
+
+    # resistance in series with each supply of the block, ohm
+    variable supplyOhms 10
+
+    # load on VOUT, farad
+    variable outputLoad 2p
+
+    # greatest distance of VOUT from its code before a run is void, LSB
+    variable codeTolerance 0.5
 }
 
 # DC bench of the string alone, in the form that signoff runs: the cell by
@@ -92,4 +104,117 @@ proc ::ocodacsizer::bench::stringDcDeck {spec} {
     lappend out ".end"
     lappend out ""
     return [join $out \n]
+}
+
+# ------------------------------------------------------------------------------
+# Block benches
+# ------------------------------------------------------------------------------
+
+# Bit of a code source as a bus level: VCCD times bit k of v(code)
+proc ::ocodacsizer::bench::BitSource {name node bit} {
+    set low [expr {1 << $bit}]
+    set high [expr {2 << $bit}]
+    return "B$name $node 0 V = {vccd} * (floor(v(code) / $low + 1e-6) - 2 * floor(v(code) / $high + 1e-6))"
+}
+
+# Common part of the block benches: supplies through their series
+# resistors, the code bus and LOAD through kit bus drivers on an ideal
+# VCCD, the block, and its load. loadLevel is the level of LOAD's driver
+# input (high or low).
+proc ::ocodacsizer::bench::blockHeader {spec bench title loadLevel} {
+    variable busDriver
+    variable supplyOhms
+    variable outputLoad
+    set name [dict get $spec name]
+    set bits [dict get $spec bits]
+    if {$loadLevel ni {high low}} {
+        error "LOAD level '$loadLevel' is not high or low"
+    }
+
+    set out {}
+    lappend out "* $bench.sp  $title"
+    lappend out "* Written by ocodacsizer benches from $name."
+    lappend out ""
+    lappend out "* supplies"
+    lappend out "VVDDA vdda_source 0 {vdd}"
+    lappend out "RVDDA vdda_source vdda $supplyOhms"
+    lappend out "VVCCD vccd_source 0 {vccd}"
+    lappend out "RVCCD vccd_source vccd $supplyOhms"
+    lappend out "VREFH vrefh 0 {vrefh}"
+    lappend out "VBUS vbus 0 {vccd}"
+    lappend out ""
+    lappend out "* code bus and LOAD"
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend out [BitSource D$bit bus$bit $bit]
+    }
+    lappend out "VLOAD busload 0 [expr {$loadLevel eq "high" ? "{vccd}" : "0"}]"
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend out "XBUS$bit bus$bit 0 0 vbus vbus d$bit $busDriver"
+    }
+    lappend out "XBUSLOAD busload 0 0 vbus vbus load $busDriver"
+    lappend out ""
+    lappend out "* block and load"
+    set ports {}
+    foreach port [::ocodacsizer::netlist::blockPorts $spec] {
+        switch -- $port {
+            VSS - VREFL {lappend ports 0}
+            default     {lappend ports [string tolower $port]}
+        }
+    }
+    lappend out {*}[::ocodacsizer::netlist::Card [concat XDUT $ports $name]]
+    lappend out "CLOAD vout 0 $outputLoad"
+    lappend out ""
+    return $out
+}
+
+# Code source that steps through codes: index i of a sweep from 0 gives
+# the i-th code.
+proc ::ocodacsizer::bench::CodeSource {codes} {
+    set expression [lindex $codes end]
+    for {set index [expr {[llength $codes] - 2}]} {$index >= 0} {incr index -1} {
+        set expression "v(index) < [expr {$index + 0.5}] ? [lindex $codes $index] : ($expression)"
+    }
+    return [list "VINDEX index 0 0" "BCODE code 0 V = $expression"]
+}
+
+# Reference current: operating points at codes 0, mid-scale and full scale
+# with LOAD high. VOUT is printed at each code, and iref_ua, the greatest
+# current from VREFH, only when every VOUT lies within codeTolerance of its
+# code; otherwise the run is void.
+proc ::ocodacsizer::bench::refcurrentDeck {spec} {
+    variable codeTolerance
+    set units [dict get $spec units]
+    set codes [list 0 [expr {$units / 2}] [expr {$units - 1}]]
+
+    set out [blockHeader $spec refcurrent "reference current of [dict get $spec name] at codes [join $codes {, }]" high]
+    lappend out "* codes"
+    lappend out {*}[CodeSource $codes]
+    lappend out ""
+    lappend out ".control"
+    lappend out "dc vindex 0 [expr {[llength $codes] - 1}] 1"
+    lappend out "let lsb = v(vrefh) / $units"
+    lappend out "let code_error = abs(v(vout) - v(code) * lsb) / lsb"
+    lappend out "let current = -i(vrefh)"
+    foreach code $codes {
+        set index [lsearch -exact $codes $code]
+        lappend out "let vout_code$code = v(vout)\[$index\]"
+        lappend out "echo \"vout_code$code = \$&vout_code$code\""
+    }
+    lappend out "let code_error_lsb = vecmax(code_error)"
+    lappend out "echo \"code_error_lsb = \$&code_error_lsb\""
+    lappend out "let iref_ua = vecmax(current) * 1e6"
+    lappend out "if code_error_lsb gt $codeTolerance"
+    lappend out "  echo \"refcurrent: void, VOUT lies \$&code_error_lsb LSB from its code\""
+    lappend out "else"
+    lappend out "  echo \"iref_ua = \$&iref_ua\""
+    lappend out "end"
+    lappend out ".endc"
+    lappend out ".end"
+    lappend out ""
+    return [join $out \n]
+}
+
+# Benches of a block: name and deck text
+proc ::ocodacsizer::bench::benches {spec} {
+    return [dict create string_dc [stringDcDeck $spec] refcurrent [refcurrentDeck $spec]]
 }

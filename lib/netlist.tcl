@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# netlist.tcl     schematic netlist of the resistor string
+# netlist.tcl     schematic netlists of the string and the block
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
@@ -7,8 +7,123 @@ package require ocodacsizer::strplan
 package provide ocodacsizer::netlist 1.0
 
 namespace eval ::ocodacsizer::netlist {
-    namespace export stringPorts stringNetlist
+    namespace export stringPorts stringNetlist blockPorts blockNetlist checkSizing cells
+
+    variable models {
+        nfet   sky130_fd_pr__nfet_g5v0d10v5
+        pfet   sky130_fd_pr__pfet_g5v0d10v5
+        nthin  sky130_fd_pr__nfet_01v8
+        pthin  sky130_fd_pr__pfet_01v8
+    }
+
+    # entries of a sizing file that the block needs, in the order checked
+    variable needed {
+        switch    {width length}
+        rowSwitch {width length}
+        shifter   {pullDown pullUp input buffer}
+        latch     {pass forward feedback output}
+        drivers   {column address leafAddress leaf}
+        gates     {decoder gating delay select}
+        outputCap {model width length}
+    }
 }
+
+# ------------------------------------------------------------------------------
+# Text
+# ------------------------------------------------------------------------------
+
+# A card with its words wrapped at 78 characters on continuation lines
+proc ::ocodacsizer::netlist::Card {words} {
+    set lines {}
+    set text [lindex $words 0]
+    foreach word [lrange $words 1 end] {
+        if {[string length "$text $word"] > 78} {
+            lappend lines $text
+            set text "+"
+        }
+        append text " $word"
+    }
+    lappend lines $text
+    return $lines
+}
+
+proc ::ocodacsizer::netlist::Subckt {name ports body} {
+    set lines [Card [concat .subckt $name $ports]]
+    lappend lines {*}$body
+    lappend lines ".ends $name" ""
+    return $lines
+}
+
+proc ::ocodacsizer::netlist::Size {width length} {
+    return "w=[format %g $width] l=[format %g $length]"
+}
+
+# ------------------------------------------------------------------------------
+# Devices and gates
+# ------------------------------------------------------------------------------
+
+proc ::ocodacsizer::netlist::Fet {name kind drain gate source body width length} {
+    variable models
+    return "X$name $drain $gate $source $body [dict get $models $kind] [Size $width $length]"
+}
+
+# VDDA inverter of {nmos pmos} widths at 0.5 um
+proc ::ocodacsizer::netlist::Inverter {name in out widths} {
+    lassign $widths nmos pmos
+    return [list [Fet ${name}N nfet $out $in VSS VSS $nmos 0.5] \
+                 [Fet ${name}P pfet $out $in VDDA VDDA $pmos 0.5]]
+}
+
+# Inverter chain of stages {nmos pmos} ..., from in to out
+proc ::ocodacsizer::netlist::Chain {name in out stages} {
+    set lines {}
+    set node $in
+    set count [llength $stages]
+    for {set stage 1} {$stage <= $count} {incr stage} {
+        set next [expr {$stage == $count ? $out : "${name}_$stage"}]
+        lappend lines {*}[Inverter $name$stage $node $next [lindex $stages $stage-1]]
+        set node $next
+    }
+    return $lines
+}
+
+# NAND of inputs: series NMOS from the output down, parallel PMOS
+proc ::ocodacsizer::netlist::Nand {name inputs out nmos pmos} {
+    set lines {}
+    set node $out
+    set count [llength $inputs]
+    for {set index 1} {$index <= $count} {incr index} {
+        set input [lindex $inputs $index-1]
+        set next [expr {$index == $count ? "VSS" : "${name}_$index"}]
+        lappend lines [Fet ${name}N$index nfet $node $input $next VSS $nmos 0.5]
+        lappend lines [Fet ${name}P$index pfet $out $input VDDA VDDA $pmos 0.5]
+        set node $next
+    }
+    return $lines
+}
+
+# NOR of inputs: parallel NMOS, series PMOS from the supply down
+proc ::ocodacsizer::netlist::Nor {name inputs out nmos pmos} {
+    set lines {}
+    set node VDDA
+    set count [llength $inputs]
+    for {set index 1} {$index <= $count} {incr index} {
+        set input [lindex $inputs $index-1]
+        set next [expr {$index == $count ? $out : "${name}_$index"}]
+        lappend lines [Fet ${name}N$index nfet $out $input VSS VSS $nmos 0.5]
+        lappend lines [Fet ${name}P$index pfet $next $input $node VDDA $pmos 0.5]
+        set node $next
+    }
+    return $lines
+}
+
+proc ::ocodacsizer::netlist::Pair {entry} {
+    return [list [dict get $entry nmos width] [dict get $entry pmos width]]
+}
+
+# ------------------------------------------------------------------------------
+# String
+# ------------------------------------------------------------------------------
 
 proc ::ocodacsizer::netlist::stringPorts {plan} {
     set ports {VREFH VREFL}
@@ -21,41 +136,339 @@ proc ::ocodacsizer::netlist::stringPorts {plan} {
 
 # Instance names carry the grid position, XR<gridRow>C<gridColumn>, the same
 # position at which the layout places the unit.
-proc ::ocodacsizer::netlist::stringNetlist {spec} {
+proc ::ocodacsizer::netlist::StringCell {spec} {
     set plan  [::ocodacsizer::strplan::plan [dict get $spec rows] [dict get $spec columns]]
     set model [dict get $spec unit model]
     set length [format %g [dict get $spec unit length]]
-    set cell "[dict get $spec name]_string"
 
-    set lines {}
-    lappend lines "* $cell.spice  resistor string of [dict get $spec name]"
-    lappend lines "* Written by ocodacsizer netlist from [dict get $spec name] (unit [dict get $spec unit width] um by $length um)."
-    lappend lines ""
-
-    set header ".subckt $cell"
-    set text $header
-    foreach port [stringPorts $plan] {
-        if {[string length "$text $port"] > 78} {
-            lappend lines $text
-            set text "+"
-        }
-        append text " $port"
-    }
-    lappend lines $text
-
-    lappend lines "* units"
+    set body [list "* units"]
     foreach unit [lsort -integer -index 0 [dict get $plan units]] {
         lassign $unit index gridRow gridColumn fromNet toNet
-        lappend lines [format "XR%dC%d %s %s VSS %s l=%s" $gridRow $gridColumn $fromNet $toNet $model $length]
+        lappend body [format "XR%dC%d %s %s VSS %s l=%s" $gridRow $gridColumn $fromNet $toNet $model $length]
     }
-
-    lappend lines "* dummies"
+    lappend body "* dummies"
     foreach dummy [dict get $plan dummies] {
         lassign $dummy gridRow gridColumn
-        lappend lines [format "XR%dC%d VSS VSS VSS %s l=%s" $gridRow $gridColumn $model $length]
+        lappend body [format "XR%dC%d VSS VSS VSS %s l=%s" $gridRow $gridColumn $model $length]
+    }
+    return [Subckt "[dict get $spec name]_string" [stringPorts $plan] $body]
+}
+
+proc ::ocodacsizer::netlist::stringNetlist {spec} {
+    set cell "[dict get $spec name]_string"
+    set lines {}
+    lappend lines "* $cell.spice  resistor string of [dict get $spec name]"
+    lappend lines "* Written by ocodacsizer netlist from [dict get $spec name] (unit [dict get $spec unit width] um by [format %g [dict get $spec unit length]] um)."
+    lappend lines ""
+    lappend lines {*}[lrange [StringCell $spec] 0 end-1]
+    lappend lines ""
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# Sizing file
+# ------------------------------------------------------------------------------
+
+# Fails with one line naming the first entry of the block that a sizing
+# file lacks.
+proc ::ocodacsizer::netlist::checkSizing {sizing source} {
+    variable needed
+    dict for {entry keys} $needed {
+        if {![dict exists $sizing $entry]} {
+            error "$source: no entry $entry, which the block netlist needs (ocodacsizer size writes it)"
+        }
+        foreach key $keys {
+            if {[catch {dict exists [dict get $sizing $entry] $key} present] || !$present} {
+                error "$source: entry $entry has no $key"
+            }
+        }
+    }
+    foreach key {width length} {
+        set value [dict get $sizing outputCap $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$source: output capacitor $key '$value' is not a size above 0"
+        }
+    }
+    if {[dict get $sizing outputCap model] ne "sky130_fd_pr__cap_mim_m3_1"} {
+        error "$source: output capacitor model '[dict get $sizing outputCap model]' is not sky130_fd_pr__cap_mim_m3_1"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+proc ::ocodacsizer::netlist::Levels {columns} {
+    set levels [expr {int(round(log($columns) / log(2)))}]
+    if {(1 << $levels) != $columns} {
+        error "column count $columns is not a power of 2"
+    }
+    return $levels
+}
+
+# Select lines of a tree level, true first: the leaf lines at level 1,
+# column lines C1 to C(L-1) above it
+proc ::ocodacsizer::netlist::TreeLines {level} {
+    if {$level == 1} {
+        return {LEAF LEAFB}
+    }
+    set bit [expr {$level - 1}]
+    return [list C$bit C${bit}B]
+}
+
+proc ::ocodacsizer::netlist::TreePorts {columns} {
+    set ports {}
+    for {set tap 0} {$tap < $columns} {incr tap} {
+        lappend ports T$tap
+    }
+    lappend ports ROOT
+    for {set level 1} {$level <= [Levels $columns]} {incr level} {
+        lappend ports {*}[TreeLines $level]
+    }
+    lappend ports VSS
+    return $ports
+}
+
+# Binary tree: a node at level k joins its two children through switches
+# gated by the level's true line (odd child) and complement line (even
+# child).
+proc ::ocodacsizer::netlist::TreeCell {spec sizing} {
+    set columns [dict get $spec columns]
+    set levels [Levels $columns]
+    set width [dict get $sizing switch width]
+    set length [dict get $sizing switch length]
+    set body {}
+    set children [lmap tap [lrange [TreePorts $columns] 0 $columns-1] {set tap}]
+    for {set level 1} {$level <= $levels} {incr level} {
+        lassign [TreeLines $level] true complement
+        set parents {}
+        for {set parent 0} {$parent < [llength $children] / 2} {incr parent} {
+            set node [expr {$level == $levels ? "ROOT" : "N${level}_$parent"}]
+            lappend body [Fet S${level}_[expr {2 * $parent}] nfet [lindex $children [expr {2 * $parent}]] $complement $node VSS $width $length]
+            lappend body [Fet S${level}_[expr {2 * $parent + 1}] nfet [lindex $children [expr {2 * $parent + 1}]] $true $node VSS $width $length]
+            lappend parents $node
+        }
+        set children $parents
+    }
+    return [Subckt "[dict get $spec name]_tree" [TreePorts $columns] $body]
+}
+
+# Leaf gating of a row: each leaf line is its address line and the row
+# select, a NAND2 and an inverting driver chain.
+proc ::ocodacsizer::netlist::RowgateCell {spec sizing} {
+    set gating [dict get $sizing gates gating]
+    set stages [dict get $sizing drivers leaf stages]
+    if {[llength $stages] % 2 == 0} {
+        error "the leaf driver must invert, so it needs an odd number of stages, not [llength $stages]"
+    }
+    set body {}
+    foreach line {LEAF LEAFB} address {A0 A0B} {
+        lappend body {*}[Nand G$line [list $address SEL] N$line [dict get $gating nmos] [dict get $gating pmos]]
+        lappend body {*}[Chain D$line N$line $line $stages]
+    }
+    return [Subckt "[dict get $spec name]_rowgate" {SEL A0 A0B LEAF LEAFB VDDA VSS} $body]
+}
+
+proc ::ocodacsizer::netlist::RowswitchCell {spec sizing} {
+    set body [list [Fet SW nfet ROOT SEL OUT VSS [dict get $sizing rowSwitch width] [dict get $sizing rowSwitch length]]]
+    return [Subckt "[dict get $spec name]_rowswitch" {ROOT OUT SEL VSS} $body]
+}
+
+# True and complement lines from a latch's outputs; a chain of even length
+# keeps the sense, so it takes Q for the true line.
+proc ::ocodacsizer::netlist::LineDrivers {name stages true complement q qb} {
+    if {[llength $stages] % 2 == 0} {
+        set fromTrue $q
+        set fromComplement $qb
+    } else {
+        set fromTrue $qb
+        set fromComplement $q
+    }
+    return [concat [Chain ${name}T $fromTrue $true $stages] [Chain ${name}C $fromComplement $complement $stages]]
+}
+
+proc ::ocodacsizer::netlist::DriverCell {spec cell stages} {
+    set body [LineDrivers D $stages T C Q QB]
+    return [Subckt "[dict get $spec name]_$cell" {Q QB T C VDDA VSS} $body]
+}
+
+proc ::ocodacsizer::netlist::RowBits {spec} {
+    set columnBits [Levels [dict get $spec columns]]
+    set rowBits [Levels [dict get $spec rows]]
+    set bits {}
+    for {set bit $columnBits} {$bit < $columnBits + $rowBits} {incr bit} {
+        lappend bits $bit
+    }
+    return $bits
+}
+
+proc ::ocodacsizer::netlist::DecoderPorts {spec} {
+    set ports {}
+    foreach bit [RowBits $spec] {
+        lappend ports Q$bit QB$bit
+    }
+    for {set row 0} {$row < [dict get $spec rows]} {incr row} {
+        lappend ports SEL$row
+    }
+    lappend ports VDDA VSS
+    return $ports
+}
+
+# Row decoder: address drivers, a NAND of the row's lines and a NOR2 of
+# that and its delayed copy, so a select falls at once and rises only after
+# the delay chain (break before make).
+proc ::ocodacsizer::netlist::DecoderCell {spec sizing} {
+    set gates [dict get $sizing gates]
+    set delay [dict get $gates delay]
+    set delayStages [lrepeat [dict get $delay stages] [list [dict get $delay nmos] [dict get $delay pmos]]]
+    set bits [RowBits $spec]
+    set body [list "* address drivers"]
+    foreach bit $bits {
+        lappend body {*}[LineDrivers A$bit [dict get $sizing drivers address stages] A$bit A${bit}B Q$bit QB$bit]
+    }
+    for {set row 0} {$row < [dict get $spec rows]} {incr row} {
+        lappend body "* row $row"
+        set inputs {}
+        foreach bit $bits {
+            lappend inputs [expr {($row >> ($bit - [lindex $bits 0])) & 1 ? "A$bit" : "A${bit}B"}]
+        }
+        lappend body {*}[Nand R$row $inputs NR$row [dict get $gates decoder nmos] [dict get $gates decoder pmos]]
+        lappend body {*}[Chain W$row NR$row ND$row $delayStages]
+        lappend body {*}[Nor S$row [list NR$row ND$row] SEL$row [dict get $gates select nmos] [dict get $gates select pmos]]
+    }
+    return [Subckt "[dict get $spec name]_decoder" [DecoderPorts $spec] $body]
+}
+
+# Latch: transparent while L is high; the feedback is a clocked inverter
+# that conducts only while L is low.
+proc ::ocodacsizer::netlist::LatchCell {spec sizing} {
+    set latch [dict get $sizing latch]
+    lassign [Pair [dict get $latch pass]] passN passP
+    lassign [Pair [dict get $latch feedback]] backN backP
+    set body {}
+    lappend body [Fet PN nfet D L M VSS $passN 0.5]
+    lappend body [Fet PP pfet D LB M VDDA $passP 0.5]
+    lappend body {*}[Inverter F M QB [Pair [dict get $latch forward]]]
+    lappend body {*}[Inverter O QB Q [Pair [dict get $latch output]]]
+    lappend body [Fet BP1 pfet BP QB VDDA VDDA $backP 0.5]
+    lappend body [Fet BP2 pfet M L BP VDDA $backP 0.5]
+    lappend body [Fet BN2 nfet M LB BN VSS $backN 0.5]
+    lappend body [Fet BN1 nfet BN QB VSS VSS $backN 0.5]
+    return [Subckt "[dict get $spec name]_latch" {D L LB Q QB VDDA VSS} $body]
+}
+
+# Level shifter: a VCCD inverter drives the two pull-downs of a
+# cross-coupled pair on VDDA, whose nodes X (the inverse of IN) and Y each
+# feed a buffer chain and nothing else.
+proc ::ocodacsizer::netlist::ShifterCell {spec sizing} {
+    set shifter [dict get $sizing shifter]
+    set stages [dict get $shifter buffer stages]
+    set input [dict get $shifter input]
+    set body {}
+    lappend body [Fet IN nthin INB IN VSS VSS [dict get $input nmos width] [dict get $input nmos length]]
+    lappend body [Fet IP pthin INB IN VCCD VCCD [dict get $input pmos width] [dict get $input pmos length]]
+    lappend body [Fet N1 nfet X IN VSS VSS [dict get $shifter pullDown width] [dict get $shifter pullDown length]]
+    lappend body [Fet N2 nfet Y INB VSS VSS [dict get $shifter pullDown width] [dict get $shifter pullDown length]]
+    lappend body [Fet P1 pfet X Y VDDA VDDA [dict get $shifter pullUp width] [dict get $shifter pullUp length]]
+    lappend body [Fet P2 pfet Y X VDDA VDDA [dict get $shifter pullUp width] [dict get $shifter pullUp length]]
+    if {[llength $stages] % 2} {
+        lassign {X Y} fromTrue fromComplement
+    } else {
+        lassign {Y X} fromTrue fromComplement
+    }
+    lappend body {*}[Chain BT $fromTrue OUT $stages]
+    lappend body {*}[Chain BC $fromComplement OUTB $stages]
+    return [Subckt "[dict get $spec name]_shifter" {IN OUT OUTB VCCD VDDA VSS} $body]
+}
+
+proc ::ocodacsizer::netlist::blockPorts {spec} {
+    set ports {VDDA VCCD VSS VREFH VREFL}
+    for {set bit [expr {[dict get $spec bits] - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend ports D$bit
+    }
+    lappend ports LOAD VOUT
+    return $ports
+}
+
+# Top cell. Odd rows run right to left, so their trees take the taps in
+# reverse and the complement of every select line.
+proc ::ocodacsizer::netlist::TopCell {spec sizing} {
+    set name [dict get $spec name]
+    set bits [dict get $spec bits]
+    set rows [dict get $spec rows]
+    set columns [dict get $spec columns]
+    set units [dict get $spec units]
+    set levels [Levels $columns]
+    set plan [::ocodacsizer::strplan::plan $rows $columns]
+
+    set body [list "* level shifters and latches"]
+    lappend body "XSLOAD LOAD L LB VCCD VDDA VSS ${name}_shifter"
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend body "XS$bit D$bit DS$bit DSB$bit VCCD VDDA VSS ${name}_shifter"
+        lappend body "XL$bit DS$bit L LB Q$bit QB$bit VDDA VSS ${name}_latch"
     }
 
-    lappend lines ".ends $cell"
+    lappend body "* column and leaf address drivers"
+    lappend body "XA0 Q0 QB0 A0 A0B VDDA VSS ${name}_leafdriver"
+    for {set bit 1} {$bit < $levels} {incr bit} {
+        lappend body "XC$bit Q$bit QB$bit C$bit C${bit}B VDDA VSS ${name}_coldriver"
+    }
+
+    lappend body "* row decoder"
+    lappend body {*}[Card [concat XDEC [DecoderPorts $spec] ${name}_decoder]]
+
+    lappend body "* string"
+    lappend body {*}[Card [concat XSTR [stringPorts $plan] ${name}_string]]
+
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend body "* row $row"
+        set reversed [expr {$row % 2}]
+        lassign [expr {$reversed ? {LEAFB LEAF} : {LEAF LEAFB}}] leafTrue leafComplement
+        lappend body "XG$row SEL$row A0 A0B $leafTrue$row $leafComplement$row VDDA VSS ${name}_rowgate"
+        set words [list XT$row]
+        for {set position 0} {$position < $columns} {incr position} {
+            set within [expr {$reversed ? $columns - 1 - $position : $position}]
+            lappend words [::ocodacsizer::strplan::tapNet $units [expr {$row * $columns + $within}]]
+        }
+        lappend words ROOT$row LEAF$row LEAFB$row
+        for {set bit 1} {$bit < $levels} {incr bit} {
+            lappend words {*}[expr {$reversed ? [list C${bit}B C$bit] : [list C$bit C${bit}B]}]
+        }
+        lappend words VSS ${name}_tree
+        lappend body {*}[Card $words]
+        lappend body "XW$row ROOT$row VOUT SEL$row VSS ${name}_rowswitch"
+    }
+
+    lappend body "* output capacitor, top plate on VOUT"
+    set capacitor [dict get $sizing outputCap]
+    lappend body "XCOUT VOUT VREFL [dict get $capacitor model] [Size [dict get $capacitor width] [dict get $capacitor length]]"
+    return [Subckt $name [blockPorts $spec] $body]
+}
+
+# Names of the block's cells, leaves first
+proc ::ocodacsizer::netlist::cells {spec} {
+    set name [dict get $spec name]
+    return [lmap cell {string tree rowgate rowswitch coldriver leafdriver decoder latch shifter} {
+        set cell ${name}_$cell
+    }]
+}
+
+proc ::ocodacsizer::netlist::blockNetlist {spec sizing source} {
+    checkSizing $sizing $source
+    set name [dict get $spec name]
+    set lines {}
+    lappend lines "* $name.spice  schematic of $name"
+    lappend lines "* Written by ocodacsizer netlist from $source. Kit devices only."
     lappend lines ""
+    lappend lines {*}[StringCell $spec]
+    lappend lines {*}[TreeCell $spec $sizing]
+    lappend lines {*}[RowgateCell $spec $sizing]
+    lappend lines {*}[RowswitchCell $spec $sizing]
+    lappend lines {*}[DriverCell $spec coldriver [dict get $sizing drivers column stages]]
+    lappend lines {*}[DriverCell $spec leafdriver [dict get $sizing drivers leafAddress stages]]
+    lappend lines {*}[DecoderCell $spec $sizing]
+    lappend lines {*}[LatchCell $spec $sizing]
+    lappend lines {*}[ShifterCell $spec $sizing]
+    lappend lines {*}[TopCell $spec $sizing]
     return [join $lines \n]
 }

@@ -10,7 +10,7 @@ package provide ocodacsizer::size 1.0
 namespace eval ::ocodacsizer::size {
     namespace export entries limits pick unitResistance unitSpread ron thevenin \
             transfer closedSwitches rippleGain settling noise mcFactors shifter \
-            latch chain size write load
+            latch chain inverter outputCap mimCap size write load
 
     variable boltzmann 1.380649e-23
 
@@ -23,7 +23,7 @@ namespace eval ::ocodacsizer::size {
     # sizing entries of a specification: name {least greatest}
     variable entryRanges {
         load              {0 1e-9}
-        busAllowance      {0 1e-9}
+        outputCap         {1e-15 1e-11}
         switchLength      {0.15 10}
         irefFactor        {1 10}
         settlingFactor    {1 10}
@@ -33,7 +33,7 @@ namespace eval ::ocodacsizer::size {
         dnlWiring         {0 1}
         inlWiring         {0 1}
         shifterRatio      {1 10}
-        latchRatio        {1 10}
+        breakStages       {2 8}
         fanout            {1.5 10}
         pullUpWidth       {0.42 10}
         minimumWidth      {0.15 10}
@@ -78,6 +78,10 @@ proc ::ocodacsizer::size::entries {spec} {
             error "specification: sizing has no entry $name"
         }
         dict set result $name [Number $name [dict get $given $name] {*}$range]
+    }
+    set stages [dict get $result breakStages]
+    if {![string is entier -strict $stages] || $stages % 2} {
+        error "specification: sizing entry breakStages = '$stages' must be an even whole number, so the delayed select keeps its sense"
     }
     foreach name {rippleBand noiseBand} {
         if {![dict exists $given $name]} {
@@ -417,35 +421,101 @@ proc ::ocodacsizer::size::shifter {char entries} {
             inputs [dict create shifterRatio [dict get $entries shifterRatio] pullUpWidth $pullUp points [llength $ratios]]]
 }
 
-# Latch: the pass devices must overpower the keeper at every point, so
-# the NMOS takes the least logic ratio and the PMOS the greatest.
+# Latch: a transmission gate into an inverter, with a clocked inverter as
+# its feedback that is off while LOAD is high, so a write never fights a
+# keeper. Every NMOS takes the least width and every PMOS the logic ratio.
 proc ::ocodacsizer::size::latch {char entries} {
-    set ratios [Ratios $char {idriveLogic nfet_g5v0d10v5 1x0.5} {idrive pfet_g5v0d10v5 1x0.5}]
-    lassign [pick least $ratios] leastWhere least
-    lassign [pick greatest $ratios] greatestWhere greatest
-    set keeper [dict get $entries minimumWidth]
-    set ratio [dict get $entries latchRatio]
-    return [dict create \
-            passN [dict create width [Grid [expr {$ratio * $keeper / $least}] 0.01] length 0.5] \
-            passP [dict create width [Grid [expr {$ratio * $keeper * $greatest}] 0.01] length 0.5] \
-            keeperN [dict create width $keeper length 0.5] keeperP [dict create width $keeper length 0.5] \
-            leastRatio $least leastAt $leastWhere greatestRatio $greatest greatestAt $greatestWhere \
-            equation "W_passN = latchRatio W_keeper / least(I_n / I_p), W_passP = latchRatio W_keeper greatest(I_n / I_p)"]
+    set beta [Beta $char]
+    set nmos [Grid [dict get $entries minimumWidth] 0.01]
+    set pmos [Grid [expr {$beta * $nmos}] 0.01]
+    set pair [dict create nmos [dict create width $nmos length 0.5] pmos [dict create width $pmos length 0.5]]
+    return [dict create pass $pair forward $pair feedback $pair output $pair \
+            logicRatio [format %.4g $beta] \
+            equation "W_n = minimumWidth, W_p = logicRatio W_n; feedback clocked off while LOAD is high"]
+}
+
+# Gate capacitance that one latch puts on the greater of LOAD's true and
+# complement lines: a pass device and a feedback clock device on each.
+proc ::ocodacsizer::size::LatchClock {latch cgate} {
+    set nmos [expr {[dict get $latch pass nmos width] + [dict get $latch feedback pmos width]}]
+    set pmos [expr {[dict get $latch pass pmos width] + [dict get $latch feedback nmos width]}]
+    return [expr {max($nmos, $pmos) * $cgate}]
 }
 
 # Driver chain from an input capacitance to a load with stage fan-out of at
-# most fanout. Returns the input capacitance of every stage, first first.
-proc ::ocodacsizer::size::chain {load input fanout} {
+# most fanout. A parity of odd or even sets the sense of the chain. Returns
+# the input capacitance of every stage, first first.
+proc ::ocodacsizer::size::chain {load input fanout {parity ""}} {
     if {!($load > 0) || !($input > 0) || !($fanout > 1)} {
         error "a driver chain needs a load, an input capacitance and a fan-out above 1"
     }
+    if {$parity ni {"" odd even}} {
+        error "chain parity '$parity' is not odd or even"
+    }
     set stages [expr {max(1, int(ceil(log($load / $input) / log($fanout) - 1e-9)))}]
-    set scale [expr {($load / $input) ** (1.0 / $stages)}]
+    if {($parity eq "odd" && $stages % 2 == 0) || ($parity eq "even" && $stages % 2)} {
+        incr stages
+    }
+    set scale [expr {max(1.0, ($load / $input) ** (1.0 / $stages))}]
     set result {}
     for {set stage 0} {$stage < $stages} {incr stage} {
         lappend result [expr {$input * $scale ** $stage}]
     }
     return $result
+}
+
+# NMOS and PMOS widths of an inverter of a given input capacitance
+proc ::ocodacsizer::size::inverter {input beta cgate minimum} {
+    set nmos [Grid [expr {max($minimum, $input / ((1 + $beta) * $cgate))}] 0.01]
+    return [list $nmos [Grid [expr {$beta * $nmos}] 0.01]]
+}
+
+# Input inverter of the level shifter, on VCCD: it drives the gate of the
+# second pull-down at a fan-out of at most fanout.
+proc ::ocodacsizer::size::ShifterInput {char entries shifter cgate} {
+    set ratios [Ratios $char {idrive nfet_01v8 1x0.15} {idrive pfet_01v8 1x0.15}]
+    set typical [lsearch -all -inline -index 0 -glob $ratios "tt *"]
+    if {![llength $typical]} {
+        error "characterisation has no 01v8 drive currents of section tt"
+    }
+    set beta 0.0
+    foreach pair $typical {
+        set beta [expr {$beta + [lindex $pair 1]}]
+    }
+    set beta [expr {$beta / [llength $typical]}]
+    set thin [::ocodacsizer::char::value $char cgate nfet_01v8 1x0.15 tt [dict get $char corners tt vccd]]
+    set load [expr {[dict get $shifter pullDown width] * $cgate}]
+    set nmos [Grid [expr {max([dict get $entries minimumWidth], $load / ([dict get $entries fanout] * (1 + $beta) * $thin))}] 0.01]
+    return [dict create nmos [dict create width $nmos length 0.15] \
+            pmos [dict create width [Grid [expr {$beta * $nmos}] 0.01] length 0.15] \
+            logicRatio [format %.4g $beta] load [format %.6g $load]]
+}
+
+# ------------------------------------------------------------------------------
+# Output capacitor
+# ------------------------------------------------------------------------------
+
+# Capacitance of a square cap_mim_m3_1 at a corner, C = A (side + g)^2,
+# with both terms measured.
+proc ::ocodacsizer::size::mimCap {char side corner} {
+    set area [::ocodacsizer::char::value $char cmimArea cap_mim_m3_1 fit $corner]
+    set edge [::ocodacsizer::char::value $char cmimEdge cap_mim_m3_1 fit $corner]
+    return [expr {$area * ($side + $edge) ** 2}]
+}
+
+# Square cap_mim_m3_1 from the output node to VREFL, the least on a
+# 0.01 um grid whose capacitance at tt is outputCap or more.
+proc ::ocodacsizer::size::outputCap {char entries} {
+    set target [dict get $entries outputCap]
+    set area [::ocodacsizer::char::value $char cmimArea cap_mim_m3_1 fit tt]
+    set edge [::ocodacsizer::char::value $char cmimEdge cap_mim_m3_1 fit tt]
+    set side [Grid [expr {sqrt($target / $area) - $edge}] 0.01]
+    if {$side < 2.0 || $side > 30.0} {
+        error "an output capacitor of [format %.3g $target] F needs a side of $side um, outside the 2 um to 30 um of one cap_mim_m3_1"
+    }
+    return [dict create model sky130_fd_pr__cap_mim_m3_1 width $side length $side \
+            value [format %.6g [mimCap $char $side tt]] target $target \
+            equation "C = cmimArea (side + cmimEdge)^2, side the least on the grid with C(tt) >= outputCap"]
 }
 
 # ------------------------------------------------------------------------------
@@ -471,8 +541,11 @@ proc ::ocodacsizer::size::Corner {spec char entries design corner} {
     set unit [unitResistance $char $width $length $corner]
     set gate [expr {$switchWidth * [::ocodacsizer::char::value $char cgate nfet_g5v0d10v5 $switchSize $corner $supply]}]
     set junction [expr {$switchWidth * [::ocodacsizer::char::value $char cjunction nfet_g5v0d10v5 $switchSize $corner $supply]}]
+
+    # output node as the netlist holds it: the output capacitor, the row
+    # switch junctions and those of the selected tree path
     set junctions [expr {3 * $levels + $rows}]
-    set bus [expr {[dict get $entries busAllowance] + $junctions * $junction}]
+    set bus [expr {[mimCap $char [dict get $design capSide] $corner] + $junctions * $junction}]
     set farads [expr {[dict get $entries load] + $bus}]
     set half [expr {$units / 2}]
     set ronFull [ron $char $switchWidth $switchLength $corner $supply [expr {($units - 1) * $vrefh / $units}]]
@@ -551,9 +624,9 @@ proc ::ocodacsizer::size::Nearest {value ends} {
 }
 
 # Logic delay from the LOAD edge to the switch gates at every corner: the
-# level shifter, the latch and the driver chain, each stage taken as its
-# load swung by half its supply at the stage's current.
-proc ::ocodacsizer::size::LogicDelay {spec char entries shifter chainStages} {
+# level shifter, its buffer, the latch and the driver chain, each stage
+# taken as its load swung by half its supply at the stage's current.
+proc ::ocodacsizer::size::LogicDelay {spec char entries shifter bufferStages clockLoad chainStages} {
     set result [dict create]
     set beta [Beta $char]
     set ends [dict get $char ends]
@@ -574,10 +647,13 @@ proc ::ocodacsizer::size::LogicDelay {spec char entries shifter chainStages} {
         set current [expr {$pullDown * $nShift - $pullUp * $pLogic}]
         set delay [expr {$node * $vdda / 2 / $current}]
 
-        # latch and chain stages, each driving the next
+        # buffer, the latch's pass gate and inverter, and the chain
         set weakest [expr {min($nLogic, $pLogic)}]
-        set loads [concat [lrange $chainStages 1 end] [list [expr {[lindex $chainStages end] * [dict get $entries fanout]}]]]
-        foreach input $chainStages next $loads {
+        set first [lindex $chainStages 0]
+        set stages [concat $bufferStages [list $first $first] $chainStages]
+        set loads [concat [lrange $bufferStages 1 end] [list $clockLoad [expr {2 * $first}] [expr {2 * $first}]] \
+                [lrange $chainStages 1 end] [list [expr {[lindex $chainStages end] * [dict get $entries fanout]}]]]
+        foreach input $stages next $loads {
             set width [expr {$input / ((1 + $beta) * $cgate)}]
             set delay [expr {$delay + $next * $vdda / 2 / ($width * $weakest)}]
         }
@@ -617,10 +693,24 @@ proc ::ocodacsizer::size::size {spec char} {
     set minimum [dict get $entries minimumWidth]
     set inputCap [expr {(1 + $beta) * $minimum * $cgate}]
 
-    # decoder NAND4 and gating NAND2, stacks widened by their height
+    # level-shifter input inverter and buffer; LOAD's buffer drives every latch
+    dict set shifter input [ShifterInput $char $entries $shifter $cgate]
+    set clockLoad [expr {[dict get $spec bits] * [LatchClock $latch $cgate]}]
+    set bufferStages [chain $clockLoad $inputCap [dict get $entries fanout]]
+    dict set shifter buffer [dict create load [format %.6g $clockLoad] \
+            stages [lmap input $bufferStages {inverter $input $beta $cgate $minimum}]]
+
+    # output capacitor
+    set capacitor [outputCap $char $entries]
+    set capSide [dict get $capacitor width]
+
+    # decoder NAND4 and gating NAND2, stacks widened by their height; the
+    # row select is a NOR2 of the NAND4 and its delayed copy, so a row
+    # opens at once and closes only after the delay (break before make)
     set gates [dict create \
         decoder [dict create nmos [Grid [expr {4 * $minimum}] 0.01] pmos [Grid [expr {$beta * $minimum}] 0.01]] \
-        gating [dict create nmos [Grid [expr {2 * $minimum}] 0.01] pmos [Grid [expr {$beta * $minimum}] 0.01]]]
+        gating [dict create nmos [Grid [expr {2 * $minimum}] 0.01] pmos [Grid [expr {$beta * $minimum}] 0.01]] \
+        delay [dict create nmos [Grid $minimum 0.01] pmos [Grid [expr {$beta * $minimum}] 0.01] stages [dict get $entries breakStages]]]
     set decoderInput [expr {(4 + $beta) * $minimum * $cgate}]
     set gatingInput [expr {(2 + $beta) * $minimum * $cgate}]
 
@@ -639,11 +729,11 @@ proc ::ocodacsizer::size::size {spec char} {
             address [expr {$rows / 2 * $decoderInput}] \
             leafAddress [expr {$rows * $gatingInput}]]
         set chainStages [chain [dict get $loads column] $inputCap [dict get $entries fanout]]
-        set delays [LogicDelay $spec $char $entries $shifter $chainStages]
+        set delays [LogicDelay $spec $char $entries $shifter $bufferStages $clockLoad $chainStages]
 
         set candidates {}
         foreach width $widths {
-            set design [dict create width $width length 1 switchWidth $switchWidth logicDelay $delays]
+            set design [dict create width $width length 1 switchWidth $switchWidth capSide $capSide logicDelay $delays]
             set spreadTest [list apply {{char width limit length} {
                 expr {[::ocodacsizer::size::unitSpread $char $width $length] <= $limit}
             }} $char $width $spreadLimit]
@@ -682,7 +772,7 @@ proc ::ocodacsizer::size::size {spec char} {
         if {[llength $candidates]} {
             lassign [pick least $candidates] width
             set length [dict get $tried $switchWidth $width length]
-            set design [dict create width $width length $length switchWidth $switchWidth logicDelay $delays]
+            set design [dict create width $width length $length switchWidth $switchWidth capSide $capSide logicDelay $delays]
             set falls [lmap corner [dict keys [dict get $spec corners]] {
                 dict get [Corner $spec $char $entries $design $corner] fall
             }]
@@ -699,6 +789,7 @@ proc ::ocodacsizer::size::size {spec char} {
     }
     dict set chosen beta $beta
     dict set chosen gates $gates
+    dict set chosen capacitor $capacitor
     return [Report $spec $char $entries $limits $montecarlo $spreadLimit $dnlSpread $inlSpread $shifter $latch $cgate $inputCap $chosen $tried]
 }
 
@@ -783,7 +874,11 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
     set coupling [expr {[dict get $entries feedthroughWiring] * $lsb * $node / $supply}]
     set pathGates [expr {($levels + 1) * [dict get $figures $supplyCorner gate]}]
     set shifterNode [expr {([dict get $shifter pullDown width] + 2 * [dict get $shifter pullUp width]) * $cgate}]
-    set charge [expr {2 * [dict get $spec bits] * 2 * $shifterNode * $supply}]
+    set bufferGates 0.0
+    foreach stage [dict get $shifter buffer stages] {
+        set bufferGates [expr {$bufferGates + ([lindex $stage 0] + [lindex $stage 1]) * $cgate}]
+    }
+    set charge [expr {2 * [dict get $spec bits] * 2 * ($shifterNode + $bufferGates) * $supply}]
     set dip [expr {[dict get $entries supplyResistance] * $charge / 2 / [dict get $entries busEdge]}]
     set bounce [expr {$dip * $pathGates / ($pathGates + $node) / $lsb}]
     dict set predictions feedthrough_bounce [dict create value [format %.6g $bounce] unit LSB corner $supplyCorner \
@@ -812,13 +907,18 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
     set optimal [dict get $tried $switchWidth $optimalWidth]
     set optimalLength [dict get $optimal spreadLength]
 
-    # drivers
+    # drivers; the leaf line follows a NAND2, so its chain inverts
     set drivers [dict create]
+    set gates [dict get $chosen gates]
     dict for {line load} [dict get $chosen loads] {
-        set stages [chain $load $inputCap [dict get $entries fanout]]
+        if {$line eq "row"} {
+            lassign [inverter [expr {$load / [dict get $entries fanout]}] [dict get $chosen beta] $cgate [dict get $entries minimumWidth]] nmos pmos
+            dict set gates select [dict create nmos $nmos pmos [Grid [expr {2 * $pmos}] 0.01] load $load]
+            continue
+        }
+        set stages [chain $load $inputCap [dict get $entries fanout] [expr {$line eq "leaf" ? "odd" : ""}]]
         dict set drivers $line [dict create load $load stages [lmap input $stages {
-            set nmos [Grid [expr {max([dict get $entries minimumWidth], $input / ((1 + [dict get $chosen beta]) * $cgate))}] 0.01]
-            list $nmos [Grid [expr {[dict get $chosen beta] * $nmos}] 0.01]
+            inverter $input [dict get $chosen beta] $cgate [dict get $entries minimumWidth]
         }]]
     }
 
@@ -835,7 +935,8 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
                 area [format %.6g [dict get $optimal spreadArea]] inWindow [expr {$optimalLength <= [dict get $optimal upperLength] + 1e-9}]] \
         candidates [dict get $tried $switchWidth] \
         montecarlo $montecarlo \
-        shifter $shifter latch $latch drivers $drivers gates [dict get $chosen gates] \
+        shifter $shifter latch $latch drivers $drivers gates $gates \
+        outputCap [dict get $chosen capacitor] \
         logicRatio [format %.4g [dict get $chosen beta]] \
         filteredGateSupply [expr {$bounce > [dict get $entries feedthroughBounce]}] \
         predictions $predictions \

@@ -11,7 +11,7 @@ set spec {
 
     sizing {
         load              2e-12
-        busAllowance      0.2e-12
+        outputCap         0.2e-12
         rippleBand        {1 100e3}
         noiseBand         {1 12800}
         switchLength      0.5
@@ -25,7 +25,7 @@ set spec {
         inlWiring         0.1
 
         shifterRatio      2
-        latchRatio        2
+        breakStages       4
         fanout            4
         pullUpWidth       0.5
         minimumWidth      0.42

@@ -25,24 +25,31 @@ proc stringWithExtras {spec extras} {
     return [join $lines \n]
 }
 
-# Runs the bench on a string netlist; returns the printed figures.
+# Bench text as the body of a corner deck: its title and .end taken off,
+# the includes put first.
+proc benchBody {deck includes} {
+    set lines [lrange [split [string trimright $deck \n] \n] 1 end]
+    if {[lindex $lines end] ne ".end"} {
+        error "bench does not end in .end"
+    }
+    return [concat [lmap path $includes {set path ".include $path"}] [lrange $lines 0 end-1]]
+}
+
+# Runs the bench on a string netlist at tt; returns the printed figures.
 proc runBench {spec netlistText} {
     set folder [scratchDir]
-    ::ocodacsizer::output::writeText [file join $folder string.spice] $netlistText
-    set deck [::ocodacsizer::bench::stringDcDeck $spec]
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set deck [regsub {\n} $deck "\n.lib $lib tt\n.include string.spice\n"]
-    ::ocodacsizer::output::writeText [file join $folder deck.sp] $deck
-    set status [catch {exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1} sh $folder} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
+    set path [file join $folder string.spice]
+    ::ocodacsizer::output::writeText $path $netlistText
+    try {
+        set body [benchBody [::ocodacsizer::bench::stringDcDeck $spec] [list $path]]
+        set figures [dict get [runDecks [dict create string_dc [cornerDeck tt "string DC bench" $body]]] string_dc]
+    } on error {message} {
+        error "bench run failed: $message"
+    } finally {
+        file delete -force $folder
     }
-    file delete -force $folder
-    if {$status || [dict size $figures] < 5} {
-        error "bench run failed: [lindex [split $output \n] end]"
+    if {[dict size $figures] < 5} {
+        error "bench run failed: only [dict keys $figures] printed"
     }
     return $figures
 }
@@ -92,5 +99,85 @@ test bench-4 {a string short of one tap fails the run} -body {
     set text [string map {" TAP255 VSS\n" " VSS\n"} $text]
     runBench $spec $text
 } -returnCodes error -match glob -result {bench run failed*}
+
+# ------------------------------------------------------------------------------
+# Reference-current bench
+# ------------------------------------------------------------------------------
+
+set kitCells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set stub [file join $::projectRoot tests cases rdac8_stub.spice]
+set refcurrent [::ocodacsizer::bench::refcurrentDeck $spec]
+
+# The bench on the stand-in of rdac8 at tt, with its parameters
+proc stubDeck {offset slope} {
+    set body [concat [list ".param stub_offset=$offset stub_iref=10u stub_slope=$slope"] \
+            [benchBody $::refcurrent [list $::stub $::kitCells]]]
+    return [cornerDeck tt "refcurrent bench on the stand-in" $body]
+}
+
+# the bench on the built schematic, as written and with LOAD held low
+set loadLow [string map {"VLOAD busload 0 {vccd}" "VLOAD busload 0 0"} $refcurrent]
+set jobs [dict create \
+    offset_inside_high [stubDeck 0.49 0] offset_past_high [stubDeck 0.51 0] \
+    offset_inside_low [stubDeck -0.49 0] offset_past_low [stubDeck -0.51 0] \
+    rising [stubDeck 0 0.5] falling [stubDeck 0 -0.5]]
+if {![catch {builtNetlist} netlist]} {
+    dict set jobs schematic [cornerDeck tt "refcurrent bench" [benchBody $refcurrent [list $netlist $kitCells]]]
+    dict set jobs load_low [cornerDeck tt "refcurrent bench, LOAD low" [benchBody $loadLow [list $netlist $kitCells]]]
+}
+if {[catch {runDecks $jobs refLogs} refFigures]} {
+    puts "bench.test: $refFigures"
+    set refFigures {}
+    set refLogs {}
+}
+
+# {iref void} of a run: its figure or "", and whether it printed the void line
+proc refRun {run} {
+    if {![dict exists $::refLogs $run]} {
+        error "run $run did not end"
+    }
+    set iref ""
+    if {[dict exists $::refFigures $run iref_ua]} {
+        set iref [format %.4g [dict get $::refFigures $run iref_ua]]
+    }
+    return [list $iref [string match "*refcurrent: void, VOUT lies*" [dict get $::refLogs $run]]]
+}
+
+test refcurrent-offset-inside {VOUT 0.49 LSB above or below its code leaves the run valid} -body {
+    list [refRun offset_inside_high] [refRun offset_inside_low]
+} -result {{10 0} {10 0}}
+
+test refcurrent-offset-past {VOUT 0.51 LSB above or below its code voids the run} -body {
+    list [refRun offset_past_high] [refRun offset_past_low]
+} -result {{{} 1} {{} 1}}
+
+test refcurrent-greatest {iref is the greatest current, whether it rises or falls with the code} -body {
+    list [refRun rising] [refRun falling]
+} -result {{15 0} {10 0}}
+
+test refcurrent-codes {the bench prints VOUT at codes 0, 128 and 255 of the stand-in} -body {
+    lmap name {vout_code0 vout_code128 vout_code255} {
+        format %.5f [dict get $refFigures rising $name]
+    }
+} -result {0.00000 0.50000 0.99609}
+
+# R5: with LOAD low the latches keep whatever code the operating point
+# found, so the bench does not see its codes.
+test refcurrent-wrong-code {the bench on the schematic with LOAD low voids its run} -body {
+    refRun load_low
+} -result {{} 1}
+
+test refcurrent-hand {iref of the schematic at tt against VREFH over 256 units by hand, within 2 %} -body {
+    package require ocodacsizer::char
+    set char [::ocodacsizer::char::load [file join $::projectRoot build char sky130A.tcl]]
+    set unit [dict get [builtSizing] unit]
+    set width [dict get $unit width]
+    set length [dict get $unit length]
+    set ohms [expr {[::ocodacsizer::char::value $char rsheet res_high_po $width tt] * $length / $width
+            + [::ocodacsizer::char::value $char rhead res_high_po $width tt]}]
+    set hand [expr {1e6 * [dict get $spec vrefh] / (256 * $ohms)}]
+    lassign [refRun schematic] iref void
+    expr {$iref ne "" && abs($iref / $hand - 1) < 0.02 ? "within 2 %" : [format "%s uA against %.4g uA" $iref $hand]}
+} -result {within 2 %}
 
 cleanupTests

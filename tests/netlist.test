@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# netlist.test     tests of the written schematic netlist
+# netlist.test     tests of the written schematic netlists
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -153,5 +153,254 @@ test netlist-row-all {every even row rises and every odd row falls} -body {
     }
     set wrong
 } -result {}
+
+# ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+
+# Subcircuits of a netlist text: name -> {ports instances}, instances a list
+# of {name nodes model parameters}; continuation lines joined.
+proc subcircuits {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set result [dict create]
+    set current ""
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string match ".subckt *" $line]} {
+            set current [lindex $line 1]
+            dict set result $current [dict create ports [lrange $line 2 end] instances {}]
+        } elseif {[string match ".ends*" $line]} {
+            set current ""
+        } elseif {$current ne ""} {
+            set words [regexp -all -inline {\S+} $line]
+            set parameters [lsearch -all -inline -glob $words *=*]
+            set plain [lsearch -all -inline -not -glob $words *=*]
+            dict with result $current {
+                lappend instances [list [lindex $plain 0] [lrange $plain 1 end-1] [lindex $plain end] $parameters]
+            }
+        } else {
+            error "line outside a subcircuit: $line"
+        }
+    }
+    return $result
+}
+
+# Writes the block netlist from a sizing file; returns its text.
+proc blockText {sizing} {
+    set folder [scratchDir]
+    lassign [runTool netlist -sizing $sizing -out $folder] code output errors
+    if {$code != 0} {
+        file delete -force $folder
+        error "netlist run failed: $errors"
+    }
+    set text [ReadFile [file join $folder rdac8.spice]]
+    file delete -force $folder
+    return $text
+}
+
+set blockText [blockText $::sizingUnit]
+set block [subcircuits $blockText]
+
+# Thin-oxide devices outside the shifter's input inverter, which alone sits
+# on VCCD: {cell instance} each
+proc thinOutside {block} {
+    set found {}
+    dict for {cell body} $block {
+        foreach instance [dict get $body instances] {
+            lassign $instance name nodes model
+            if {![string match *_01v8* $model]} {
+                continue
+            }
+            set inside [expr {$cell eq "rdac8_shifter" && [llength $nodes] == 4}]
+            foreach node $nodes {
+                if {$node ni {IN INB VCCD VSS}} {
+                    set inside 0
+                }
+            }
+            if {!$inside} {
+                lappend found [list $cell $name]
+            }
+        }
+    }
+    return $found
+}
+
+test netlist-block-ports {the block has the ports of its specification} -body {
+    dict get $block rdac8 ports
+} -result {VDDA VCCD VSS VREFH VREFL D7 D6 D5 D4 D3 D2 D1 D0 LOAD VOUT}
+
+test netlist-block-cells {one subcircuit for each cell} -body {
+    lsort [dict keys $block]
+} -result {rdac8 rdac8_coldriver rdac8_decoder rdac8_latch rdac8_leafdriver rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_string rdac8_tree}
+
+test netlist-block-thin {no nfet_01v8 or pfet_01v8 lies outside the shifter's input inverter} -body {
+    list [thinOutside $block] [llength [lsearch -all -index 2 [dict get $block rdac8_shifter instances] *01v8*]]
+} -result {{} 2}
+
+test netlist-block-thin-planted {a thin-oxide device in the latch is found} -body {
+    set planted [string map {"XPN D L M VSS sky130_fd_pr__nfet_g5v0d10v5" "XPN D L M VSS sky130_fd_pr__nfet_01v8"} $blockText]
+    thinOutside [subcircuits $planted]
+} -result {{rdac8_latch XPN}}
+
+test netlist-block-kit-only {every element is a kit device or a cell of the block} -body {
+    set kit {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__nfet_01v8
+             sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_high_po_2p85 sky130_fd_pr__cap_mim_m3_1}
+    set wrong {}
+    dict for {cell body} $block {
+        foreach instance [dict get $body instances] {
+            lassign $instance name nodes model
+            if {[string index $name 0] ne "X" || ($model ni $kit && ![dict exists $block $model])} {
+                lappend wrong "$cell $name $model"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test netlist-block-counts {30 tree switches, 16 rows, nine shifters, eight latches} -body {
+    set counts {}
+    foreach cell {rdac8_tree rdac8_rowswitch} {
+        lappend counts [llength [dict get $block $cell instances]]
+    }
+    foreach model {rdac8_tree rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_latch sky130_fd_pr__cap_mim_m3_1} {
+        lappend counts [llength [lsearch -all -index 2 [dict get $block rdac8 instances] $model]]
+    }
+    set counts
+} -result {30 1 16 16 16 9 8 1}
+
+test netlist-block-sizes {sizes come from the sizing file} -body {
+    set top [dict get $block rdac8 instances]
+    set capacitor [lindex [lsearch -inline -index 2 $top sky130_fd_pr__cap_mim_m3_1] 3]
+    set shifter [dict get $block rdac8_shifter instances]
+    set pullDown [lindex [lsearch -inline -index 0 $shifter XN1] 3]
+    set widths [lsort -unique [lmap instance [dict get $block rdac8_tree instances] {lindex $instance 3}]]
+    list $capacitor [lindex $capacitor 0] $pullDown $widths
+} -result {{w=9.85 l=9.85} w=9.85 {w=3.2 l=0.5} {{w=0.5 l=0.5}}}
+
+test netlist-block-capacitor {the output capacitor's top plate is VOUT, its bottom VREFL} -body {
+    lindex [lsearch -inline -index 2 [dict get $block rdac8 instances] sky130_fd_pr__cap_mim_m3_1] 1
+} -result {VOUT VREFL}
+
+# Taps that VOUT reaches through closed switches at a code, with the select
+# and leaf lines at the values that the decoder and the row gating give
+proc reachedTaps {block code} {
+    set row [expr {$code / 16}]
+    set values [dict create]
+    for {set bit 1} {$bit < 4} {incr bit} {
+        set level [expr {($code >> $bit) & 1}]
+        dict set values C$bit $level
+        dict set values C${bit}B [expr {!$level}]
+    }
+    foreach instance [dict get $block rdac8 instances] {
+        lassign $instance name nodes model
+        if {$model eq "rdac8_rowgate"} {
+            lassign $nodes select address addressComplement leaf leafComplement
+            set selected [expr {"SEL$row" eq $select}]
+            dict set values $leaf [expr {$selected && ($code & 1)}]
+            dict set values $leafComplement [expr {$selected && !($code & 1)}]
+        }
+    }
+    set edges {}
+    foreach instance [dict get $block rdac8 instances] {
+        lassign $instance name nodes model
+        switch -- $model {
+            rdac8_rowswitch {
+                lassign $nodes root out select
+                if {$select eq "SEL$row"} {
+                    lappend edges [list $root $out]
+                }
+            }
+            rdac8_tree {
+                set map [dict create]
+                foreach port [dict get $block rdac8_tree ports] node $nodes {
+                    dict set map $port $node
+                }
+                foreach switch [dict get $block rdac8_tree instances] {
+                    lassign $switch switchName switchNodes
+                    lassign $switchNodes drain gate source
+                    if {[dict get $values [dict get $map $gate]]} {
+                        set ends [lmap end [list $drain $source] {
+                            expr {[dict exists $map $end] ? [dict get $map $end] : "$name.$end"}
+                        }]
+                        lappend edges $ends
+                    }
+                }
+            }
+        }
+    }
+    set reached [list VOUT]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach edge $edges {
+            lassign $edge a b
+            if {($a in $reached) != ($b in $reached)} {
+                lappend reached [expr {$a in $reached ? $b : $a}]
+                set grown 1
+            }
+        }
+    }
+    return [lsort [lsearch -all -inline -regexp $reached {^(TAP[0-9]+|VREFL|VREFH)$}]]
+}
+
+test netlist-block-paths {at every code VOUT reaches its own tap and no other} -body {
+    set wrong {}
+    for {set code 0} {$code < 256} {incr code} {
+        set taps [reachedTaps $block $code]
+        if {$taps ne [list [tapName 256 $code]]} {
+            lappend wrong "$code: $taps"
+        }
+    }
+    set wrong
+} -result {}
+
+test netlist-block-paths-planted {a reversed row whose first column lines are swapped reaches wrong taps} -body {
+    set planted $block
+    set instances [dict get $block rdac8 instances]
+    set index [lsearch -index 0 $instances XT1]
+    lset instances $index 1 [string map {"C1B C1 " "C1 C1B "} [lindex $instances $index 1]]
+    dict set planted rdac8 instances $instances
+    set wrong 0
+    for {set code 16} {$code < 32} {incr code} {
+        if {[reachedTaps $planted $code] ne [list [tapName 256 $code]]} {
+            incr wrong
+        }
+    }
+    set wrong
+} -result 16
+
+test netlist-block-nolatch {a sizing file without the latch fails with one line and writes nothing} -body {
+    set folder [file join [scratchDir] out]
+    lassign [runTool netlist -sizing [file join $::projectRoot tests cases sizing_nolatch.tcl] -out $folder] code output errors
+    set written [file exists $folder]
+    file delete -force [file dirname $folder]
+    list $code [llength [split [string trim $errors] \n]] [string match "*no entry latch*" $errors] $written
+} -result {1 1 1 0}
+
+test netlist-block-nocap {a sizing file without the output capacitor fails with one line and writes nothing} -body {
+    set folder [file join [scratchDir] out]
+    lassign [runTool netlist -sizing [file join $::projectRoot tests cases sizing_nocap.tcl] -out $folder] code output errors
+    set written [file exists $folder]
+    file delete -force [file dirname $folder]
+    list $code [llength [split [string trim $errors] \n]] [string match "*no entry outputCap*" $errors] $written
+} -result {1 1 1 0}
+
+test netlist-block-nokit {a specification of kit nokit fails} -body {
+    set folder [file join [scratchDir] out]
+    lassign [runTool netlist -sizing $::sizingUnit -spec [file join $::projectRoot tests cases spec_nokit.tcl] -out $folder] code output errors
+    set written [file exists $folder]
+    file delete -force [file dirname $folder]
+    list $code [string match "*kit 'nokit' not found*" $errors] $written
+} -result {1 1 0}
 
 cleanupTests

@@ -208,18 +208,88 @@ test size-shifter-hand {the pull-down at the fs_cold ratio of the kit} -body {
          [expr {[dict get $shifter achieved] >= 2}]
 } -result {{fs -40 1.6 3.6} 1 1}
 
-test size-latch-both {the latch takes the least and greatest logic ratio in both orders} -body {
-    set points {{tt -40 100e-6 200e-6} {fs -40 60e-6 240e-6} {sf 100 150e-6 100e-6}}
-    set forward [size latch [driveDict $points] [dict get $spec sizing]]
-    set backward [size latch [driveDict [lreverse $points]] [dict get $spec sizing]]
-    list [dict get $forward leastAt] [dict get $forward greatestAt] [expr {$forward eq $backward}]
-} -result {{fs -40 1.6 3.6} {sf 100 1.6 3.6} 1}
+test size-latch-clocked {the latch has a clocked feedback of the least widths, PMOS at the logic ratio} -body {
+    set latch [size latch $char [dict get $spec sizing]]
+    set beta [dict get $latch logicRatio]
+    set least [dict get $spec sizing minimumWidth]
+    lmap part {pass forward feedback output} {
+        list $part [expr {[dict get $latch $part nmos width] == $least}] \
+                [within [dict get $latch $part pmos width] [expr {$beta * $least}] 0.02]
+    }
+} -result {{pass 1 1} {forward 1 1} {feedback 1 1} {output 1 1}}
 
 test size-shifter-missing {a dict without PMOS drive currents fails} -body {
     set partial [driveDict {{tt -40 100e-6 200e-6}}]
     dict unset partial coefficients idrive pfet_g5v0d10v5
     size shifter $partial [dict get $spec sizing]
 } -returnCodes error -match glob -result {characterisation has no idrive pfet_g5v0d10v5*}
+
+# ------------------------------------------------------------------------------
+# Code path and output node
+# ------------------------------------------------------------------------------
+
+test size-chain-edge {a load of fanout input capacitances takes one stage, just past it two} -body {
+    list [llength [size chain 4e-15 1e-15 4]] [llength [size chain 4.001e-15 1e-15 4]]
+} -result {1 2}
+
+test size-chain-parity {an odd or even parity adds a stage where the count has the other one} -body {
+    list [llength [size chain 4.001e-15 1e-15 4 odd]] [llength [size chain 4.001e-15 1e-15 4 even]] \
+         [llength [size chain 3e-15 1e-15 4 even]] [llength [size chain 3e-15 1e-15 4 odd]]
+} -result {3 2 2 1}
+
+test size-chain-parity-garbled {a parity other than odd or even fails} -body {
+    size chain 4e-15 1e-15 4 three
+} -returnCodes error -result {chain parity 'three' is not odd or even}
+
+test size-buffer-load {LOAD's buffer drives the pass and clock gates of every latch} -body {
+    set sized [sized]
+    set latch [dict get $sized latch]
+    set cgate [::ocodacsizer::char::value $char cgate nfet_g5v0d10v5 1x0.5 tt 3.3]
+    set hand [expr {8 * ([dict get $latch pass pmos width] + [dict get $latch feedback nmos width]) * $cgate}]
+    within [dict get $sized shifter buffer load] $hand 0.001
+} -result 1
+
+test size-leaf-odd {the leaf driver after its NAND2 inverts} -body {
+    expr {[llength [dict get [sized] drivers leaf stages]] % 2}
+} -result 1
+
+# A dict with only the capacitor terms, at tt and ff_cold
+proc mimDict {area edge} {
+    set result [dict create]
+    foreach corner {tt ff_cold} {
+        dict set result coefficients cmimArea cap_mim_m3_1 fit $corner $area
+        dict set result coefficients cmimEdge cap_mim_m3_1 fit $corner $edge
+    }
+    return $result
+}
+
+test size-capacitor-hand {0.2 pF at 2 fF/um2 and 0.15 um of growth takes a side of 9.85 um} -body {
+    set capacitor [size outputCap [mimDict 2e-15 0.15] [dict get $spec sizing]]
+    list [dict get $capacitor width] [dict get $capacitor length] [within [dict get $capacitor value] 0.2e-12 1e-6]
+} -result {9.85 9.85 1}
+
+test size-capacitor-grid {a capacitance just past a grid step takes the next step} -body {
+    set entries [dict replace [dict get $spec sizing] outputCap 0.20001e-12]
+    dict get [size outputCap [mimDict 2e-15 0.15] $entries] width
+} -result 9.86
+
+test size-capacitor-large {a capacitor beyond one cap_mim_m3_1 fails} -body {
+    set entries [dict replace [dict get $spec sizing] outputCap 2e-12]
+    size outputCap [mimDict 2e-15 0.15] $entries
+} -returnCodes error -match glob -result {an output capacitor of 2e-12 F needs a side of * um, outside*}
+
+test size-capacitor-missing {a dict without the capacitor terms fails} -body {
+    size outputCap [driveDict {{tt -40 100e-6 200e-6}}] [dict get $spec sizing]
+} -returnCodes error -match glob -result {characterisation has no cmimArea cap_mim_m3_1*}
+
+test size-node-elements {the output node at ff_cold is the capacitor and the junctions that the netlist holds} -body {
+    set sized [sized]
+    set side [dict get $sized outputCap width]
+    set mim [expr {[::ocodacsizer::char::value $char cmimArea cap_mim_m3_1 fit ff_cold]
+            * ($side + [::ocodacsizer::char::value $char cmimEdge cap_mim_m3_1 fit ff_cold]) ** 2}]
+    set junction [expr {0.5 * [::ocodacsizer::char::value $char cjunction nfet_g5v0d10v5 0.5x0.5 ff_cold 3.6]}]
+    within [dict get $sized corners ff_cold bus] [expr {$mim + (3 * 4 + 16) * $junction}] 1e-6
+} -result 1
 
 # ------------------------------------------------------------------------------
 # Unit choice
@@ -288,7 +358,7 @@ proc chosenDesign {sized} {
         dict set delays $corner [dict get $figures delay]
     }
     return [dict create width [dict get $sized unit width] length [dict get $sized unit length] \
-            switchWidth [dict get $sized switch width] logicDelay $delays]
+            switchWidth [dict get $sized switch width] capSide [dict get $sized outputCap width] logicDelay $delays]
 }
 
 # Worst of a figure of the chosen design over the corners
@@ -351,6 +421,9 @@ foreach {name value message} {
     pullUpWidth      0.41        {*pullUpWidth = '0.41'*}
     load             -1e-15      {*load = '-1e-15'*}
     busEdge          0           {*busEdge = '0'*}
+    outputCap        0           {*outputCap = '0'*}
+    breakStages      3           {*breakStages = '3' must be an even whole number*}
+    breakStages      10          {*breakStages = '10' must be a number from 2 to 8}
     shifterRatio     high        {*shifterRatio = 'high'*}
     rippleBand       {100e3 1}   {*rippleBand = '100e3 1' must rise*}
     noiseBand        {12800}     {*noiseBand = '12800' must be {low high}*}

@@ -21,28 +21,25 @@ proc stringOperatingPoint {} {
         lappend nodes tap$tap
     }
     lappend nodes vss
-    set deck [file join $folder string_dc.sp]
-    set channel [open $deck w]
-    puts $channel [join [list \
-        "* rdac8 string DC operating point" \
-        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
+    set body [list \
         ".include [file join $folder rdac8_string.spice]" \
-        "" \
         "X1 $nodes rdac8_string" \
         "VREFH vrefh 0 1.0" \
         "VREFL vrefl 0 0" \
         "VSS vss 0 0" \
-        "" \
         ".control" \
-        "set num_threads=1" \
         "op" \
         "print v(tap1) v(tap77) v(tap128) v(tap255) i(vrefh)" \
-        ".endc" \
-        ".end"] \n]
-    close $channel
+        ".endc"]
+    set jobs [dict create string_dc [cornerDeck tt "rdac8 string DC operating point" $body]]
 
     # ngspice on one thread
-    set log [exec sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b string_dc.sp} sh $folder 2>@1]
+    try {
+        runDecks $jobs logs
+    } finally {
+        file delete -force $folder
+    }
+    set log [dict get $logs string_dc]
 
     # printed values
     set printed [dict create]
@@ -58,7 +55,6 @@ proc stringOperatingPoint {} {
         }
         dict set values $name [dict get $printed $name]
     }
-    file delete -force $folder
     return $values
 }
 
