@@ -4,22 +4,25 @@ rdac8 design review
 
 The rdac8 plan and specification were read for faults, R1 to R9 before
 design work began, R10 and R11 in a second reading, R12 against the landed
-string and R13 to R15 in a reading of the fixes made for R10 to R12. Each
-fault found is kept here with the case in which the plan fails, the change
-that removes it and the test or run that will show it removed. So far the
-resistor string cell rdac8_string, the characterisation and the sizing
-have been built. The string passes DRC, LVS and extraction in sign-off with
-the unit that the sizing picks. The covering test of R12 exists, and the
-sizing tests cover part of R2, R3 and R6. Everything else that covers a
-finding stands as a row of signoff/pending.
+string, R13 to R15 in a reading of the fixes made for R10 to R12, and R16 to
+R21 in a reading of the netlist, bench and layout steps against the landed
+sizing. Each fault found is kept here with the case in which the plan fails,
+the change that removes it and the test or run that will show it removed.
+So far the characterisation, the sizing, the whole schematic of rdac8 and
+the reference-current bench on it have been built, and the resistor string
+cell rdac8_string is laid out. The string passes DRC, LVS and extraction in
+sign-off with the unit that the sizing picks. The covering tests of R5 and
+R12 exist, and tests cover part of R2, R3, R6, R16 and R17. Everything else
+that covers a finding stands as a row of signoff/pending.
 
 1 Findings
 ----------
 
-The findings are listed in the following table. R8, R9 and R12 carry no
-severity grade. The figures of R10, R11 and R13 to R15 are hand calculations
-on the plan as written, and nothing was simulated for them. Those of R12
-come from its tcltests.
+The findings are listed in the following table. R8, R9, R12 and R19 to R21
+carry no severity grade. The figures of R10, R11, R13 to R16 and R18 are hand
+calculations on the plan as written, and nothing was simulated for them.
+Those of R12 come from its tcltests, and the failing case of R17 from a
+transient at tt of the sized devices with the keeper always on.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +83,10 @@ come from its tcltests.
      - Serious
      - Operating-point benches hold LOAD high with the code on D[7:0], and transients start
        with LOAD high. A run is void unless VOUT is within 0.5 LSB of its code.
-     - A tcltest that starts a bench on the wrong code and must see the run voided. Not built
-       yet (project:review:R5).
+     - tcltest refcurrent-wrong-code, which runs the reference-current bench on the schematic
+       at tt with LOAD held low and sees the run voided, and refcurrent-offset-inside and
+       refcurrent-offset-past, which hold the void at 0.49 and 0.51 LSB of either sign on a
+       stand-in of the block. Each later bench carries the same check.
    * - R6 Level-shifter corner of the plan is not its worst
      - The kit's sf section makes the g5v0d10v5 NMOS fast and the PMOS slow. The N to P
        strength ratio is 0.61 at the planned sf_cold but 0.32 at fs, -40 C, VCCD 1.6 V and
@@ -92,8 +97,10 @@ come from its tcltests.
        VDDA 3.0 V, VCCD 1.95 V). The pull-down is sized on the least ratio over
        every process section, temperature and supply in the characterisation dict.
      - Every row at fs_cold and a tcltest of the ratio selection with unequal values in both
-       orders. The selection test passes (size-shifter-least). The rows at fs_cold are not
-       built yet (project:review:R6).
+       orders. The selection test passes (size-shifter-least). At fs_cold the latch is written
+       both ways through its shifter (schematic-latch-write-fs_cold), the schematic takes codes
+       0, 1, 128, 254 and 255 (schematic-codes-fs_cold) and the iref row is met on the
+       schematic. The other rows at fs_cold are not built yet (project:review:R6).
    * - R7 CI time met only on 8 cores
      - Over 70 ngspice processes at about 8 s of model loading each, 45 linearity runs, the
        transients, extraction and three fault rebuilds take about 76 min on 2 cores, against
@@ -184,6 +191,65 @@ come from its tcltests.
      - feedthrough row and a tcltest of the bounce prediction against the bench. The sizing
        predicts the bounce from characterised capacitances. The bench, the measured switching
        charge and the test are not built yet (project:review:R15_supply_bounce).
+   * - R16 The 0.2 pF bus allowance exists in no view
+     - The sizing predicted the no-load feed-through against a 0.2 pF output node, but the
+       schematic holds kit devices only, about 6.5 fF on that node. The 8.23 mV supply dip then
+       couples through the 4.34 fF of closed path gates as about 0.84 LSB, and after layout a
+       shielded bus of some 50 fF still leaves 0.17 LSB of bounce and a wiring limit of
+       0.016 fF.
+     - Serious
+     - A real 0.2 pF cap_mim_m3_1 from the output node to VREFL is drawn in the schematic and
+       will be drawn in the layout. The sizing takes the node from the netlist's own elements
+       (the capacitor and the switch junctions), and from the extracted core once it is drawn.
+     - feedthrough row at no load and 2 pF and the bounce prediction against the bench. The
+       capacitor is in the schematic, top plate on VOUT (netlist-block-capacitor), and the
+       sizing's node at tt lies within 10 % of what an AC run of the schematic sees
+       (schematic-node-tt). The bench, the extracted node and the test are not built yet
+       (project:review:R16).
+   * - R17 The latch keeper beats the level-shifter pull-up
+     - The shifter's output is held high only by its 0.5 um pfet_g5v0d10v5, and a 0.42 um
+       keeper nfet holding a 0 sinks more than it sources, so the write fails. A transient
+       at tt left the latch node at 0.45 V and pulled the shifter's output down to 0.95 V, and
+       a linearity sweep that climbs from code 0 would stay at code 0.
+     - Serious
+     - The latch feedback is a clocked inverter that is off while LOAD is high, so no write is
+       a ratio fight, and a VDDA buffer follows each level shifter, so its weak node drives
+       nothing else.
+     - tcltests schematic-latch-write and schematic-latch-hold at every corner, which write
+       0 to 1 and 1 to 0 through the shifters and buffers and hold with LOAD low (passing),
+       and the linearity bench climbing through every code, not built yet
+       (project:review:R17).
+   * - R18 Settling read against the value at the end of a short window
+     - A design with a 400 ns time constant settles in 2.49 us and fails the row, but in a
+       2 us window it is still 1.72 LSB short at the end, so a bench that takes the end of
+       the window as the final value reports 1.90 us and passes.
+     - Serious
+     - The final value of each step comes from an operating point of the end code in the
+       same run, and the step is void unless VOUT at the end of its window lies within
+       0.1 LSB of it.
+     - A tcltest of the settling measurement on a slow exponential whose window ends before
+       it settles. Not built yet (project:review:R18).
+   * - R19 Hold-margin prediction held as a difference
+     - The margin is a difference of two delays, so ordinary errors of 15 % on each
+       (2.5 ns and 1.5 ns) move a 1.0 ns margin to 1.6 ns and fail a ratio test of 0.7 to
+       1.4 on a correct circuit.
+     - Not graded
+     - The pin-to-latch-input and pin-to-latch-enable delays are each held against the bench,
+       and the margin only as a row.
+     - Delay tcltests against the loadtiming transients. Not built yet (project:review:R19).
+   * - R20 Hold-margin bisection at every corner
+     - A bisection at every corner brings back the search that the review of R15 removed, 60
+       transients of the whole block against 20.
+     - Not graded
+     - The rows keep four fixed-lead transients per corner, and the tool bisects once, on the
+       schematic at the corner of least predicted margin, for the Verilog model.
+     - The loadtiming bench and the bisection tcltests. Not built yet (project:review:R20).
+   * - R21 Feed-through LOAD pulse loads the toggled code
+     - A LOAD pulse with D unchanged after the toggles loads 0x00 or 0xFF, so the glitch reads
+       about 128 LSB on any design.
+     - Not graded
+     - D returns to 0x80 and VOUT settles before the pulse.
+     - feedthrough bench. Not built yet (project:review:R21).
 
 2 Closing a row
 ---------------
