@@ -27,29 +27,59 @@ proc size {entry} {
     return [format "%s by %s" [dict get $entry width] [dict get $entry length]]
 }
 
+proc pair {entry} {
+    return [format "%s/%s by %s" [dict get $entry nmos width] [dict get $entry pmos width] [dict get $entry nmos length]]
+}
+
+proc chain {stages} {
+    return [join [lmap stage $stages {join $stage /}] ", "]
+}
+
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------
 
 set unit [dict get $sizing unit]
+set shifter [dict get $sizing shifter]
+set latch [dict get $sizing latch]
+set gates [dict get $sizing gates]
+set capacitor [dict get $sizing outputCap]
+
 set rows [list \
     [list "unit res_high_po" [size $unit] [format "%.1f ohm at tt, spread %.2f %%" [dict get $unit resistance] [expr {100 * [dict get $unit spread]}]]] \
     [list "tree and row switches, nfet_g5v0d10v5" [size [dict get $sizing switch]] "[dict get $sizing switch count] in all"] \
-    [list "level-shifter pull-down, nfet_g5v0d10v5" [size [dict get $sizing shifter pullDown]] \
-        [format "least ratio %.3f at %s" [dict get $sizing shifter leastRatio] [point [dict get $sizing shifter at]]]] \
-    [list "level-shifter pull-up, pfet_g5v0d10v5" [size [dict get $sizing shifter pullUp]] ""] \
-    [list "latch pass NMOS" [size [dict get $sizing latch passN]] [format "least ratio %.3f at %s" [dict get $sizing latch leastRatio] [point [dict get $sizing latch leastAt]]]] \
-    [list "latch pass PMOS" [size [dict get $sizing latch passP]] [format "greatest ratio %.3f at %s" [dict get $sizing latch greatestRatio] [point [dict get $sizing latch greatestAt]]]] \
-    [list "latch keepers" [size [dict get $sizing latch keeperN]] ""]]
-foreach gate {decoder gating} name {"decoder NAND4" "leaf gating NAND2"} {
-    set widths [dict get $sizing gates $gate]
-    lappend rows [list "$name, NMOS and PMOS" "[dict get $widths nmos]/[dict get $widths pmos] by 0.5" ""]
+    [list "level-shifter input, nfet_01v8 and pfet_01v8" [pair [dict get $shifter input]] \
+        [format "%.1f fF load, PMOS %s times NMOS" [expr {1e15 * [dict get $shifter input load]}] [dict get $shifter input logicRatio]]] \
+    [list "level-shifter pull-down, nfet_g5v0d10v5" [size [dict get $shifter pullDown]] \
+        [format "least ratio %.3f at %s" [dict get $shifter leastRatio] [point [dict get $shifter at]]]] \
+    [list "level-shifter pull-up, pfet_g5v0d10v5" [size [dict get $shifter pullUp]] ""] \
+    [list "level-shifter buffer, NMOS and PMOS per stage" [chain [dict get $shifter buffer stages]] \
+        [format "%.1f fF load" [expr {1e15 * [dict get $shifter buffer load]}]]]]
+
+# latch
+foreach part {pass forward feedback output} name {"pass gate" "forward inverter" "clocked feedback" "output inverter"} {
+    lappend rows [list "latch $name, NMOS and PMOS" [pair [dict get $latch $part]] ""]
 }
+
+# decoder and gating
+foreach gate {decoder gating} name {"decoder NAND4" "leaf gating NAND2"} {
+    lappend rows [list "$name, NMOS and PMOS" "[dict get $gates $gate nmos]/[dict get $gates $gate pmos] by 0.5" ""]
+}
+lappend rows [list "select delay, NMOS and PMOS per stage" "[dict get $gates delay nmos]/[dict get $gates delay pmos] by 0.5" \
+        "[dict get $gates delay stages] stages"]
+lappend rows [list "row select NOR2, NMOS and PMOS" "[dict get $gates select nmos]/[dict get $gates select pmos] by 0.5" \
+        [format "%.1f fF load" [expr {1e15 * [dict get $gates select load]}]]]
+
+# drivers
 dict for {line driver} [dict get $sizing drivers] {
-    lappend rows [list "$line driver, NMOS and PMOS per stage" \
-        [join [lmap stage [dict get $driver stages] {join $stage /}] ", "] \
+    lappend rows [list "$line driver, NMOS and PMOS per stage" [chain [dict get $driver stages]] \
         [format "%.1f fF load" [expr {1e15 * [dict get $driver load]}]]]
 }
+
+# output capacitor
+lappend rows [list "output capacitor, cap_mim_m3_1" "[dict get $capacitor width] by [dict get $capacitor length]" \
+    [format "%.1f fF at tt, target %.1f fF" [expr {1e15 * [dict get $capacitor value]}] [expr {1e15 * [dict get $capacitor target]}]]]
+
 table "34 26 40" {"Device" "W by L (um)" "Note"} $rows
 puts [format "PMOS are %s times the NMOS width in VDDA logic, from the typical drive currents." [dict get $sizing logicRatio]]
 puts ""

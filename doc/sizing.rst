@@ -6,9 +6,10 @@ rdac8 sizing report
 from the coefficients that the characterisation measured
 (doc/characterisation.rst), and writes build/rdac8/sizing.tcl. Every size
 and every predicted figure is in that file with its equation, its inputs and
-the corner at which it is worst. The netlist and layout generators take the
-unit resistor from it. Every margin and design entry is a named ``sizing``
-entry of specs/rdac8.tcl, and every limit comes from the locked limits.
+the corner at which it is worst. The netlist generator takes every device
+of the schematic from it, and the layout generator takes the unit resistor.
+Every margin and design entry is a named ``sizing`` entry of
+specs/rdac8.tcl, and every limit comes from the locked limits.
 
 1 Method
 --------
@@ -18,9 +19,9 @@ measured, smallest first, and for each width searches the unit.
 
 1. The mismatch budget is the dnl_mc and inl_mc rows less the shares left
    to wiring (dnlWiring, inlWiring). DNL is sized at dnlSigmas times the DNL
-   spread and INL at the inlPercentile point of the worst |INL| of a set of
-   40 strings. Both factors come from a Monte Carlo of the string in Tcl
-   with a fixed seed, so the largest unit spread allowed follows.
+   spread and INL at the inlPercentile point of the worst absolute INL of a
+   set of 40 strings. Both factors come from a Monte Carlo of the string in
+   Tcl with a fixed seed, so the largest unit spread allowed follows.
 2. For each drawn width of res_high_po the shortest length on the 0.005 um
    grid that meets that spread is found, with the spread taken from the
    fitted body and head terms.
@@ -34,21 +35,53 @@ measured, smallest first, and for each width searches the unit.
    whose length lies inside the window is chosen. The first switch width
    whose falling full-scale step also settles in time is kept.
 
+The output node holds a square cap_mim_m3_1 with its top plate on VOUT and
+its bottom plate on VREFL. Its side is the least on the 0.01 um grid whose
+capacitance at tt reaches outputCap, with C = cmimArea (side + cmimEdge)^2
+and both terms measured (doc/characterisation.rst, section 3). At every
+corner the node is that capacitor with the corner's own area and edge
+terms, plus the junctions of the row switches and of the selected tree
+path. The settling and feed-through predictions take the node from there.
+
 Ripple is summed over the 16 closed switches of the selected row at code
 128. Each couples half its measured gate capacitance into each of its two
 terminals. A node on the selected path passes its current to VOUT through
 the Thevenin resistance of the tap and the switches below it, and any other
 node through the string's transfer resistance from its own tap. Settling
 is ln(step / 0.5 LSB) time constants of the end code's Thevenin resistance
-plus five switches at the tap voltage, into the 2 pF load, the bus
-allowance and the junctions of the path, with the logic delay added.
+plus five switches at the tap voltage, into the 2 pF load and the output
+node, with the logic delay added.
 
-The level-shifter pull-down is sized on the least ratio of NMOS current at
-VCCD to PMOS current at VDDA over all five process sections, both
-temperature ends and both supply ends. The latch pass devices take the
-least and the greatest logic ratio. The decoder is a NAND4 and the leaf
-gating a NAND2 per row, their NMOS widened by the height of the stack.
-Decoder, gating, address and column drivers are chains of fan-out
+Each level shifter has an input inverter of nfet_01v8 and pfet_01v8 on
+VCCD, which drives the second pull-down at a fan-out of at most
+``fanout``. Its PMOS is wider than its NMOS by the typical ratio of the
+01v8 drive currents. The pull-down is sized on the least ratio of NMOS
+current at VCCD to PMOS current at VDDA over all five process sections,
+both temperature ends and both supply ends. Each of the two shifter nodes
+feeds a VDDA buffer chain and nothing else. The chain is sized for the
+shifter of LOAD, whose lines drive a pass device and a feedback clock
+device in each of the eight latches.
+
+The latch is a transmission gate into an inverter, with a clocked inverter
+as its feedback and a second inverter at its output. The feedback is off
+while LOAD is high, so a write never fights a keeper and the latch needs no
+ratio between its devices. Every NMOS of the latch is minimumWidth wide and
+every PMOS is wider by the VDDA logic ratio.
+
+The row decoder is a NAND4 per row, its NMOS widened by the height of the
+stack. Each row select is a NOR2 of the NAND4 output and a copy of it
+delayed by ``breakStages`` minimum inverters. A select therefore falls as
+soon as its NAND4 output rises, and rises only after the delay, which makes
+the rows break before make. ``breakStages`` must be even for the copy to
+keep the sense of the NAND4. The NOR2 is sized as an inverter that drives
+the row line at a fan-out of ``fanout``, with its PMOS doubled for the
+series stack.
+
+The two leaf lines of a row are the leaf address lines gated by the row
+select, each through a NAND2 whose NMOS is doubled for its stack. The leaf
+driver after the NAND2 has an odd number of stages, and the leaf line is
+therefore high only when both its address line and the select are. The
+leaf, column, address and leaf address drivers are chains of fan-out
 ``fanout`` from a minimum inverter to their measured gate loads, and every
 PMOS of VDDA logic is as much wider than its NMOS as the measured typical
 currents ask.
@@ -56,9 +89,12 @@ currents ask.
 2 Sizes
 -------
 
-The tables below were printed by ``tclsh doc/sizetable.tcl`` from the file
-that ``make size`` wrote at commit 831f794 on 2026-12-19, from the
-characterisation of the same commit.
+The tables below were printed by ``tclsh doc/sizetable.tcl`` from
+build/rdac8/sizing.tcl as ``make size`` wrote it on 2026-12-20 from the
+sources of commit ff902fd.
+
+The chosen devices are listed below. A pair of widths gives the NMOS and
+the PMOS of a gate, and a driver lists its stages from the input.
 
 .. list-table::
    :header-rows: 1
@@ -73,20 +109,29 @@ characterisation of the same commit.
    * - tree and row switches, nfet_g5v0d10v5
      - 0.5 by 0.5
      - 496 in all
+   * - level-shifter input, nfet_01v8 and pfet_01v8
+     - 0.42/1.13 by 0.15
+     - 5.4 fF load, PMOS 2.67 times NMOS
    * - level-shifter pull-down, nfet_g5v0d10v5
      - 3.2 by 0.5
      - least ratio 0.313 at fs, -40 C, VCCD 1.6 V, VDDA 3.6 V
    * - level-shifter pull-up, pfet_g5v0d10v5
      - 0.5 by 0.5
      - 
-   * - latch pass NMOS
-     - 0.48 by 0.5
-     - least ratio 1.780 at fs, 100 C, VCCD 1.6 V, VDDA 3.6 V
-   * - latch pass PMOS
-     - 2.29 by 0.5
-     - greatest ratio 2.719 at sf, -40 C, VCCD 1.6 V, VDDA 3 V
-   * - latch keepers
-     - 0.42 by 0.5
+   * - level-shifter buffer, NMOS and PMOS per stage
+     - 0.42/0.91, 1.2/2.59
+     - 18.1 fF load
+   * - latch pass gate, NMOS and PMOS
+     - 0.42/0.91 by 0.5
+     - 
+   * - latch forward inverter, NMOS and PMOS
+     - 0.42/0.91 by 0.5
+     - 
+   * - latch clocked feedback, NMOS and PMOS
+     - 0.42/0.91 by 0.5
+     - 
+   * - latch output inverter, NMOS and PMOS
+     - 0.42/0.91 by 0.5
      - 
    * - decoder NAND4, NMOS and PMOS
      - 1.68/0.91 by 0.5
@@ -94,37 +139,33 @@ characterisation of the same commit.
    * - leaf gating NAND2, NMOS and PMOS
      - 0.84/0.91 by 0.5
      - 
+   * - select delay, NMOS and PMOS per stage
+     - 0.42/0.91 by 0.5
+     - 4 stages
+   * - row select NOR2, NMOS and PMOS
+     - 0.42/1.82 by 0.5
+     - 6.8 fF load
    * - leaf driver, NMOS and PMOS per stage
      - 0.42/0.91
      - 6.8 fF load
    * - column driver, NMOS and PMOS per stage
      - 0.42/0.91, 1.22/2.63, 3.52/7.58
      - 54.4 fF load
-   * - row driver, NMOS and PMOS per stage
-     - 0.42/0.91
-     - 6.8 fF load
    * - address driver, NMOS and PMOS per stage
      - 0.42/0.91, 1.66/3.58
      - 35.1 fF load
    * - leafAddress driver, NMOS and PMOS per stage
      - 0.42/0.91, 1.17/2.52, 3.21/6.91
      - 47.4 fF load
+   * - output capacitor, cap_mim_m3_1
+     - 9.85 by 9.85
+     - 200.0 fF at tt, target 200.0 fF
+
+PMOS are 2.151 times the NMOS width in VDDA logic, from the typical drive currents.
 
 The window below is for the chosen switch width and unit width. The unit of
 least area that meets the spread alone is a narrow, long one far above the
 window, so it is not picked.
-
-PMOS are 2.151 times the NMOS width in VDDA logic, from the typical drive currents.
-
-3 Predictions
--------------
-
-Each prediction is the worst over the five corners. The limits of dnl and
-inl are the rows less their wiring shares, and feedthrough_bounce is held to
-its 0.2 LSB share. feedthrough_coupling is the coupling capacitance that the
-0.3 LSB wiring share allows between code wiring and the output path with
-nothing on VOUT, a budget for the layout rather than a figure to meet.
-logic_delay is part of each settling figure.
 
 .. list-table::
    :header-rows: 1
@@ -146,11 +187,94 @@ logic_delay is part of each settling figure.
      - 777.8
      - 0.69 by 5.335 um, 6657 um2
 
+3 Predictions
+-------------
+
+Each prediction is the worst over the five corners. The limits of dnl and
+inl are the rows less their wiring shares, and feedthrough_bounce is held to
+its 0.2 LSB share. The feed-through figures are taken at the highest VDDA
+with nothing on VOUT, where the node is the output capacitor and the
+junctions alone. feedthrough_coupling is the coupling capacitance that the
+0.3 LSB wiring share allows between code wiring and the output path, a
+budget for the layout rather than a figure to meet. logic_delay is part of
+each settling figure.
+
+The predictions of the run named in section 2 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 14 22
+
+   * - Prediction
+     - Value
+     - Limit
+     - Unit
+     - Worst corner
+   * - iref
+     - 13.73
+     - 20
+     - uA
+     - ff_cold
+   * - psrr
+     - 71.86
+     - 60
+     - dB
+     - ss_hot
+   * - settling_rise
+     - 0.862
+     - 2
+     - us
+     - ss_hot
+   * - settling_fall
+     - 0.4604
+     - 2
+     - us
+     - ss_hot
+   * - settling_mid
+     - 0.8318
+     - 2
+     - us
+     - ss_hot
+   * - logic_delay
+     - 0.001505
+     - 
+     - us
+     - ss_hot
+   * - noise
+     - 4.207
+     - 156
+     - uV
+     - ss_hot
+   * - dnl
+     - 0.06276
+     - 0.2
+     - LSB
+     - tt
+   * - inl
+     - 0.3997
+     - 0.4
+     - LSB
+     - tt
+   * - feedthrough_bounce
+     - 0.1104
+     - 0.2
+     - LSB
+     - ff_cold
+   * - feedthrough_coupling
+     - 0.05839
+     - 
+     - fF
+     - ff_cold
+
+The factors of the Monte Carlo of the string are given below.
+
+Monte Carlo factors: DNL 1.001, INL 3.588 (median 2.981) from 200 sets of 40 strings, seed 1.
+
 4 Limits of the method
 ----------------------
 
-These parts of the sizing rest on estimates, each to be replaced by a
-bench or by extraction once the circuit exists.
+These parts of the sizing rest on estimates. Each is to be replaced by a
+bench on the schematic or by the extraction of the layout.
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +282,26 @@ bench or by extraction once the circuit exists.
 
    * - Item
      - Estimate
-   * - bus and tree wiring
-     - busAllowance (0.2 pF) plus the measured junctions of the path. The
-       extraction of the top cell replaces it.
+   * - junctions on the output node
+     - One junction for each row switch and three for each tree level, at
+       the junction capacitance measured on an open switch. The count
+       follows from the structure of the trees and rows, not from an
+       extracted netlist. tests/schematic.test holds the node at tt within
+       10 % of the node that an AC run of the schematic sees, and the
+       extraction of the top cell will replace it.
+   * - wiring of the output bus and the trees
+     - Not counted. The node holds only the output capacitor and the
+       junctions until the top cell is extracted.
    * - logic delay
-     - Each stage swings half its supply at its measured drive current.
-       It is below 1 ns, against settling of hundreds of ns.
+     - Each stage swings half its supply at its measured drive current. The
+       sum follows the column path through the shifter, its buffer, the
+       latch and the column driver. The decoder and the break-before-make
+       delay of the row select are not in it. It is at most 1.5 ns
+       (ss_hot), against settling of hundreds of ns.
    * - switching charge of the bounce share
-     - Taken from the characterised gate capacitance of the level-shifter
-       devices, not measured. The feed-through bench will measure it.
+     - Taken from the characterised gate capacitances of the level-shifter
+       nodes and their buffer stages, not from a measured switching charge.
+       The feed-through bench will measure it.
    * - string wiring
      - Not in the unit resistance. The extracted string adds 2.8 % to
        3.8 % (doc/rdac8_string.rst).
@@ -174,6 +309,7 @@ bench or by extraction once the circuit exists.
      - Left out. The isolated p-well is tied to VSS, so the junction does
        not reach the signal nodes.
 
-None of the predictions has yet been held against an ngspice run of the
-whole DAC, which needs its schematic; that comparison stands in
-signoff/pending as project:rdac8:predictions.
+The schematic of the whole DAC, build/rdac8/rdac8.spice, is written from
+this file, and signoff runs the refcurrent bench on it. The other
+predictions have not yet been held against ngspice runs of the schematic.
+That comparison stands in signoff/pending as project:rdac8:predictions.

@@ -64,6 +64,11 @@ proc ::ocodacsizer::netlist::Size {width length} {
 
 proc ::ocodacsizer::netlist::Fet {name kind drain gate source body width length} {
     variable models
+    foreach {what value} [list width $width length $length] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$what '$value' of X$name is not a size above 0"
+        }
+    }
     return "X$name $drain $gate $source $body [dict get $models $kind] [Size $width $length]"
 }
 
@@ -455,6 +460,13 @@ proc ::ocodacsizer::netlist::cells {spec} {
 
 proc ::ocodacsizer::netlist::blockNetlist {spec sizing source} {
     checkSizing $sizing $source
+    if {[catch {BlockLines $spec $sizing $source} lines]} {
+        error "$source: $lines"
+    }
+    return [join $lines \n]
+}
+
+proc ::ocodacsizer::netlist::BlockLines {spec sizing source} {
     set name [dict get $spec name]
     set lines {}
     lappend lines "* $name.spice  schematic of $name"
@@ -470,5 +482,5 @@ proc ::ocodacsizer::netlist::blockNetlist {spec sizing source} {
     lappend lines {*}[LatchCell $spec $sizing]
     lappend lines {*}[ShifterCell $spec $sizing]
     lappend lines {*}[TopCell $spec $sizing]
-    return [join $lines \n]
+    return $lines
 }

@@ -392,19 +392,23 @@ proc ::ocodacsizer::size::Ratios {char upper lower} {
     return $pairs
 }
 
-# PMOS to NMOS width ratio of VDDA logic: the mean ratio of NMOS to PMOS
-# current over the typical section's points.
-proc ::ocodacsizer::size::Beta {char} {
-    set ratios [Ratios $char {idriveLogic nfet_g5v0d10v5 1x0.5} {idrive pfet_g5v0d10v5 1x0.5}]
+# Mean ratio of two drive currents over the typical section's points
+proc ::ocodacsizer::size::TypicalRatio {char upper lower} {
+    set ratios [Ratios $char $upper $lower]
     set typical [lsearch -all -inline -index 0 -glob $ratios "tt *"]
     if {![llength $typical]} {
-        error "characterisation has no drive currents of section tt"
+        error "characterisation has no [lindex $upper 1] drive currents of section tt"
     }
     set sum 0.0
     foreach pair $typical {
         set sum [expr {$sum + [lindex $pair 1]}]
     }
     return [expr {$sum / [llength $typical]}]
+}
+
+# PMOS to NMOS width ratio of VDDA logic
+proc ::ocodacsizer::size::Beta {char} {
+    return [TypicalRatio $char {idriveLogic nfet_g5v0d10v5 1x0.5} {idrive pfet_g5v0d10v5 1x0.5}]
 }
 
 # Level shifter: the pull-down is sized on the least ratio of NMOS current
@@ -473,16 +477,7 @@ proc ::ocodacsizer::size::inverter {input beta cgate minimum} {
 # Input inverter of the level shifter, on VCCD: it drives the gate of the
 # second pull-down at a fan-out of at most fanout.
 proc ::ocodacsizer::size::ShifterInput {char entries shifter cgate} {
-    set ratios [Ratios $char {idrive nfet_01v8 1x0.15} {idrive pfet_01v8 1x0.15}]
-    set typical [lsearch -all -inline -index 0 -glob $ratios "tt *"]
-    if {![llength $typical]} {
-        error "characterisation has no 01v8 drive currents of section tt"
-    }
-    set beta 0.0
-    foreach pair $typical {
-        set beta [expr {$beta + [lindex $pair 1]}]
-    }
-    set beta [expr {$beta / [llength $typical]}]
+    set beta [TypicalRatio $char {idrive nfet_01v8 1x0.15} {idrive pfet_01v8 1x0.15}]
     set thin [::ocodacsizer::char::value $char cgate nfet_01v8 1x0.15 tt [dict get $char corners tt vccd]]
     set load [expr {[dict get $shifter pullDown width] * $cgate}]
     set nmos [Grid [expr {max([dict get $entries minimumWidth], $load / ([dict get $entries fanout] * (1 + $beta) * $thin))}] 0.01]

@@ -395,6 +395,14 @@ test netlist-block-nocap {a sizing file without the output capacitor fails with 
     list $code [llength [split [string trim $errors] \n]] [string match "*no entry outputCap*" $errors] $written
 } -result {1 1 1 0}
 
+test netlist-block-garbled-width {a garbled width in the sizing file fails with one line and writes nothing} -body {
+    set folder [file join [scratchDir] out]
+    lassign [runTool netlist -sizing [file join $::projectRoot tests cases sizing_width_garbled.tcl] -out $folder] code output errors
+    set written [file exists $folder]
+    file delete -force [file dirname $folder]
+    list $code [llength [split [string trim $errors] \n]] [string match "*width '3,2' of XN1 is not a size above 0" [string trim $errors]] $written
+} -result {1 1 1 0}
+
 test netlist-block-nokit {a specification of kit nokit fails} -body {
     set folder [file join [scratchDir] out]
     lassign [runTool netlist -sizing $::sizingUnit -spec [file join $::projectRoot tests cases spec_nokit.tcl] -out $folder] code output errors

@@ -9,11 +9,13 @@ The first block is rdac8, an 8-bit resistor-string DAC that spans 0 V to
 1.0 V from the 1.0 V front-end reference of a low-power accelerometer
 interface. Its code comes from a 1.8 V sky130_fd_sc_hd bus and its switches
 run from the 3.0 V to 3.6 V VDDA rail. This release measures the kit's
-device coefficients in ngspice, sizes the whole DAC from them, and builds
-the resistor string `rdac8_string` with the unit that the sizing picks: 256
-res_high_po units in 16 interleaved rows of 16, with dummy units at the row
-ends, a dummy row above and below, and a VSS substrate ring. Everything else
-of rdac8, and the next blocks, is listed in `signoff/pending`.
+device coefficients in ngspice, sizes the whole DAC from them, and writes
+the whole schematic of rdac8 from kit devices, with a reference-current
+bench that sign-off runs on it. The only layout is the resistor string
+`rdac8_string`, drawn with the unit that the sizing picks: 256 res_high_po
+units in 16 interleaved rows of 16, with dummy units at the row ends, a
+dummy row above and below, and a VSS substrate ring. Everything else of
+rdac8, and the next blocks, is listed in `signoff/pending`.
 
 ## 1 Tools
 
@@ -23,17 +25,19 @@ The following tools must be on the PATH.
 |------|---------|-----|
 | tclsh | 8.6, with tcltest | the tool and its tests |
 | tcllib | 2.0 | installed beside tclsh; this release loads none of its packages |
-| ngspice | 45 | characterisation, benches and the DC test of the string |
+| ngspice | 45 | characterisation, benches, and the tests of the string and the schematic |
 | Magic | 8.3 | layout, run in batch with the kit's magicrc |
 | netgen | 1.5 | LVS, called by `signoff` |
 | KLayout | 0.30 | DRC with the kit's deck, called by `signoff` |
-| signoff | installed on the machine | sign-off: DRC, LVS, extraction and the benches on the extracted netlist |
+| signoff | installed on the machine | sign-off: DRC, LVS, extraction and the benches on the extracted netlist or the schematic |
 | make, patch | any | build; `signoff` applies the fault patches with patch |
 | nproc, stdbuf | coreutils | core count and line-buffered ngspice output of the characterisation |
 
-`PDK_ROOT` must name the folder that holds `sky130A`. The last line of
-`signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+`PDK_ROOT` must name the folder that holds `sky130A`, with the
+sky130_fd_sc_hd library, whose bus drivers feed the block's benches. The
+last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending`.
 
 ## 2 Use
 
@@ -65,9 +69,16 @@ build/NAME/sizing.tcl with every chosen size and every predicted figure,
 each with its equation and inputs (doc/sizing.rst). The margins and design
 entries of the sizing are the `sizing` entries of the specification.
 
-`netlist`, `layout` and `benches` take the width and length of the unit
-resistor from the sizing file given by `-sizing`, by default
-build/NAME/sizing.tcl for the specification named NAME, independent of `-out`.
+`netlist` writes build/NAME/NAME.spice, the schematic of the whole block
+from kit devices only, and build/NAME/NAME_string.spice, the string alone.
+`benches` writes build/NAME/bench/string_dc.sp, the DC bench of the string,
+and refcurrent.sp, the reference current of the block at codes 0, 128 and
+255. `layout` writes the Magic script of the string and runs it to GDS.
+
+These three commands read the sizing file given by `-sizing`, by default
+build/NAME/sizing.tcl for the specification named NAME, independent of
+`-out`. `netlist` takes every device size from it, and `layout` and
+`benches` the width and length of the unit resistor.
 
 `characterise` measures every device coefficient of the kit in ngspice at
 the locked corners and writes build/char/KIT.tcl (doc/characterisation.rst).
@@ -80,7 +91,9 @@ with `-dict` as a Tcl dictionary in SI units. A budget input out of its range
 stops the tool with one line on stderr and exit code 1.
 
 A specification that is missing, cannot be read, or names a kit that is not
-under `PDK_ROOT` stops the tool with one line on stderr and exit code 1. The
+under `PDK_ROOT` stops the tool with one line on stderr and exit code 1, and
+so does a sizing file that lacks an entry of the block (the latch or the
+output capacitor, say) or holds a size that is no number. The
 outputs are written to a stage folder first, so a failed run leaves the
 earlier outputs as they were.
 
@@ -96,7 +109,7 @@ The folders hold the following.
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | doc/ | the reference budget, the characterisation, the sizing report, the string's datasheet, the design review table and the generators of their tables |
-| tests/ | tcltest suite, cases/, fixtures/, faults/ |
+| tests/ | tcltest suite, including schematic.test on the built schematic in ngspice, cases/, faults/ |
 | build/ | everything generated; never committed |
 
 The locked limits are copied in with `make lock`, which runs
