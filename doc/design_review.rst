@@ -6,14 +6,17 @@ The rdac8 plan and specification were read for faults, R1 to R9 before
 design work began, R10 and R11 in a second reading, R12 against the landed
 string, R13 to R15 in a reading of the fixes made for R10 to R12, and R16 to
 R21 in a reading of the netlist, bench and layout steps against the landed
-sizing. Each fault found is kept here with the case in which the plan fails,
-the change that removes it and the test or run that will show it removed.
-So far the characterisation, the sizing, the whole schematic of rdac8 and
-the reference-current bench on it have been built, and the resistor string
-cell rdac8_string is laid out. The string passes DRC, LVS and extraction in
-sign-off with the unit that the sizing picks. The covering tests of R5 and
-R12 exist, and tests cover part of R2, R3, R6, R16 and R17. Everything else
-that covers a finding stands as a row of signoff/pending.
+sizing. R26 came from the measured cost of the linearity bench while it was
+built. R22 to R25 concern the next release and stand with r2r6 and trimr3 in
+signoff/pending. Each fault found is kept here with the case in which the
+plan fails, the change that removes it and the test or run that will show it
+removed. So far the characterisation, the sizing, the whole schematic of
+rdac8 with its reference-current, linearity, transfer and settling benches
+have been built, and the resistor string cell rdac8_string is laid out. The
+string passes DRC, LVS and extraction in sign-off with the unit that the
+sizing picks. The covering tests of R3 to R5, R12, R17, R18 and R26 exist,
+and tests cover part of R2, R6 and R16. Everything else that covers a
+finding stands as a row of signoff/pending.
 
 1 Findings
 ----------
@@ -21,8 +24,9 @@ that covers a finding stands as a row of signoff/pending.
 The findings are listed in the following table. R8, R9, R12 and R19 to R21
 carry no severity grade. The figures of R10, R11, R13 to R16 and R18 are hand
 calculations on the plan as written, and nothing was simulated for them.
-Those of R12 come from its tcltests, and the failing case of R17 from a
-transient at tt of the sized devices with the keeper always on.
+Those of R12 come from its tcltests, the failing case of R17 from a
+transient at tt of the sized devices with the keeper always on, and the
+times of R26 from the transfer bench in signoff on one core a run.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +67,9 @@ transient at tt of the sized devices with the keeper always on.
        from a Monte Carlo of the string run by the tool. DNL keeps 4.5 sigma.
      - inl_mc row and a tcltest of the predicted DNL spread against a mismatch run of the
        schematic. The factors are computed by the sizing and held by size-mc-inl (3.4 to
-       3.8). The row and the mismatch run are not built yet (project:review:R3).
+       3.8). predict-dnl-sigma holds the predicted spread against the 255 steps of 40
+       copies of the schematic's string, each with its own mismatch draw, in one run at tt,
+       and the inl_mc row is met on the schematic over 40 samples.
    * - R4 Settling predicted at mid-scale but specified at full scale
      - The planned formula uses R_total/4, while the binding steps end at code 255 (about one
        unit and five switches) or code 0 (five switches). At tt it predicts 0.83 us against
@@ -72,9 +78,9 @@ transient at tt of the sized devices with the keeper always on.
      - Serious
      - Rising, falling and mid-scale steps each get a prediction from the Thevenin resistance
        at the end code and R_on at that tap voltage.
-     - settling and settling_mid rows and a tcltest per edge against a transient of the
-       schematic. The sizing predicts each edge. The rows and the transients are not built
-       yet (project:review:R4).
+     - settling and settling_mid rows, met on the schematic at every corner, and
+       predict-settling-tt and predict-settling-ss_hot, which hold the rising, falling and
+       mid-scale predictions against the settling bench within 0.7 to 1.4.
    * - R5 Latched code undefined in operating-point benches
      - With LOAD low every latch is bistable and an operating point has no history. A
        thick-oxide latch settled the same way for D = 0 and D = 3.3 V, so a ripple bench meant
@@ -216,9 +222,9 @@ transient at tt of the sized devices with the keeper always on.
        a ratio fight, and a VDDA buffer follows each level shifter, so its weak node drives
        nothing else.
      - tcltests schematic-latch-write and schematic-latch-hold at every corner, which write
-       0 to 1 and 1 to 0 through the shifters and buffers and hold with LOAD low (passing),
-       and the linearity bench climbing through every code, not built yet
-       (project:review:R17).
+       0 to 1 and 1 to 0 through the shifters and buffers and hold with LOAD low, and the
+       transfer bench, whose sweep takes every code within 0.5 LSB of its value at tt and
+       sf_hot.
    * - R18 Settling read against the value at the end of a short window
      - A design with a 400 ns time constant settles in 2.49 us and fails the row, but in a
        2 us window it is still 1.72 LSB short at the end, so a bench that takes the end of
@@ -227,8 +233,8 @@ transient at tt of the sized devices with the keeper always on.
      - The final value of each step comes from an operating point of the end code in the
        same run, and the step is void unless VOUT at the end of its window lies within
        0.1 LSB of it.
-     - A tcltest of the settling measurement on a slow exponential whose window ends before
-       it settles. Not built yet (project:review:R18).
+     - tcltest measure-settle-slow (a 400 ns time constant in a 2 us window is void) and
+       measure-settle-end-band (the end of a window just inside and just past 0.1 LSB).
    * - R19 Hold-margin prediction held as a difference
      - The margin is a difference of two delays, so ordinary errors of 15 % on each
        (2.5 ns and 1.5 ns) move a 1.0 ns margin to 1.6 ns and fail a ratio test of 0.7 to
@@ -250,6 +256,23 @@ transient at tt of the sized devices with the keeper always on.
      - Not graded
      - D returns to 0x80 and VOUT settles before the pulse.
      - feedthrough bench. Not built yet (project:review:R21).
+   * - R26 A DC sweep of every code is too slow for 45 runs
+     - signoff runs ngspice in HSPICE compatibility, in which a DC sweep solves every point
+       from its initial state. On the whole schematic a point takes 55 to 69 Newton
+       iterations, because the inner nodes of the 15 unselected trees and of stacked gates
+       float, so a sweep of 256 codes took 380 s at tt and 855 s at sf_hot. The linearity
+       rows need 45 runs (five corners and 40 samples), over 5 core-hours against 60 minutes
+       of CI on two cores.
+     - Serious
+     - The linearity bench reads every tap of the string in one operating point at code 128,
+       which takes about 10 s. At DC the selected path carries only leakage, so each tap is
+       the output of its code but for that leakage. A transfer bench sweeps every code at tt
+       and at sf_hot, where leakage is greatest, and holds VOUT itself to the DNL and INL
+       limits as own rows.
+     - Own rows output_dnl and output_inl on the transfer bench. Its path_error_lsb, the
+       greatest distance of VOUT from its own tap, read 0.016 LSB at sf_hot and below
+       0.001 LSB at the other corners in the signoff run of the working tree on
+       2026-12-20.
 
 2 Closing a row
 ---------------

@@ -8,7 +8,8 @@ package require ocodacsizer::netlist
 package provide ocodacsizer::bench 1.0
 
 namespace eval ::ocodacsizer::bench {
-    namespace export stringDcDeck blockHeader refcurrentDeck benches
+    namespace export stringDcDeck blockHeader refcurrentDeck linearityDeck transferDeck \
+            settlingDeck settleWindow benches
 
     # bus driver of the code bus and LOAD, from the kit's standard cells
     variable busDriver sky130_fd_sc_hd__buf_2
@@ -21,6 +22,17 @@ namespace eval ::ocodacsizer::bench {
 
     # greatest distance of VOUT from its code before a run is void, LSB
     variable codeTolerance 0.5
+
+    # settling: window of each step, LOAD pulse width, lead of D before the
+    # pulse, and the greatest count of time steps, all in seconds or steps
+    variable settleWindow 3e-6
+    variable settlePulse  50e-9
+    variable settleLead   50e-9
+    variable settleStep   25e-9
+    variable stepLimit    20000
+
+    # steps of the settling bench, {name end code} in order from code 0
+    variable settleSteps {{rise full} {fall 0} {rise_mid half} {fall_mid 0}}
 }
 
 # DC bench of the string alone, in the form that signoff runs: the cell by
@@ -214,7 +226,174 @@ proc ::ocodacsizer::bench::refcurrentDeck {spec} {
     return [join $out \n]
 }
 
+# Lines that check VOUT at a held code and set code_error_lsb, VOUT being
+# v(vout) at index of the current plot, or the scalar of an operating
+# point where index is ""
+proc ::ocodacsizer::bench::CodeCheck {units code index} {
+    set at [expr {$index eq "" ? "" : "\[$index\]"}]
+    return [list "let lsb = v(vrefh)$at / $units" \
+            "let vout_code$code = v(vout)$at" \
+            "echo \"vout_code$code = \$&vout_code$code\"" \
+            "let code_error_lsb = abs(vout_code$code - $code * lsb) / lsb" \
+            "echo \"code_error_lsb = \$&code_error_lsb\""]
+}
+
+# Linearity from the string's taps: with LOAD high at mid-scale, one
+# operating point gives the voltage of every tap, which is the output of
+# its code but for the leakage of the selected path (the transfer bench
+# holds that at every code). The taps go to taps.txt, code against volts,
+# for the post script, and only when VOUT lies within codeTolerance of its
+# code.
+proc ::ocodacsizer::bench::linearityDeck {spec} {
+    variable codeTolerance
+    set units [dict get $spec units]
+    set half [expr {$units / 2}]
+    set out [blockHeader $spec linearity "tap voltages of [dict get $spec name] at code $half" high]
+    lappend out "* code"
+    lappend out "VCODE code 0 $half"
+    lappend out ""
+    lappend out ".control"
+    lappend out "op"
+    lappend out {*}[CodeCheck $units $half ""]
+    lappend out "let taps = vector($units)"
+    lappend out "let taps\[0\] = 0"
+    for {set tap 1} {$tap < $units} {incr tap} {
+        lappend out "let taps\[$tap\] = v(xdut.tap$tap)"
+    }
+    lappend out "let code = vector($units)"
+    lappend out "setscale code"
+    lappend out "if code_error_lsb gt $codeTolerance"
+    lappend out "  echo \"linearity: void, VOUT lies \$&code_error_lsb LSB from its code\""
+    lappend out "else"
+    lappend out "  wrdata taps.txt taps"
+    lappend out "end"
+    lappend out ".endc"
+    lappend out ".end"
+    lappend out ""
+    return [join $out \n]
+}
+
+# Transfer: LOAD high and every code in one DC sweep of the code source.
+# VOUT of every code goes to transfer.txt for the post script, and
+# path_error_lsb is the greatest distance of VOUT from its own tap.
+proc ::ocodacsizer::bench::transferDeck {spec} {
+    variable codeTolerance
+    set units [dict get $spec units]
+    set out [blockHeader $spec transfer "output of [dict get $spec name] at every code" high]
+    lappend out "* code"
+    lappend out "VCODE code 0 0"
+    lappend out ""
+    lappend out ".control"
+    lappend out "dc vcode 0 [expr {$units - 1}] 1"
+    lappend out "let lsb = v(vrefh)\[0\] / $units"
+    lappend out "let code_error_lsb = vecmax(abs(v(vout) - v(code) * lsb) / lsb)"
+    lappend out "echo \"code_error_lsb = \$&code_error_lsb\""
+    lappend out "let path = vector($units) * 0"
+    lappend out "let path\[0\] = v(vout)\[0\]"
+    for {set tap 1} {$tap < $units} {incr tap} {
+        lappend out "let path\[$tap\] = v(vout)\[$tap\] - v(xdut.tap$tap)\[$tap\]"
+    }
+    lappend out "let path_error_lsb = vecmax(abs(path)) / lsb"
+    lappend out "echo \"path_error_lsb = \$&path_error_lsb\""
+    lappend out "if code_error_lsb gt $codeTolerance"
+    lappend out "  echo \"transfer: void, VOUT lies up to \$&code_error_lsb LSB from its code\""
+    lappend out "else"
+    lappend out "  wrdata transfer.txt v(vout)"
+    lappend out "end"
+    lappend out ".endc"
+    lappend out ".end"
+    lappend out ""
+    return [join $out \n]
+}
+
+# Code of a settling step's end
+proc ::ocodacsizer::bench::StepCode {spec code} {
+    switch -- $code {
+        full    {return [expr {[dict get $spec units] - 1}]}
+        half    {return [expr {[dict get $spec units] / 2}]}
+        default {return $code}
+    }
+}
+
+# PWL times and values of the code source and LOAD's driver input: code 0
+# with LOAD high, LOAD low, then for each step D moves, LOAD pulses and the
+# window runs to the next move.
+proc ::ocodacsizer::bench::SettleWaves {spec} {
+    variable settleWindow
+    variable settlePulse
+    variable settleLead
+    variable settleSteps
+    set edge 0.5e-9
+    set lead 100e-9
+    set period [expr {$settleWindow + $settleLead + $settlePulse}]
+    set high "{vccd}"
+    set code [list 0 0]
+    set load [list 0 $high $lead $high [expr {$lead + $edge}] 0]
+    set previous 0
+    set start [expr {2 * $lead}]
+    foreach step $settleSteps {
+        set end [StepCode $spec [lindex $step 1]]
+        set move [expr {$start - $settleLead}]
+        lappend code $move $previous [expr {$move + $edge}] $end
+        lappend load $start 0 [expr {$start + $edge}] $high \
+                [expr {$start + $settlePulse}] $high [expr {$start + $settlePulse + $edge}] 0
+        set previous $end
+        set start [expr {$start + $period}]
+    }
+    return [list $code $load [expr {$start - $settleLead - $settlePulse}]]
+}
+
+proc ::ocodacsizer::bench::Pwl {pairs} {
+    return "PWL([join [lmap value $pairs {expr {[string is double -strict $value] ? [format %.6g $value] : $value}}] { }])"
+}
+
+# Settling: code 0 latched, then 255, 0, mid-scale and 0, each loaded by a
+# LOAD pulse after D has moved. The final value of every end code comes
+# from an operating point with LOAD high in the same run (finals.txt); the
+# transient goes to settling.txt (time, VOUT, LOAD at its pin, VCCD).
+proc ::ocodacsizer::bench::settlingDeck {spec} {
+    variable settleStep
+    variable stepLimit
+    variable codeTolerance
+    variable settleSteps
+    set units [dict get $spec units]
+    lassign [SettleWaves $spec] code load stop
+    set ends [lsort -integer -unique [concat 0 [lmap step $settleSteps {StepCode $spec [lindex $step 1]}]]]
+
+    set out [blockHeader $spec settling "full-scale and mid-scale steps of [dict get $spec name]" high]
+    set out [lmap line $out {expr {[string match "VLOAD *" $line] ? "VLOAD busload 0 [Pwl $load]" : $line}}]
+    lappend out "* code"
+    lappend out "VCODE code 0 [Pwl $code]"
+    lappend out ""
+    lappend out ".control"
+    set redirect >
+    foreach end $ends {
+        lappend out "dc vcode $end $end 1" "let final = v(vout)" "echo \"$end \$&final\" $redirect finals.txt"
+        set redirect >>
+    }
+    lappend out "stop after $stepLimit"
+    lappend out "tran [format %.6g $settleStep] [format %.6g $stop]"
+    lappend out {*}[CodeCheck $units 0 0]
+    lappend out "set wr_singlescale"
+    lappend out "if code_error_lsb gt $codeTolerance"
+    lappend out "  echo \"settling: void, VOUT lies \$&code_error_lsb LSB from its start code\""
+    lappend out "else"
+    lappend out "  wrdata settling.txt v(vout) v(load) v(vbus)"
+    lappend out "end"
+    lappend out ".endc"
+    lappend out ".end"
+    lappend out ""
+    return [join $out \n]
+}
+
+# Window of each settling step, seconds
+proc ::ocodacsizer::bench::settleWindow {} {
+    variable settleWindow
+    return $settleWindow
+}
+
 # Benches of a block: name and deck text
 proc ::ocodacsizer::bench::benches {spec} {
-    return [dict create string_dc [stringDcDeck $spec] refcurrent [refcurrentDeck $spec]]
+    return [dict create string_dc [stringDcDeck $spec] refcurrent [refcurrentDeck $spec] \
+            linearity [linearityDeck $spec] transfer [transferDeck $spec] settling [settlingDeck $spec]]
 }

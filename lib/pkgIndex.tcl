@@ -14,6 +14,7 @@ foreach {name file} {
     ocodacsizer::spicerun  spicerun.tcl
     ocodacsizer::char      char.tcl
     ocodacsizer::size      size.tcl
+    ocodacsizer::measure   measure.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

@@ -80,14 +80,24 @@ proc runDecks {jobs {logsName ""}} {
     if {$logsName ne ""} {
         upvar 1 $logsName logs
     }
-    package require ocodacsizer::spicerun
     set folder [scratchDir]
-    set workers [expr {min([dict size $jobs], [::ocodacsizer::spicerun::cores])}]
     try {
-        set logs [::ocodacsizer::spicerun::run $jobs $folder $workers]
+        set figures [runDecksIn $folder $jobs logs]
     } finally {
         file delete -force $folder
     }
+    return $figures
+}
+
+# The same in a given folder, which keeps what the decks wrote, worker k's
+# files in folder/wk
+proc runDecksIn {folder jobs {logsName ""}} {
+    if {$logsName ne ""} {
+        upvar 1 $logsName logs
+    }
+    package require ocodacsizer::spicerun
+    set workers [expr {min([dict size $jobs], [::ocodacsizer::spicerun::cores])}]
+    set logs [::ocodacsizer::spicerun::run $jobs $folder $workers]
     set figures [dict create]
     dict for {name text} $logs {
         dict set figures $name [::ocodacsizer::spicerun::parse $name $text]

@@ -10,8 +10,9 @@ The first block is rdac8, an 8-bit resistor-string DAC that spans 0 V to
 interface. Its code comes from a 1.8 V sky130_fd_sc_hd bus and its switches
 run from the 3.0 V to 3.6 V VDDA rail. This release measures the kit's
 device coefficients in ngspice, sizes the whole DAC from them, and writes
-the whole schematic of rdac8 from kit devices, with a reference-current
-bench that sign-off runs on it. The only layout is the resistor string
+the whole schematic of rdac8 from kit devices, with the reference-current,
+linearity, transfer and settling benches that sign-off runs on it. The only
+layout is the resistor string
 `rdac8_string`, drawn with the unit that the sizing picks: 256 res_high_po
 units in 16 interleaved rows of 16, with dummy units at the row ends, a
 dummy row above and below, and a VSS substrate ring. Everything else of
@@ -71,9 +72,23 @@ entries of the sizing are the `sizing` entries of the specification.
 
 `netlist` writes build/NAME/NAME.spice, the schematic of the whole block
 from kit devices only, and build/NAME/NAME_string.spice, the string alone.
-`benches` writes build/NAME/bench/string_dc.sp, the DC bench of the string,
-and refcurrent.sp, the reference current of the block at codes 0, 128 and
-255. `layout` writes the Magic script of the string and runs it to GDS.
+`benches` writes into build/NAME/bench/ the benches that signoff runs, in
+the form of its decks. They are listed below.
+
+| Bench | Analysis | Figures |
+|-------|----------|---------|
+| string_dc | operating point of the string alone | step and tap error, string current, wiring |
+| refcurrent | operating points at codes 0, 128 and 255 | iref_ua |
+| linearity | operating point at code 128, every tap of the string read | dnl_lsb, inl_lsb and their codes |
+| transfer | DC sweep of every code | dnl_lsb, inl_lsb of VOUT, path_error_lsb |
+| settling | transient of steps 0, 255, 0, 128, 0, each from a LOAD pulse | settle_us, settle_mid_us |
+
+Every bench of the block holds LOAD high on a known code first and is void
+unless VOUT lies within 0.5 LSB of that code. The linearity, transfer and
+settling benches write their voltages into their run folders, and
+`tclsh lib/measure.tcl linearity|settling`, their post script, prints the
+figures from them. `layout` writes the Magic script of the string and runs
+it to GDS.
 
 These three commands read the sizing file given by `-sizing`, by default
 build/NAME/sizing.tcl for the specification named NAME, independent of
@@ -104,12 +119,12 @@ The folders hold the following.
 | Path | Contents |
 |------|----------|
 | bin/ocodacsizer | command-line entry |
-| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, layout, bench, output |
+| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, layout, bench, measure, output |
 | char/ | characterisation decks (SPICE with ngspice control scripts) |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | doc/ | the reference budget, the characterisation, the sizing report, the string's datasheet, the design review table and the generators of their tables |
-| tests/ | tcltest suite, including schematic.test on the built schematic in ngspice, cases/, faults/ |
+| tests/ | tcltest suite, including schematic.test and predict.test on the built schematic in ngspice, cases/, faults/ |
 | build/ | everything generated; never committed |
 
 The locked limits are copied in with `make lock`, which runs
