@@ -26,7 +26,7 @@ carry no severity grade. The figures of R10, R11, R13 to R16 and R18 are hand
 calculations on the plan as written, and nothing was simulated for them.
 Those of R12 come from its tcltests, the failing case of R17 from a
 transient at tt of the sized devices with the keeper always on, and the
-times of R26 from the transfer bench in signoff on one core a run.
+times of R26 from a sweep of every code in signoff, on one core a run.
 
 .. list-table::
    :header-rows: 1
@@ -223,8 +223,8 @@ times of R26 from the transfer bench in signoff on one core a run.
        nothing else.
      - tcltests schematic-latch-write and schematic-latch-hold at every corner, which write
        0 to 1 and 1 to 0 through the shifters and buffers and hold with LOAD low, and the
-       transfer bench, whose sweep takes every code within 0.5 LSB of its value at tt and
-       sf_hot.
+       transfer bench, whose sweep takes its 32 codes, every row and leaf position twice,
+       within 0.5 LSB of their values at every corner.
    * - R18 Settling read against the value at the end of a short window
      - A design with a 400 ns time constant settles in 2.49 us and fails the row, but in a
        2 us window it is still 1.72 LSB short at the end, so a bench that takes the end of
@@ -266,13 +266,12 @@ times of R26 from the transfer bench in signoff on one core a run.
      - Serious
      - The linearity bench reads every tap of the string in one operating point at code 128,
        which takes about 10 s. At DC the selected path carries only leakage, so each tap is
-       the output of its code but for that leakage. A transfer bench sweeps every code at tt
-       and at sf_hot, where leakage is greatest, and holds VOUT itself to the DNL and INL
-       limits as own rows.
-     - Own rows output_dnl and output_inl on the transfer bench. Its path_error_lsb, the
-       greatest distance of VOUT from its own tap, read 0.016 LSB at sf_hot and below
-       0.001 LSB at the other corners in the signoff run of the working tree on
-       2026-12-20.
+       the output of its code but for that leakage. A transfer bench sweeps 32 codes at
+       every corner, every row and every leaf position twice, and holds the distance of
+       VOUT from its own tap to an own budget of 0.025 LSB.
+     - Own row path_error on the transfer bench at every corner. It read 0.016 LSB at sf_hot
+       (code 0) and below 0.001 LSB at the other corners in signoff on the schematic of the
+       working tree on 2026-12-20.
 
 2 Closing a row
 ---------------

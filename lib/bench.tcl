@@ -8,8 +8,8 @@ package require ocodacsizer::netlist
 package provide ocodacsizer::bench 1.0
 
 namespace eval ::ocodacsizer::bench {
-    namespace export stringDcDeck blockHeader refcurrentDeck linearityDeck transferDeck \
-            settlingDeck settleWindow benches
+    namespace export stringDcDeck blockHeader refcurrentDeck linearityDeck transferCodes \
+            transferDeck settlingDeck settleWindow benches
 
     # bus driver of the code bus and LOAD, from the kit's standard cells
     variable busDriver sky130_fd_sc_hd__buf_2
@@ -273,32 +273,57 @@ proc ::ocodacsizer::bench::linearityDeck {spec} {
     return [join $out \n]
 }
 
-# Transfer: LOAD high and every code in one DC sweep of the code source.
-# VOUT of every code goes to transfer.txt for the post script, and
-# path_error_lsb is the greatest distance of VOUT from its own tap.
+# Codes of the transfer bench: in every row the code whose position in the
+# row is the row's number and the one whose position is its mirror, so
+# every row and every leaf of a tree is selected twice, codes 0 and full
+# scale among them.
+proc ::ocodacsizer::bench::transferCodes {spec} {
+    set rows [dict get $spec rows]
+    set columns [dict get $spec columns]
+    set codes {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend codes [expr {$row * $columns + $row % $columns}] \
+                [expr {$row * $columns + $columns - 1 - $row % $columns}]
+    }
+    return [lsort -integer -unique $codes]
+}
+
+# Transfer: LOAD high and a DC sweep of the transferCodes. At DC only
+# leakage separates VOUT from the tap that its code selects, and
+# path_error_lsb is the greatest distance between them; path_code is the
+# code at which it lies.
 proc ::ocodacsizer::bench::transferDeck {spec} {
     variable codeTolerance
     set units [dict get $spec units]
-    set out [blockHeader $spec transfer "output of [dict get $spec name] at every code" high]
-    lappend out "* code"
-    lappend out "VCODE code 0 0"
+    set codes [transferCodes $spec]
+    set out [blockHeader $spec transfer "output of [dict get $spec name] against its taps at [llength $codes] codes" high]
+    lappend out "* codes"
+    lappend out {*}[CodeSource $codes]
     lappend out ""
     lappend out ".control"
-    lappend out "dc vcode 0 [expr {$units - 1}] 1"
+    lappend out "dc vindex 0 [expr {[llength $codes] - 1}] 1"
     lappend out "let lsb = v(vrefh)\[0\] / $units"
     lappend out "let code_error_lsb = vecmax(abs(v(vout) - v(code) * lsb) / lsb)"
     lappend out "echo \"code_error_lsb = \$&code_error_lsb\""
-    lappend out "let path = vector($units) * 0"
-    lappend out "let path\[0\] = v(vout)\[0\]"
-    for {set tap 1} {$tap < $units} {incr tap} {
-        lappend out "let path\[$tap\] = v(vout)\[$tap\] - v(xdut.tap$tap)\[$tap\]"
+    lappend out "let path = vector([llength $codes]) * 0"
+    set index 0
+    foreach code $codes {
+        set tap [expr {$code == 0 ? "0" : "v(xdut.tap$code)\[$index\]"}]
+        lappend out "let path\[$index\] = abs(v(vout)\[$index\] - $tap) / lsb"
+        incr index
     }
-    lappend out "let path_error_lsb = vecmax(abs(path)) / lsb"
-    lappend out "echo \"path_error_lsb = \$&path_error_lsb\""
+    lappend out "let path_error_lsb = vecmax(path)"
+    lappend out "let worst = 0"
+    set index 0
+    foreach code $codes {
+        lappend out "if path\[$index\] ge path_error_lsb" "  let worst = $code" "end"
+        incr index
+    }
     lappend out "if code_error_lsb gt $codeTolerance"
     lappend out "  echo \"transfer: void, VOUT lies up to \$&code_error_lsb LSB from its code\""
     lappend out "else"
-    lappend out "  wrdata transfer.txt v(vout)"
+    lappend out "  echo \"path_error_lsb = \$&path_error_lsb\""
+    lappend out "  echo \"path_code = \$&worst\""
     lappend out "end"
     lappend out ".endc"
     lappend out ".end"

@@ -180,8 +180,8 @@ proc ::ocodacsizer::measure::settling {times values start end final band endBand
 
 # Figures of a linearity run: the deck writes taps.txt, code against the
 # output voltage, into its run folder.
-proc ::ocodacsizer::measure::LinearityFigures {folder codes {name taps.txt}} {
-    set rows [readColumns [file join $folder $name] 2]
+proc ::ocodacsizer::measure::LinearityFigures {folder codes} {
+    set rows [readColumns [file join $folder taps.txt] 2]
     set index 0
     foreach row $rows {
         if {[lindex $row 0] != $index} {
@@ -242,8 +242,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         switch -- [lindex $argv 0] {
             linearity {
-                set name [expr {[llength $argv] > 1 ? [lindex $argv 1] : "taps.txt"}]
-                ::ocodacsizer::measure::report [::ocodacsizer::measure::LinearityFigures $folder 256 $name]
+                ::ocodacsizer::measure::report [::ocodacsizer::measure::LinearityFigures $folder 256]
             }
             settling {
                 set window [lindex $argv 1]

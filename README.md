@@ -80,12 +80,12 @@ the form of its decks. They are listed below.
 | string_dc | operating point of the string alone | step and tap error, string current, wiring |
 | refcurrent | operating points at codes 0, 128 and 255 | iref_ua |
 | linearity | operating point at code 128, every tap of the string read | dnl_lsb, inl_lsb and their codes |
-| transfer | DC sweep of every code | dnl_lsb, inl_lsb of VOUT, path_error_lsb |
+| transfer | DC sweep of 32 codes, every row and leaf position twice | path_error_lsb, the greatest distance of VOUT from its tap |
 | settling | transient of steps 0, 255, 0, 128, 0, each from a LOAD pulse | settle_us, settle_mid_us |
 
 Every bench of the block holds LOAD high on a known code first and is void
-unless VOUT lies within 0.5 LSB of that code. The linearity, transfer and
-settling benches write their voltages into their run folders, and
+unless VOUT lies within 0.5 LSB of that code. The linearity and settling
+benches write their voltages into their run folders, and
 `tclsh lib/measure.tcl linearity|settling`, their post script, prints the
 figures from them. `layout` writes the Magic script of the string and runs
 it to GDS.
