@@ -189,12 +189,24 @@ proc ::ocodacsizer::bench::CodeSource {codes} {
     return [list "VINDEX index 0 0" "BCODE code 0 V = $expression"]
 }
 
+# End of a block bench's control script: the void line when VOUT lies
+# more than codeTolerance from its code, the lines of a valid run otherwise
+proc ::ocodacsizer::bench::VoidOr {bench valid} {
+    variable codeTolerance
+    set lines [list "if code_error_lsb gt $codeTolerance" \
+            "  echo \"$bench: void, VOUT lies \$&code_error_lsb LSB from its code\"" "else"]
+    foreach line $valid {
+        lappend lines "  $line"
+    }
+    lappend lines "end" ".endc" ".end" ""
+    return $lines
+}
+
 # Reference current: operating points at codes 0, mid-scale and full scale
 # with LOAD high. VOUT is printed at each code, and iref_ua, the greatest
 # current from VREFH, only when every VOUT lies within codeTolerance of its
 # code; otherwise the run is void.
 proc ::ocodacsizer::bench::refcurrentDeck {spec} {
-    variable codeTolerance
     set units [dict get $spec units]
     set codes [list 0 [expr {$units / 2}] [expr {$units - 1}]]
 
@@ -215,14 +227,7 @@ proc ::ocodacsizer::bench::refcurrentDeck {spec} {
     lappend out "let code_error_lsb = vecmax(code_error)"
     lappend out "echo \"code_error_lsb = \$&code_error_lsb\""
     lappend out "let iref_ua = vecmax(current) * 1e6"
-    lappend out "if code_error_lsb gt $codeTolerance"
-    lappend out "  echo \"refcurrent: void, VOUT lies \$&code_error_lsb LSB from its code\""
-    lappend out "else"
-    lappend out "  echo \"iref_ua = \$&iref_ua\""
-    lappend out "end"
-    lappend out ".endc"
-    lappend out ".end"
-    lappend out ""
+    lappend out {*}[VoidOr refcurrent [list "echo \"iref_ua = \$&iref_ua\""]]
     return [join $out \n]
 }
 
@@ -245,7 +250,6 @@ proc ::ocodacsizer::bench::CodeCheck {units code index} {
 # for the post script, and only when VOUT lies within codeTolerance of its
 # code.
 proc ::ocodacsizer::bench::linearityDeck {spec} {
-    variable codeTolerance
     set units [dict get $spec units]
     set half [expr {$units / 2}]
     set out [blockHeader $spec linearity "tap voltages of [dict get $spec name] at code $half" high]
@@ -262,14 +266,7 @@ proc ::ocodacsizer::bench::linearityDeck {spec} {
     }
     lappend out "let code = vector($units)"
     lappend out "setscale code"
-    lappend out "if code_error_lsb gt $codeTolerance"
-    lappend out "  echo \"linearity: void, VOUT lies \$&code_error_lsb LSB from its code\""
-    lappend out "else"
-    lappend out "  wrdata taps.txt taps"
-    lappend out "end"
-    lappend out ".endc"
-    lappend out ".end"
-    lappend out ""
+    lappend out {*}[VoidOr linearity [list "wrdata taps.txt taps"]]
     return [join $out \n]
 }
 
@@ -293,7 +290,6 @@ proc ::ocodacsizer::bench::transferCodes {spec} {
 # path_error_lsb is the greatest distance between them; path_code is the
 # code at which it lies.
 proc ::ocodacsizer::bench::transferDeck {spec} {
-    variable codeTolerance
     set units [dict get $spec units]
     set codes [transferCodes $spec]
     set out [blockHeader $spec transfer "output of [dict get $spec name] against its taps at [llength $codes] codes" high]
@@ -319,15 +315,7 @@ proc ::ocodacsizer::bench::transferDeck {spec} {
         lappend out "if path\[$index\] ge path_error_lsb" "  let worst = $code" "end"
         incr index
     }
-    lappend out "if code_error_lsb gt $codeTolerance"
-    lappend out "  echo \"transfer: void, VOUT lies up to \$&code_error_lsb LSB from its code\""
-    lappend out "else"
-    lappend out "  echo \"path_error_lsb = \$&path_error_lsb\""
-    lappend out "  echo \"path_code = \$&worst\""
-    lappend out "end"
-    lappend out ".endc"
-    lappend out ".end"
-    lappend out ""
+    lappend out {*}[VoidOr transfer [list "echo \"path_error_lsb = \$&path_error_lsb\"" "echo \"path_code = \$&worst\""]]
     return [join $out \n]
 }
 
@@ -379,7 +367,6 @@ proc ::ocodacsizer::bench::Pwl {pairs} {
 proc ::ocodacsizer::bench::settlingDeck {spec} {
     variable settleStep
     variable stepLimit
-    variable codeTolerance
     variable settleSteps
     set units [dict get $spec units]
     lassign [SettleWaves $spec] code load stop
@@ -400,14 +387,7 @@ proc ::ocodacsizer::bench::settlingDeck {spec} {
     lappend out "tran [format %.6g $settleStep] [format %.6g $stop]"
     lappend out {*}[CodeCheck $units 0 0]
     lappend out "set wr_singlescale"
-    lappend out "if code_error_lsb gt $codeTolerance"
-    lappend out "  echo \"settling: void, VOUT lies \$&code_error_lsb LSB from its start code\""
-    lappend out "else"
-    lappend out "  wrdata settling.txt v(vout) v(load) v(vbus)"
-    lappend out "end"
-    lappend out ".endc"
-    lappend out ".end"
-    lappend out ""
+    lappend out {*}[VoidOr settling [list "wrdata settling.txt v(vout) v(load) v(vbus)"]]
     return [join $out \n]
 }
 

@@ -9,6 +9,7 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require ocodacsizer::spec
 package require ocodacsizer::char
 package require ocodacsizer::size
+package require ocodacsizer::bench
 
 set spec [::ocodacsizer::spec::load [file join $::projectRoot specs rdac8.tcl] $::projectRoot]
 set corners [dict keys [dict get $spec corners]]
@@ -70,15 +71,10 @@ proc codesDeck {corner codes} {
         "VVDDA vdda 0 {vdd}" \
         "VVCCD vccd 0 {vccd}" \
         "VREFH vrefh 0 {vrefh}" \
-        "VLOAD load 0 {vccd}" \
-        "VINDEX index 0 0"]
-    set expression [lindex $codes end]
-    for {set index [expr {[llength $codes] - 2}]} {$index >= 0} {incr index -1} {
-        set expression "v(index) < [expr {$index + 0.5}] ? [lindex $codes $index] : ($expression)"
-    }
-    lappend body "BCODE code 0 V = $expression"
+        "VLOAD load 0 {vccd}"]
+    lappend body {*}[::ocodacsizer::bench::CodeSource $codes]
     for {set bit 0} {$bit < 8} {incr bit} {
-        lappend body "BD$bit d$bit 0 V = {vccd} * (floor(v(code) / [expr {1 << $bit}] + 1e-6) - 2 * floor(v(code) / [expr {2 << $bit}] + 1e-6))"
+        lappend body [::ocodacsizer::bench::BitSource D$bit d$bit $bit]
     }
     lappend body "IAC 0 vout dc 0 ac 1" \
         "XDUT vdda vccd 0 vrefh 0 d7 d6 d5 d4 d3 d2 d1 d0 load vout rdac8" \
