@@ -9,9 +9,9 @@ SOURCES  := bin/ocodacsizer $(wildcard lib/*.tcl) $(SPEC) signoff/rdac8.limits.t
 KIT      ?= sky130A
 JOBS     ?=
 
-.PHONY: all budget char size netlist layout benches check signoff test pending lock clean
+.PHONY: all budget char size netlist hold layout benches check signoff test pending lock clean
 
-all: char size netlist layout benches
+all: char size netlist hold layout benches
 
 # ------------------------------------------------------------------------------
 # Build
@@ -33,11 +33,17 @@ $(BUILD)/sizing.tcl: $(SOURCES) build/char/$(KIT).tcl
 	$(TOOL) size -spec $(SPEC) -char build/char/$(KIT).tcl -out $(BUILD)
 
 netlist: $(BUILD)/rdac8.spice
+hold:    $(BUILD)/hold.tcl
 layout:  $(BUILD)/rdac8_string.gds
 benches: $(BUILD)/bench/refcurrent.sp
 
 $(BUILD)/rdac8.spice: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) netlist -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
+
+# The hold margin is bisected once, on the schematic at the corner of least
+# predicted margin, for the views.
+$(BUILD)/hold.tcl: $(SOURCES) $(BUILD)/sizing.tcl $(BUILD)/rdac8.spice
+	$(TOOL) hold -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 $(BUILD)/rdac8_string.gds: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) layout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)

@@ -61,6 +61,13 @@ foreach part {pass forward feedback output} name {"pass gate" "forward inverter"
     lappend rows [list "latch $name, NMOS and PMOS" [pair [dict get $latch $part]] ""]
 }
 
+# delay stage of the D bits
+set delay [dict get $sizing delay]
+lappend rows [list "D delay stage, NMOS and PMOS per stage" "[dict get $delay nmos]/[dict get $delay pmos] by 0.5" \
+        "[dict get $delay stages] stages"]
+lappend rows [list "D delay load pair, NMOS and PMOS per stage" "[dict get $delay loadNmos]/[dict get $delay loadPmos] by 0.5" \
+        "gates on each stage node, sources on VSS and VDDA"]
+
 # decoder and gating
 foreach gate {decoder gating} name {"decoder NAND4" "leaf gating NAND2"} {
     lappend rows [list "$name, NMOS and PMOS" "[dict get $gates $gate nmos]/[dict get $gates $gate pmos] by 0.5" ""]
@@ -101,13 +108,21 @@ table "50 25 25" {"Resistance window at tt" "String (kohm)" "Set by"} [list \
 # ------------------------------------------------------------------------------
 
 set rows {}
-foreach name {iref psrr settling_rise settling_fall settling_mid logic_delay noise dnl inl feedthrough_bounce feedthrough_coupling} {
+foreach name {iref psrr settling_rise settling_fall settling_mid logic_delay noise dnl inl feedthrough_bounce feedthrough_coupling
+        hold_margin setup_added d_path load_path} {
     set entry [dict get $sizing predictions $name]
     set limit [dict get $entry limit]
     lappend rows [list $name [format %.4g [dict get $entry value]] [expr {$limit eq "" ? "" : [format %.4g $limit]}] \
             [dict get $entry unit] [dict get $entry corner]]
 }
 table "28 18 18 14 22" {"Prediction" "Value" "Limit" "Unit" "Worst corner"} $rows
+
+set rows {}
+dict for {corner figures} [dict get $sizing corners] {
+    lappend rows [list $corner [format %.3f [expr {1e9 * [dict get $figures dPath]}]] [format %.3f [expr {1e9 * [dict get $figures loadPath]}]] \
+            [format %.3f [expr {1e9 * [dict get $figures margin]}]] [format %.3f [expr {1e9 * [dict get $figures setup]}]]]
+}
+table "20 20 20 20 20" {"Corner" "D path (ns)" "LOAD path (ns)" "Hold margin (ns)" "Delay stage (ns)"} $rows
 
 set montecarlo [dict get $sizing montecarlo]
 puts [format "Monte Carlo factors: DNL %.3f, INL %.3f (median %.3f) from %d sets of %d strings, seed %d." \

@@ -86,6 +86,35 @@ leaf, column, address and leaf address drivers are chains of fan-out
 PMOS of VDDA logic is as much wider than its NMOS as the measured typical
 currents ask.
 
+Each D bit passes a delay stage between its level-shifter buffer and its
+latch, so that D[7:0] reaches the latch inputs later than LOAD reaches the
+latch enables. The stage is ``delayStages`` minimum inverters, each node
+loaded by a gate pair, an NMOS with its source on VSS and a PMOS at the
+logic ratio with its source on VDDA. The width of the pair is the least on
+the 0.01 um grid, from ``minimumWidth`` up, at which every corner keeps
+``holdFactor`` times ``holdMargin`` between the D path (pin to latch
+input) and the LOAD path (pin to latch enable). The setup time that the
+stage adds must stay under ``setupLimit``. Each inverter is taken as its
+node swung through half of VDDA at the full current of its NMOS and then of
+its PMOS, the mean of the two edges, times ``rampFactor``, because its input
+ramps about as slowly as its output and the device gives its full current
+over only part of the swing. A level shifter is its falling node, against
+the other pull-up, and half of its rising node, through its pull-up alone.
+The logic delay of the settling figures uses the same stage delays.
+
+The supply bounce of the feed-through is the dip of VDDA through the
+bench's ``supplyResistance`` when all eight D bits toggle at once, coupled
+from the gates of the five closed switches of the output path into the
+output node. Every node of a bit's code path draws from VDDA about half
+its capacitance times VDDA an edge, and a group of stages draws its charge
+over its own predicted delay. The shifter with its buffers switches as one
+group and the delay stages one after another, so the greatest current of a
+bit is the larger of the two groups' charge over time, and the dip is
+eight times that current through the supply resistance. Where the bounce
+exceeds ``feedthroughBounce`` the sizing sets ``filteredGateSupply``, which
+asks for the gate drivers of the trees and row switches on an RC-filtered
+branch of VDDA.
+
 2 Sizes
 -------
 

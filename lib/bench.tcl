@@ -9,7 +9,8 @@ package provide ocodacsizer::bench 1.0
 
 namespace eval ::ocodacsizer::bench {
     namespace export stringDcDeck blockHeader refcurrentDeck linearityDeck transferCodes \
-            transferDeck settlingDeck settleWindow benches
+            transferDeck settlingDeck settleWindow rippleDeck noiseDeck feedthroughDeck \
+            feedthroughStart loadtimingDeck loadtimingWindow benches
 
     # bus driver of the code bus and LOAD, from the kit's standard cells
     variable busDriver sky130_fd_sc_hd__buf_2
@@ -23,16 +24,57 @@ namespace eval ::ocodacsizer::bench {
     # greatest distance of VOUT from its code before a run is void, LSB
     variable codeTolerance 0.5
 
+    # greatest count of time steps of a transient bench
+    variable stepLimit 20000
+
     # settling: window of each step, LOAD pulse width, lead of D before the
-    # pulse, and the greatest count of time steps, all in seconds or steps
+    # pulse, and time step, all in seconds
     variable settleWindow 3e-6
     variable settlePulse  50e-9
     variable settleLead   50e-9
     variable settleStep   25e-9
-    variable stepLimit    20000
 
     # steps of the settling bench, {name end code} in order from code 0
     variable settleSteps {{rise full} {fall 0} {rise_mid half} {fall_mid 0}}
+
+    # ripple and noise: points per decade of the AC sweeps
+    variable acPoints 10
+
+    # edge of the code source and of LOAD's driver input in the feed-through
+    # and load-timing benches, and the instant of LOAD's first fall, seconds.
+    # The bit sources decode v(code), so a ramp from 0x00 to 0xFF passes
+    # every code between and toggles the low bits many times; the edge is
+    # kept short enough for the bus drivers to filter those pulses.
+    variable busEdge   10e-12
+    variable firstFall 100e-9
+
+    # feed-through: settling after each LOAD edge and after D returns,
+    # spacing of the bus toggles, count of 0x00/0xFF cycles, LOAD pulse
+    # width, time step and greatest step, all in seconds but the count
+    variable feedthroughSettle   0.6e-6
+    variable feedthroughPeriod   100e-9
+    variable feedthroughCycles   4
+    variable feedthroughPulse    50e-9
+    variable feedthroughStep     1e-9
+    variable feedthroughMaxStep  4e-9
+
+    # load timing: LOAD high at the old code before D moves, window from
+    # LOAD's fall to the measurement, gap to the next LOAD rise, time step
+    # and greatest step, all in seconds
+    variable loadtimingSettle   0.5e-6
+    variable loadtimingWindow   0.6e-6
+    variable loadtimingGap      50e-9
+    variable loadtimingStep     1e-9
+    variable loadtimingMaxStep  4e-9
+
+    # load-timing events, {name from to lead expect}: expect 0 when the old
+    # code must stay, 1 when the new code must be taken
+    variable loadtimingEvents {
+        {hold_down  128 127 0.5e-9 0}
+        {hold_up    127 128 0.5e-9 0}
+        {setup_down 128 127 100e-9 1}
+        {setup_up   127 128 100e-9 1}
+    }
 }
 
 # DC bench of the string alone, in the form that signoff runs: the cell by
@@ -356,8 +398,9 @@ proc ::ocodacsizer::bench::SettleWaves {spec} {
     return [list $code $load [expr {$start - $settleLead - $settlePulse}]]
 }
 
+# PWL text to nine digits, which keeps 10 ps edges at microseconds
 proc ::ocodacsizer::bench::Pwl {pairs} {
-    return "PWL([join [lmap value $pairs {expr {[string is double -strict $value] ? [format %.6g $value] : $value}}] { }])"
+    return "PWL([join [lmap value $pairs {expr {[string is double -strict $value] ? [format %.9g $value] : $value}}] { }])"
 }
 
 # Settling: code 0 latched, then 255, 0, mid-scale and 0, each loaded by a
@@ -397,8 +440,237 @@ proc ::ocodacsizer::bench::settleWindow {} {
     return $settleWindow
 }
 
+# ------------------------------------------------------------------------------
+# Ripple and noise
+# ------------------------------------------------------------------------------
+
+# VDDA ripple: LOAD high at mid-scale, AC 1 on the VDDA source ahead of its
+# series resistor; ripple.txt holds frequency against |v(vout)/v(vdda)|.
+# The AC sweep sits inside the valid branch of the code check, because the
+# check's vectors belong to the operating point's plot and are not found
+# once the AC plot is current.
+proc ::ocodacsizer::bench::rippleDeck {spec} {
+    variable acPoints
+    set units [dict get $spec units]
+    set half [expr {$units / 2}]
+    set out [blockHeader $spec ripple "VDDA ripple to VOUT of [dict get $spec name] at code $half" high]
+    set out [lmap line $out {expr {[string match "VVDDA *" $line] ? "VVDDA vdda_source 0 DC {vdd} AC 1" : $line}}]
+    lappend out "* code"
+    lappend out "VCODE code 0 $half"
+    lappend out ""
+    lappend out ".control"
+    lappend out "op"
+    lappend out {*}[CodeCheck $units $half ""]
+    lappend out "set wr_singlescale"
+    lappend out {*}[VoidOr ripple [list "ac dec $acPoints 1 100k" \
+            "let gain = mag(v(vout) / v(vdda))" "wrdata ripple.txt gain"]]
+    return [join $out \n]
+}
+
+# Output noise from the output impedance: LOAD high at mid-scale and 1 A of
+# AC current into VOUT, so that real(v(vout)) is Re(Z_out) in ohm. The
+# post script integrates 4kT Re(Z_out). A .noise run is not used, because
+# the kit's nfet_g5v0d10v5 model gives a fully on switch negative thermal
+# noise.
+proc ::ocodacsizer::bench::noiseDeck {spec} {
+    variable acPoints
+    set units [dict get $spec units]
+    set half [expr {$units / 2}]
+    set out [blockHeader $spec noise "output impedance of [dict get $spec name] at code $half" high]
+    lappend out "* code and test current"
+    lappend out "VCODE code 0 $half"
+    lappend out "IVOUT 0 vout DC 0 AC 1"
+    lappend out ""
+    lappend out ".control"
+    lappend out "op"
+    lappend out {*}[CodeCheck $units $half ""]
+    lappend out "set wr_singlescale"
+    lappend out {*}[VoidOr noise [list "ac dec $acPoints 1 12.8k" \
+            "let resistance = real(v(vout))" "wrdata noise.txt resistance"]]
+    return [join $out \n]
+}
+
+# ------------------------------------------------------------------------------
+# Feed-through
+# ------------------------------------------------------------------------------
+
+# Instant of the first bus toggle, seconds
+proc ::ocodacsizer::bench::feedthroughStart {} {
+    variable firstFall
+    variable feedthroughSettle
+    return [format %.9g [expr {$firstFall + $feedthroughSettle}]]
+}
+
+# PWL times and values of the code source and LOAD's driver input, and the
+# stop time: mid-scale latched, the bus toggled between 0x00 and 0xFF,
+# mid-scale again, then a LOAD pulse with D unchanged.
+proc ::ocodacsizer::bench::FeedthroughWaves {spec} {
+    variable busEdge
+    variable firstFall
+    variable feedthroughSettle
+    variable feedthroughPeriod
+    variable feedthroughCycles
+    variable feedthroughPulse
+    set half [expr {[dict get $spec units] / 2}]
+    set full [expr {[dict get $spec units] - 1}]
+    set high "{vccd}"
+
+    set load [list 0 $high $firstFall $high [expr {$firstFall + $busEdge}] 0]
+    set code [list 0 $half]
+    set time [feedthroughStart]
+    set previous $half
+    foreach value [concat [lrepeat $feedthroughCycles 0 $full] $half] {
+        lappend code $time $previous [expr {$time + $busEdge}] $value
+        set previous $value
+        set time [expr {$time + $feedthroughPeriod}]
+    }
+
+    set rise [expr {$time - $feedthroughPeriod + $busEdge + $feedthroughSettle}]
+    set fall [expr {$rise + $busEdge + $feedthroughPulse}]
+    lappend load $rise 0 [expr {$rise + $busEdge}] $high $fall $high [expr {$fall + $busEdge}] 0
+    return [list $code $load [expr {$fall + $busEdge + $feedthroughSettle}]]
+}
+
+# Feed-through: mid-scale latched, then with LOAD low every D line toggles
+# between 0x00 and 0xFF; D returns to mid-scale and LOAD pulses once. VOUT
+# is loaded by {cload}, which the sign-off row sets (0 and 2 pF). The
+# transient goes to feedthrough.txt (time, VOUT, VREFH); the post script
+# takes VOUT at feedthroughStart as the held value.
+proc ::ocodacsizer::bench::feedthroughDeck {spec} {
+    variable feedthroughStep
+    variable feedthroughMaxStep
+    variable stepLimit
+    set units [dict get $spec units]
+    set half [expr {$units / 2}]
+    lassign [FeedthroughWaves $spec] code load stop
+
+    set out [blockHeader $spec feedthrough "code-bus and LOAD feed-through of [dict get $spec name] at code $half" high]
+    set out [lmap line $out {
+        switch -glob -- $line {
+            "VLOAD *" {string cat "VLOAD busload 0 " [Pwl $load]}
+            "CLOAD *" {string cat "CLOAD vout 0 {cload}"}
+            default   {set line}
+        }
+    }]
+    lappend out "* code"
+    lappend out "VCODE code 0 [Pwl $code]"
+    lappend out ""
+    lappend out ".control"
+    lappend out "stop after $stepLimit"
+    lappend out "tran [format %.6g $feedthroughStep] [format %.9g $stop] 0 [format %.6g $feedthroughMaxStep]"
+    lappend out {*}[CodeCheck $units $half 0]
+    lappend out "set wr_singlescale"
+    lappend out {*}[VoidOr feedthrough [list "wrdata feedthrough.txt v(vout) v(vrefh)"]]
+    return [join $out \n]
+}
+
+# ------------------------------------------------------------------------------
+# Load timing
+# ------------------------------------------------------------------------------
+
+# Window from each LOAD fall to the measurement of VOUT, seconds
+proc ::ocodacsizer::bench::loadtimingWindow {} {
+    variable loadtimingWindow
+    return $loadtimingWindow
+}
+
+# PWL times and values of the code source and LOAD's driver input, and the
+# stop time. LOAD starts high on the first event's old code. For each
+# event D holds the old code with LOAD high, moves to the new code its
+# lead ahead of LOAD's fall, and the window runs to the next LOAD rise.
+# Both sources have the same edge, so the lead holds from start to start.
+proc ::ocodacsizer::bench::LoadtimingWaves {events} {
+    variable busEdge
+    variable loadtimingSettle
+    variable loadtimingWindow
+    variable loadtimingGap
+    set high "{vccd}"
+
+    set previous [lindex $events 0 1]
+    set code [list 0 $previous]
+    set load [list 0 $high]
+    set rise 0.0
+    foreach event $events {
+        lassign $event name from to lead
+        if {![string is double -strict $lead] || $lead < 0 || $lead >= $loadtimingSettle} {
+            error "lead '$lead' of event $name is not from 0 to $loadtimingSettle s"
+        }
+        if {$rise > 0} {
+            lappend load $rise 0 [expr {$rise + $busEdge}] $high
+            if {$from != $previous} {
+                lappend code $rise $previous [expr {$rise + $busEdge}] $from
+            }
+        }
+        set fall [expr {$rise + $busEdge + $loadtimingSettle + $lead}]
+        set move [expr {$fall - $lead}]
+        lappend code $move $from [expr {$move + $busEdge}] $to
+        lappend load $fall $high [expr {$fall + $busEdge}] 0
+        set previous $to
+        set rise [expr {$fall + $busEdge + $loadtimingWindow + $loadtimingGap}]
+    }
+    return [list $code $load $rise]
+}
+
+# Load timing: for each event D[7:0] moves from one code to another its
+# lead ahead of LOAD's fall, and VOUT a window after the fall must show
+# the old code (expect 0) or the new one (expect 1). The deck writes
+# events.txt (old code, new code, expect, lead), finals.txt (code, VOUT
+# from an operating point with LOAD high) and loadtiming.txt (time, VOUT,
+# LOAD at its pin, VCCD, VREFH, then v(P) of every probe P).
+proc ::ocodacsizer::bench::loadtimingDeck {spec {events ""} {probes ""}} {
+    variable loadtimingEvents
+    variable loadtimingStep
+    variable loadtimingMaxStep
+    variable stepLimit
+    if {$events eq ""} {
+        set events $loadtimingEvents
+    }
+    set units [dict get $spec units]
+    foreach event $events {
+        lassign $event name from to lead expect
+        if {[llength $event] != 5 || $expect ni {0 1}} {
+            error "event '$event' is not {name from to lead expect} with expect 0 or 1"
+        }
+        foreach value [list $from $to] {
+            if {![string is entier -strict $value] || $value < 0 || $value >= $units} {
+                error "code '$value' of event $name is not from 0 to [expr {$units - 1}]"
+            }
+        }
+    }
+    set first [lindex $events 0 1]
+    set codes [lsort -integer -unique [concat {*}[lmap event $events {lrange $event 1 2}]]]
+    lassign [LoadtimingWaves $events] code load stop
+
+    set out [blockHeader $spec loadtiming "hold and setup of D against LOAD of [dict get $spec name]" high]
+    set out [lmap line $out {expr {[string match "VLOAD *" $line] ? "VLOAD busload 0 [Pwl $load]" : $line}}]
+    lappend out "* code"
+    lappend out "VCODE code 0 [Pwl $code]"
+    lappend out ""
+    lappend out ".control"
+    set redirect >
+    foreach event $events {
+        lassign $event name from to lead expect
+        lappend out "echo \"$from $to $expect [format %.9g $lead]\" $redirect events.txt"
+        set redirect >>
+    }
+    set redirect >
+    foreach value $codes {
+        lappend out "dc vcode $value $value 1" "let final = v(vout)" "echo \"$value \$&final\" $redirect finals.txt"
+        set redirect >>
+    }
+    lappend out "stop after $stepLimit"
+    lappend out "tran [format %.6g $loadtimingStep] [format %.9g $stop] 0 [format %.6g $loadtimingMaxStep]"
+    lappend out {*}[CodeCheck $units $first 0]
+    lappend out "set wr_singlescale"
+    set vectors [concat {v(vout) v(load) v(vbus) v(vrefh)} [lmap probe $probes {string cat "v($probe)"}]]
+    lappend out {*}[VoidOr loadtiming [list "wrdata loadtiming.txt [join $vectors]"]]
+    return [join $out \n]
+}
+
 # Benches of a block: name and deck text
 proc ::ocodacsizer::bench::benches {spec} {
     return [dict create string_dc [stringDcDeck $spec] refcurrent [refcurrentDeck $spec] \
-            linearity [linearityDeck $spec] transfer [transferDeck $spec] settling [settlingDeck $spec]]
+            linearity [linearityDeck $spec] transfer [transferDeck $spec] settling [settlingDeck $spec] \
+            ripple [rippleDeck $spec] noise [noiseDeck $spec] feedthrough [feedthroughDeck $spec] \
+            loadtiming [loadtimingDeck $spec]]
 }

@@ -24,6 +24,7 @@ namespace eval ::ocodacsizer::netlist {
         latch     {pass forward feedback output}
         drivers   {column address leafAddress leaf}
         gates     {decoder gating delay select}
+        delay     {stages nmos pmos loadNmos loadPmos}
         outputCap {model width length}
     }
 }
@@ -362,6 +363,26 @@ proc ::ocodacsizer::netlist::LatchCell {spec sizing} {
     return [Subckt "[dict get $spec name]_latch" {D L LB Q QB VDDA VSS} $body]
 }
 
+# Delay stage of a D bit: an even chain of inverters, each node loaded by
+# a gate pair, NMOS to VSS and PMOS to VDDA
+proc ::ocodacsizer::netlist::DelayCell {spec sizing} {
+    set delay [dict get $sizing delay]
+    set stages [dict get $delay stages]
+    if {![string is entier -strict $stages] || $stages < 2 || $stages % 2} {
+        error "delay stage count '$stages' is not an even whole number of 2 or more"
+    }
+    set body {}
+    set node IN
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set next [expr {$stage == $stages ? "OUT" : "N$stage"}]
+        lappend body {*}[Inverter I$stage $node $next [list [dict get $delay nmos] [dict get $delay pmos]]]
+        lappend body [Fet CN$stage nfet VSS $next VSS VSS [dict get $delay loadNmos] 0.5]
+        lappend body [Fet CP$stage pfet VDDA $next VDDA VDDA [dict get $delay loadPmos] 0.5]
+        set node $next
+    }
+    return [Subckt "[dict get $spec name]_delay" {IN OUT VDDA VSS} $body]
+}
+
 # Level shifter: a VCCD inverter drives the two pull-downs of a
 # cross-coupled pair on VDDA, whose nodes X (the inverse of IN) and Y each
 # feed a buffer chain and nothing else.
@@ -410,7 +431,8 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
     lappend body "XSLOAD LOAD L LB VCCD VDDA VSS ${name}_shifter"
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend body "XS$bit D$bit DS$bit DSB$bit VCCD VDDA VSS ${name}_shifter"
-        lappend body "XL$bit DS$bit L LB Q$bit QB$bit VDDA VSS ${name}_latch"
+        lappend body "XD$bit DS$bit DD$bit VDDA VSS ${name}_delay"
+        lappend body "XL$bit DD$bit L LB Q$bit QB$bit VDDA VSS ${name}_latch"
     }
 
     lappend body "* column and leaf address drivers"
@@ -453,7 +475,7 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
 # Names of the block's cells, leaves first
 proc ::ocodacsizer::netlist::cells {spec} {
     set name [dict get $spec name]
-    return [lmap cell {string tree rowgate rowswitch coldriver leafdriver decoder latch shifter} {
+    return [lmap cell {string tree rowgate rowswitch coldriver leafdriver decoder latch delay shifter} {
         set cell ${name}_$cell
     }]
 }
@@ -480,6 +502,7 @@ proc ::ocodacsizer::netlist::BlockLines {spec sizing source} {
     lappend lines {*}[DriverCell $spec leafdriver [dict get $sizing drivers leafAddress stages]]
     lappend lines {*}[DecoderCell $spec $sizing]
     lappend lines {*}[LatchCell $spec $sizing]
+    lappend lines {*}[DelayCell $spec $sizing]
     lappend lines {*}[ShifterCell $spec $sizing]
     lappend lines {*}[TopCell $spec $sizing]
     return $lines

@@ -15,6 +15,7 @@ foreach {name file} {
     ocodacsizer::char      char.tcl
     ocodacsizer::size      size.tcl
     ocodacsizer::measure   measure.tcl
+    ocodacsizer::hold      hold.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

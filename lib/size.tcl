@@ -40,7 +40,11 @@ namespace eval ::ocodacsizer::size {
         feedthroughWiring {0 1}
         feedthroughBounce {0 1}
         supplyResistance  {0 1000}
-        busEdge           {1e-12 1e-6}
+        delayStages       {2 16}
+        holdMargin        {1e-12 1e-6}
+        holdFactor        {1 10}
+        setupLimit        {1e-9 1e-5}
+        rampFactor        {1 3}
     }
 
     variable Cache [dict create]
@@ -82,6 +86,10 @@ proc ::ocodacsizer::size::entries {spec} {
     set stages [dict get $result breakStages]
     if {![string is entier -strict $stages] || $stages % 2} {
         error "specification: sizing entry breakStages = '$stages' must be an even whole number, so the delayed select keeps its sense"
+    }
+    set stages [dict get $result delayStages]
+    if {![string is entier -strict $stages] || $stages % 2} {
+        error "specification: sizing entry delayStages = '$stages' must be an even whole number, so the delayed bit keeps its sense"
     }
     foreach name {rippleBand noiseBand} {
         if {![dict exists $given $name]} {
@@ -618,40 +626,170 @@ proc ::ocodacsizer::size::Nearest {value ends} {
     return [expr {abs($value - $low) <= abs($value - $high) ? $low : $high}]
 }
 
+# Drive currents per um and capacitances per um of VDDA logic at a corner,
+# the currents at the characterised point nearest to it
+proc ::ocodacsizer::size::Drive {spec char corner} {
+    set ends [dict get $char ends]
+    set setting [dict get $spec corners $corner]
+    set vdda [dict get $setting vdd]
+    set point [list [dict get $setting process] [Nearest [dict get $setting temp] [dict get $ends temp]] \
+            [Nearest [dict get $setting params vccd] [dict get $ends vccd]] [Nearest $vdda [dict get $ends vdda]]]
+    return [dict create vdda $vdda \
+            nLogic [::ocodacsizer::char::value $char idriveLogic nfet_g5v0d10v5 1x0.5 {*}$point] \
+            pLogic [::ocodacsizer::char::value $char idrive pfet_g5v0d10v5 1x0.5 {*}$point] \
+            nShift [::ocodacsizer::char::value $char idrive nfet_g5v0d10v5 1x0.5 {*}$point] \
+            cgate [::ocodacsizer::char::value $char cgate nfet_g5v0d10v5 1x0.5 $corner $vdda] \
+            cjn [::ocodacsizer::char::value $char cjunction nfet_g5v0d10v5 1x0.5 $corner $vdda] \
+            cjp [::ocodacsizer::char::value $char cjunction pfet_g5v0d10v5 1x0.5 $corner $vdda]]
+}
+
+# Input capacitance of an inverter {nmos pmos}
+proc ::ocodacsizer::size::InputCap {drive stage} {
+    return [expr {([lindex $stage 0] + [lindex $stage 1]) * [dict get $drive cgate]}]
+}
+
+# Delay of one VDDA inverter {nmos pmos} into a load, its own drains
+# added: the mean of the falling and rising edge, each the load swung
+# through half the supply at the full current of its device. The input
+# ramps about as slowly as the output, so the device gives its full
+# current over only part of the swing, which rampFactor takes up.
+proc ::ocodacsizer::size::StageDelay {drive stage load rampFactor} {
+    lassign $stage nmos pmos
+    set node [expr {$load + $nmos * [dict get $drive cjn] + $pmos * [dict get $drive cjp]}]
+    set half [expr {[dict get $drive vdda] / 2}]
+    set fall [expr {$node * $half / ($nmos * [dict get $drive nLogic])}]
+    set rise [expr {$node * $half / ($pmos * [dict get $drive pLogic])}]
+    return [expr {$rampFactor * ($fall + $rise) / 2}]
+}
+
+# Delay of a chain of inverters into a load
+proc ::ocodacsizer::size::ChainDelay {drive stages load rampFactor} {
+    set delay 0.0
+    foreach stage $stages next [concat [lrange $stages 1 end] [list ""]] {
+        set stageLoad [expr {$next eq "" ? $load : [InputCap $drive $next]}]
+        set delay [expr {$delay + [StageDelay $drive $stage $stageLoad $rampFactor]}]
+    }
+    return $delay
+}
+
+# Level shifter into the buffer on each node: one node falls through its
+# pull-down against the other pull-up, then the other node rises through
+# its pull-up alone. A buffer on the falling node waits for the first,
+# one on the rising node for both, so the mean over the edges is the fall
+# and half the rise.
+proc ::ocodacsizer::size::ShifterDelay {drive shifter bufferInput rampFactor} {
+    set pullDown [dict get $shifter pullDown width]
+    set pullUp [dict get $shifter pullUp width]
+    set node [expr {$pullDown * [dict get $drive cjn] + $pullUp * ([dict get $drive cjp] + [dict get $drive cgate]) + $bufferInput}]
+    set half [expr {[dict get $drive vdda] / 2}]
+    set fall [expr {$node * $half / ($pullDown * [dict get $drive nShift] - $pullUp * [dict get $drive pLogic])}]
+    set rise [expr {$node * $half / ($pullUp * [dict get $drive pLogic])}]
+    return [expr {$rampFactor * ($fall + $rise / 2)}]
+}
+
+# Delay stage of a D bit: stages minimum inverters, each node loaded by a
+# gate pair of loadWidth (NMOS to VSS, PMOS at the logic ratio to VDDA)
+proc ::ocodacsizer::size::DelayStages {delay} {
+    set stage [list [dict get $delay nmos] [dict get $delay pmos]]
+    return [lrepeat [dict get $delay stages] $stage]
+}
+
+proc ::ocodacsizer::size::DelayDelay {drive delay load rampFactor} {
+    set gates [expr {([dict get $delay loadNmos] + [dict get $delay loadPmos]) * [dict get $drive cgate]}]
+    set total 0.0
+    set stages [DelayStages $delay]
+    foreach stage $stages next [concat [lrange $stages 1 end] [list ""]] {
+        set stageLoad [expr {($next eq "" ? $load : [InputCap $drive $next]) + $gates}]
+        set total [expr {$total + [StageDelay $drive $stage $stageLoad $rampFactor]}]
+    }
+    return $total
+}
+
+# Input load of a latch while it is open: the pass-gate drains and the
+# forward inverter's gates behind them
+proc ::ocodacsizer::size::LatchInput {drive latch} {
+    set pass [dict get $latch pass]
+    set forward [dict get $latch forward]
+    return [expr {[dict get $pass nmos width] * [dict get $drive cjn] + [dict get $pass pmos width] * [dict get $drive cjp] \
+            + [InputCap $drive [list [dict get $forward nmos width] [dict get $forward pmos width]]]}]
+}
+
+# Pin to latch enable (LOAD) and pin to latch input (D) at every corner,
+# with the delay stage's own share of the D path, seconds
+proc ::ocodacsizer::size::CodePaths {spec char entries shifter latch delay} {
+    set ramp [dict get $entries rampFactor]
+    set buffer [dict get $shifter buffer stages]
+    set result [dict create]
+    foreach corner [dict keys [dict get $spec corners]] {
+        set drive [Drive $spec $char $corner]
+        set shift [ShifterDelay $drive $shifter [InputCap $drive [lindex $buffer 0]] $ramp]
+        set loadPath [expr {$shift + [ChainDelay $drive $buffer [dict get $shifter buffer load] $ramp]}]
+        set first [lindex [DelayStages $delay] 0]
+        set stages [DelayDelay $drive $delay [LatchInput $drive $latch] $ramp]
+        set dPath [expr {$shift + [ChainDelay $drive $buffer [InputCap $drive $first] $ramp] + $stages}]
+        dict set result $corner [dict create loadPath $loadPath dPath $dPath margin [expr {$dPath - $loadPath}] setup $stages]
+    }
+    return $result
+}
+
+# Delay stage: the least load width on the grid, from minimumWidth up,
+# that gives every corner holdFactor times the hold margin; the setup time
+# that it adds must stay under setupLimit.
+proc ::ocodacsizer::size::delayStage {spec char entries shifter latch} {
+    set beta [Beta $char]
+    set minimum [Grid [dict get $entries minimumWidth] 0.01]
+    set target [expr {[dict get $entries holdFactor] * [dict get $entries holdMargin]}]
+    set delay [dict create stages [dict get $entries delayStages] nmos $minimum pmos [Grid [expr {$beta * $minimum}] 0.01] \
+            loadNmos 0 loadPmos 0]
+
+    # the margin grows linearly with the load width
+    set bare [CodePaths $spec $char $entries $shifter $latch $delay]
+    dict set delay loadNmos 1.0
+    dict set delay loadPmos $beta
+    set unit [CodePaths $spec $char $entries $shifter $latch $delay]
+    set width $minimum
+    dict for {corner paths} $bare {
+        set slope [expr {[dict get $unit $corner margin] - [dict get $paths margin]}]
+        set need [expr {($target - [dict get $paths margin]) / $slope}]
+        set width [expr {max($width, $need)}]
+    }
+    set width [Grid [expr {ceil($width / 0.01 - 1e-6) * 0.01}] 0.01]
+    dict set delay loadNmos $width
+    dict set delay loadPmos [Grid [expr {$beta * $width}] 0.01]
+
+    set paths [CodePaths $spec $char $entries $shifter $latch $delay]
+    dict for {corner figures} $paths {
+        if {[dict get $figures margin] < $target - 1e-15} {
+            error "delay stage: load width $width um leaves [format %.3g [expr {1e9 * [dict get $figures margin]}]] ns of hold margin at $corner"
+        }
+        if {[dict get $figures setup] > [dict get $entries setupLimit]} {
+            error "delay stage: [format %.3g [expr {1e9 * [dict get $figures setup]}]] ns of added setup time at $corner exceeds setupLimit"
+        }
+    }
+    dict set delay equation "t_hold = t_D - t_LOAD >= holdFactor holdMargin at every corner, t_stage = rampFactor (C V/2) (1/I_n + 1/I_p) / 2"
+    dict set delay inputs [dict create holdMargin [dict get $entries holdMargin] holdFactor [dict get $entries holdFactor] \
+            rampFactor [dict get $entries rampFactor] setupLimit [dict get $entries setupLimit]]
+    return [list $delay $paths]
+}
+
 # Logic delay from the LOAD edge to the switch gates at every corner: the
-# level shifter, its buffer, the latch and the driver chain, each stage
-# taken as its load swung by half its supply at the stage's current.
+# level shifter, its buffer, the latch and the driver chain.
 proc ::ocodacsizer::size::LogicDelay {spec char entries shifter bufferStages clockLoad chainStages} {
     set result [dict create]
     set beta [Beta $char]
-    set ends [dict get $char ends]
-    dict for {corner setting} [dict get $spec corners] {
-        set section [dict get $setting process]
-        set vdda [dict get $setting vdd]
-        set point [list $section [Nearest [dict get $setting temp] [dict get $ends temp]] \
-                [Nearest [dict get $setting params vccd] [dict get $ends vccd]] [Nearest $vdda [dict get $ends vdda]]]
-        set nLogic [::ocodacsizer::char::value $char idriveLogic nfet_g5v0d10v5 1x0.5 {*}$point]
-        set pLogic [::ocodacsizer::char::value $char idrive pfet_g5v0d10v5 1x0.5 {*}$point]
-        set nShift [::ocodacsizer::char::value $char idrive nfet_g5v0d10v5 1x0.5 {*}$point]
-        set cgate [::ocodacsizer::char::value $char cgate nfet_g5v0d10v5 1x0.5 $corner $vdda]
+    set ramp [dict get $entries rampFactor]
+    foreach corner [dict keys [dict get $spec corners]] {
+        set drive [Drive $spec $char $corner]
+        set stages [lmap input $bufferStages {inverter $input $beta [dict get $drive cgate] [dict get $entries minimumWidth]}]
+        set chain [lmap input $chainStages {inverter $input $beta [dict get $drive cgate] [dict get $entries minimumWidth]}]
+        set first [lindex $chain 0]
+        set delay [ShifterDelay $drive $shifter [InputCap $drive [lindex $stages 0]] $ramp]
+        set delay [expr {$delay + [ChainDelay $drive $stages $clockLoad $ramp]}]
 
-        # shifter node: both drains and the other side's gate
-        set pullDown [dict get $shifter pullDown width]
-        set pullUp [dict get $shifter pullUp width]
-        set node [expr {($pullDown + 2 * $pullUp) * $cgate}]
-        set current [expr {$pullDown * $nShift - $pullUp * $pLogic}]
-        set delay [expr {$node * $vdda / 2 / $current}]
-
-        # buffer, the latch's pass gate and inverter, and the chain
-        set weakest [expr {min($nLogic, $pLogic)}]
-        set first [lindex $chainStages 0]
-        set stages [concat $bufferStages [list $first $first] $chainStages]
-        set loads [concat [lrange $bufferStages 1 end] [list $clockLoad [expr {2 * $first}] [expr {2 * $first}]] \
-                [lrange $chainStages 1 end] [list [expr {[lindex $chainStages end] * [dict get $entries fanout]}]]]
-        foreach input $stages next $loads {
-            set width [expr {$input / ((1 + $beta) * $cgate)}]
-            set delay [expr {$delay + $next * $vdda / 2 / ($width * $weakest)}]
-        }
+        # latch pass gate and forward inverter, then the column chain
+        set delay [expr {$delay + [ChainDelay $drive [list $first $first] [InputCap $drive $first] $ramp]}]
+        set last [lindex $chain end]
+        set delay [expr {$delay + [ChainDelay $drive $chain [expr {[InputCap $drive $last] * [dict get $entries fanout]}] $ramp]}]
         dict set result $corner $delay
     }
     return $result
@@ -694,6 +832,9 @@ proc ::ocodacsizer::size::size {spec char} {
     set bufferStages [chain $clockLoad $inputCap [dict get $entries fanout]]
     dict set shifter buffer [dict create load [format %.6g $clockLoad] \
             stages [lmap input $bufferStages {inverter $input $beta $cgate $minimum}]]
+
+    # delay stage of each D bit
+    lassign [delayStage $spec $char $entries $shifter $latch] delay paths
 
     # output capacitor
     set capacitor [outputCap $char $entries]
@@ -785,7 +926,54 @@ proc ::ocodacsizer::size::size {spec char} {
     dict set chosen beta $beta
     dict set chosen gates $gates
     dict set chosen capacitor $capacitor
+    dict set chosen delay $delay
+    dict set chosen paths $paths
     return [Report $spec $char $entries $limits $montecarlo $spreadLimit $dnlSpread $inlSpread $shifter $latch $cgate $inputCap $chosen $tried]
+}
+
+# Greatest VDDA current of one D bit's code path as it toggles, with the
+# charge of one edge: every node draws on average half its capacitance
+# times VDDA an edge, and a group of stages draws its charge over its own
+# delay. The shifter with its buffers switches at once and the delay
+# stages one after another. Returns {current charge group}.
+proc ::ocodacsizer::size::SupplyPeak {spec char entries shifter delay corner} {
+    set drive [Drive $spec $char $corner]
+    set ramp [dict get $entries rampFactor]
+    set vdda [dict get $drive vdda]
+    set buffer [dict get $shifter buffer stages]
+    set stages [DelayStages $delay]
+    set first [InputCap $drive [lindex $stages 0]]
+    set gates [expr {([dict get $delay loadNmos] + [dict get $delay loadPmos]) * [dict get $drive cgate]}]
+
+    # shifter nodes, then both buffer chains; the complement chain ends
+    # on its own drains
+    set pullDown [dict get $shifter pullDown width]
+    set pullUp [dict get $shifter pullUp width]
+    set node [expr {$pullDown * [dict get $drive cjn] + $pullUp * ([dict get $drive cjp] + [dict get $drive cgate]) \
+            + [InputCap $drive [lindex $buffer 0]]}]
+    set nodes [expr {2 * $node}]
+    foreach end [list $first 0.0] {
+        foreach stage $buffer next [concat [lrange $buffer 1 end] [list ""]] {
+            set load [expr {$next eq "" ? $end : [InputCap $drive $next]}]
+            set nodes [expr {$nodes + $load + [lindex $stage 0] * [dict get $drive cjn] + [lindex $stage 1] * [dict get $drive cjp]}]
+        }
+    }
+    set shiftCharge [expr {$nodes * $vdda / 2}]
+    set shiftTime [expr {[ShifterDelay $drive $shifter [InputCap $drive [lindex $buffer 0]] $ramp] + [ChainDelay $drive $buffer $first $ramp]}]
+
+    # one delay stage
+    set stage [lindex $stages 0]
+    set stageNode [expr {$first + $gates + [lindex $stage 0] * [dict get $drive cjn] + [lindex $stage 1] * [dict get $drive cjp]}]
+    set stageCharge [expr {$stageNode * $vdda / 2}]
+    set stageTime [StageDelay $drive $stage [expr {$first + $gates}] $ramp]
+
+    set shiftCurrent [expr {$shiftCharge / $shiftTime}]
+    set stageCurrent [expr {$stageCharge / $stageTime}]
+    set charge [expr {$shiftCharge + [llength $stages] * $stageCharge}]
+    if {$shiftCurrent >= $stageCurrent} {
+        return [list $shiftCurrent $charge shifter]
+    }
+    return [list $stageCurrent $charge delay]
 }
 
 # ------------------------------------------------------------------------------
@@ -826,6 +1014,9 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
     set figures [dict create]
     foreach corner [dict keys [dict get $spec corners]] {
         dict set figures $corner [Corner $spec $char $entries $chosen $corner]
+        dict for {name value} [dict get $chosen paths $corner] {
+            dict set figures $corner $name $value
+        }
     }
     set tt [dict get $figures tt]
     set spread [unitSpread $char $width $length]
@@ -849,6 +1040,16 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
             [dict create load [dict get $entries load] bus [dict get $tt bus] ronHalf [dict get $tt ronHalf]]]
     dict set predictions logic_delay [Prediction [Each $figures delay] greatest "" us 1e6 \
             "sum of C_stage (VDDA / 2) / I_stage over shifter, latch and chain" [dict create stages [llength [dict get $chosen chainStages]]]]
+    dict set predictions hold_margin [Prediction [Each $figures margin] least [dict get $entries holdMargin] ns 1e9 \
+            "t_hold = t_D - t_LOAD, pin to latch input less pin to latch enable" \
+            [dict create holdFactor [dict get $entries holdFactor] rampFactor [dict get $entries rampFactor]]]
+    dict set predictions d_path [Prediction [Each $figures dPath] greatest "" ns 1e9 \
+            "shifter, buffer and delay stage, each stage t = rampFactor (C V/2) (1/I_n + 1/I_p) / 2" \
+            [dict create stages [expr {[llength [dict get $shifter buffer stages]] + [dict get $chosen delay stages]}]]]
+    dict set predictions load_path [Prediction [Each $figures loadPath] greatest "" ns 1e9 \
+            "shifter and buffer into the latch clocks" [dict create load [dict get $shifter buffer load]]]
+    dict set predictions setup_added [Prediction [Each $figures setup] greatest [dict get $entries setupLimit] ns 1e9 \
+            "delay stage alone" [dict create stages [dict get $chosen delay stages]]]
     dict set predictions noise [Prediction [Each $figures noise] greatest [dict get $limits noise] uV 1e6 \
             "v = sqrt(4 k T R_out B)" [dict create band [dict get $entries noiseBand] outputOhms [dict get $tt outputOhms]]]
     dict set predictions dnl_sigma [dict create value [format %.6g $spread] unit "" corner tt \
@@ -868,18 +1069,14 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
     set node [dict get $figures $supplyCorner bus]
     set coupling [expr {[dict get $entries feedthroughWiring] * $lsb * $node / $supply}]
     set pathGates [expr {($levels + 1) * [dict get $figures $supplyCorner gate]}]
-    set shifterNode [expr {([dict get $shifter pullDown width] + 2 * [dict get $shifter pullUp width]) * $cgate}]
-    set bufferGates 0.0
-    foreach stage [dict get $shifter buffer stages] {
-        set bufferGates [expr {$bufferGates + ([lindex $stage 0] + [lindex $stage 1]) * $cgate}]
-    }
-    set charge [expr {2 * [dict get $spec bits] * 2 * ($shifterNode + $bufferGates) * $supply}]
-    set dip [expr {[dict get $entries supplyResistance] * $charge / 2 / [dict get $entries busEdge]}]
+    lassign [SupplyPeak $spec $char $entries $shifter [dict get $chosen delay] $supplyCorner] peak charge group
+    set dip [expr {[dict get $entries supplyResistance] * [dict get $spec bits] * $peak}]
     set bounce [expr {$dip * $pathGates / ($pathGates + $node) / $lsb}]
     dict set predictions feedthrough_bounce [dict create value [format %.6g $bounce] unit LSB corner $supplyCorner \
             limit [dict get $entries feedthroughBounce] \
-            equation "glitch = R_supply (Q / 2) / t_edge C_path / (C_path + C_node)" \
-            inputs [dict create charge $charge dip $dip pathGates $pathGates node $node edge [dict get $entries busEdge]]]
+            equation "glitch = R_supply bits max(Q_group / t_group) C_path / (C_path + C_node)" \
+            inputs [dict create peak [format %.6g $peak] charge [format %.6g $charge] group $group dip [format %.6g $dip] \
+                    pathGates $pathGates node $node]]
     dict set predictions feedthrough_coupling [dict create value [format %.6g [expr {$coupling * 1e15}]] unit fF corner $supplyCorner \
             limit "" equation "C_c <= feedthroughWiring LSB C_node / VDDA" \
             inputs [dict create share [dict get $entries feedthroughWiring] node $node supply $supply]]
@@ -930,7 +1127,7 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
                 area [format %.6g [dict get $optimal spreadArea]] inWindow [expr {$optimalLength <= [dict get $optimal upperLength] + 1e-9}]] \
         candidates [dict get $tried $switchWidth] \
         montecarlo $montecarlo \
-        shifter $shifter latch $latch drivers $drivers gates $gates \
+        shifter $shifter latch $latch delay [dict get $chosen delay] drivers $drivers gates $gates \
         outputCap [dict get $chosen capacitor] \
         logicRatio [format %.4g [dict get $chosen beta]] \
         filteredGateSupply [expr {$bounce > [dict get $entries feedthroughBounce]}] \

@@ -33,7 +33,11 @@ set spec {
         feedthroughWiring 0.3
         feedthroughBounce 0.2
         supplyResistance  10
-        busEdge           0.5e-9
+        delayStages       4
+        holdMargin        0.5e-9
+        holdFactor        2
+        setupLimit        100e-9
+        rampFactor        1.3
 
         montecarlo        {seed 1 sets 200}
     }

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench.test     figures of the string DC bench against hand values
+# bench.test     bench decks by their text, and by runs against hand values
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -179,5 +179,188 @@ test refcurrent-hand {iref of the schematic at tt against VREFH over 256 units b
     lassign [refRun schematic] iref void
     expr {$iref ne "" && abs($iref / $hand - 1) < 0.02 ? "within 2 %" : [format "%s uA against %.4g uA" $iref $hand]}
 } -result {within 2 %}
+
+# ------------------------------------------------------------------------------
+# Ripple, noise, feed-through and load-timing decks
+# ------------------------------------------------------------------------------
+
+set ripple [::ocodacsizer::bench::rippleDeck $spec]
+set noise [::ocodacsizer::bench::noiseDeck $spec]
+set feedthrough [::ocodacsizer::bench::feedthroughDeck $spec]
+set loadtiming [::ocodacsizer::bench::loadtimingDeck $spec]
+
+# Lines of a deck, trimmed
+proc deckLines {deck} {
+    return [lmap line [split $deck \n] {string trim $line}]
+}
+
+# Times and values of a PWL source of a deck, {vccd} read as 1
+proc pwlOf {deck source} {
+    foreach line [split $deck \n] {
+        if {[regexp "^$source \\S+ \\S+ PWL\\((.*)\\)$" $line -> pairs]} {
+            return [lmap value $pairs {expr {$value eq "vccd" ? 1 : $value}}]
+        }
+    }
+    error "deck has no PWL source $source"
+}
+
+# Ramps of a PWL, {start from to} for every two neighbouring points of
+# different value
+proc ramps {pairs} {
+    set result {}
+    for {set index 0} {$index + 3 < [llength $pairs]} {incr index 2} {
+        lassign [lrange $pairs $index [expr {$index + 3}]] time value next nextValue
+        if {$value != $nextValue} {
+            lappend result [list $time $value $nextValue]
+        }
+    }
+    return $result
+}
+
+# Ramps that start after a time, or before one
+proc rampsAfter {ramps instant} {
+    return [lmap ramp $ramps {expr {[lindex $ramp 0] > $instant ? $ramp : [continue]}}]
+}
+
+proc rampsBefore {ramps instant} {
+    return [lmap ramp $ramps {expr {[lindex $ramp 0] < $instant ? $ramp : [continue]}}]
+}
+
+# Value of a PWL at a time, taking the last point at or before it
+proc valueAt {pairs instant} {
+    set result [lindex $pairs 1]
+    foreach {time value} $pairs {
+        if {$time <= $instant} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+test bench-names {the benches of a block are the nine decks} -body {
+    lsort [dict keys [::ocodacsizer::bench::benches $spec]]
+} -result {feedthrough linearity loadtiming noise refcurrent ripple settling string_dc transfer}
+
+test ripple-source {the ripple deck puts AC 1 on the VDDA source, ahead of its resistor} -body {
+    set lines [deckLines $ripple]
+    list [lsearch -all -inline -regexp $lines {^VVDDA }] [lsearch -all -inline -regexp $lines {^RVDDA }] \
+         [llength [lsearch -all -regexp $lines {\mAC\M}]]
+} -result {{{VVDDA vdda_source 0 DC {vdd} AC 1}} {{RVDDA vdda_source vdda 10}} 1}
+
+test ripple-sweep {the ripple deck sweeps 1 Hz to 100 kHz after its code check and writes the gain} -body {
+    set lines [deckLines $ripple]
+    set sweep [lsearch -regexp $lines {^ac dec [1-9][0-9]* 1 100k$}]
+    list [expr {$sweep > [lsearch -exact $lines "if code_error_lsb gt 0.5"]}] \
+         [expr {$sweep < [lsearch -exact $lines "end"]}] \
+         [lsearch -all -inline -glob $lines "wrdata *"] [lsearch -all -inline -exact $lines "VCODE code 0 128"]
+} -result {1 1 {{wrdata ripple.txt gain}} {{VCODE code 0 128}}}
+
+test noise-source {the noise deck drives 1 A of AC current into vout and no supply carries AC} -body {
+    set lines [deckLines $noise]
+    list [lsearch -all -inline -regexp $lines {\mAC\M}] [lsearch -all -inline -regexp $lines {^VVDDA }]
+} -result {{{IVOUT 0 vout DC 0 AC 1}} {{VVDDA vdda_source 0 {vdd}}}}
+
+test noise-sweep {the noise deck sweeps 1 Hz to 12.8 kHz, writes Re(Z_out) and runs no .noise} -body {
+    set lines [deckLines $noise]
+    list [llength [lsearch -all -regexp $lines {^ac dec [1-9][0-9]* 1 12.8k$}]] \
+         [llength [lsearch -all -regexp -nocase $lines {^\.?noise\M}]] \
+         [lsearch -all -inline -glob $lines "let resistance *"] [lsearch -all -inline -glob $lines "wrdata *"]
+} -result {1 0 {{let resistance = real(v(vout))}} {{wrdata noise.txt resistance}}}
+
+test feedthrough-load {the feed-through deck loads VOUT with {cload} and leaves it to the sign-off row} -body {
+    set lines [deckLines $feedthrough]
+    list [lsearch -all -inline -glob $lines "CLOAD *"] [llength [lsearch -all -glob $lines "*.param*cload*"]]
+} -result {{{CLOAD vout 0 {cload}}} 0}
+
+test feedthrough-toggles {after the start every D line toggles six times or more between 0x00 and 0xFF, with LOAD low} -body {
+    set start [::ocodacsizer::bench::feedthroughStart]
+    set code [pwlOf $feedthrough VCODE]
+    set load [pwlOf $feedthrough VLOAD]
+    set moves [rampsAfter [ramps $code] [expr {$start - 1e-12}]]
+    set values [concat [lindex $moves 0 1] [lmap move $moves {lindex $move 2}]]
+    set toggles [lmap bit {0 1 2 3 4 5 6 7} {
+        set count 0
+        foreach before [lrange $values 0 end-1] after [lrange $values 1 end] {
+            incr count [expr {(($before ^ $after) >> $bit) & 1}]
+        }
+        set count
+    }]
+    set rises [lsearch -all -inline -index 1 -exact [ramps $load] 0]
+    list [expr {abs([lindex $moves 0 0] - $start) < 1e-12}] \
+         [llength [lsearch -all -exact $values 0]] [llength [lsearch -all -exact $values 255]] \
+         [lsort -unique [lmap count $toggles {expr {$count >= 6}}]] \
+         [expr {[valueAt $load $start] == 0 && [lindex $rises 0 0] > [lindex $moves end 0]}]
+} -result {1 4 4 1 1}
+
+test feedthrough-return {D is back at 0x80 and settled before the LOAD pulse, which holds it} -body {
+    set code [pwlOf $feedthrough VCODE]
+    set load [pwlOf $feedthrough VLOAD]
+    set last [lindex [ramps $code] end]
+    set pulse [lrange [ramps $load] 1 end]
+    list [lindex $last 2] [llength $pulse] [valueAt $code [lindex $pulse 0 0]] \
+         [expr {[lindex $pulse 0 0] - [lindex $last 0] >= 0.5e-6}] \
+         [format %.3g [expr {[lindex $pulse 1 0] - [lindex $pulse 0 0]}]]
+} -result {128 2 128 1 5e-08}
+
+test feedthrough-check {the feed-through deck checks VOUT at code 128 at its first point} -body {
+    lsearch -all -inline -glob [deckLines $feedthrough] "let vout_code*"
+} -result {{let vout_code128 = v(vout)[0]}}
+
+test loadtiming-events {the load-timing deck lists its four default events in events.txt} -body {
+    lsearch -all -inline -glob [deckLines $loadtiming] "echo * events.txt"
+} -result {{echo "128 127 0 5e-10" > events.txt} {echo "127 128 0 5e-10" >> events.txt} {echo "128 127 1 1e-07" >> events.txt} {echo "127 128 1 1e-07" >> events.txt}}
+
+test loadtiming-leads {D moves 0.5 ns and 100 ns ahead of each LOAD fall at the driver inputs, from 128 to 127 and back} -body {
+    set code [pwlOf $loadtiming VCODE]
+    set load [pwlOf $loadtiming VLOAD]
+    set moves [ramps $code]
+    set result [list [lindex $code 1] [lindex $load 1]]
+    foreach fall [lsearch -all -inline -index 2 -exact [ramps $load] 0] {
+        set move [lindex [rampsBefore $moves [lindex $fall 0]] end]
+        lappend result [format "%d>%d %.3g" [lindex $move 1] [lindex $move 2] [expr {[lindex $fall 0] - [lindex $move 0]}]]
+    }
+    set result
+} -result {128 1 {128>127 5e-10} {127>128 5e-10} {128>127 1e-07} {127>128 1e-07}}
+
+test loadtiming-window {each LOAD fall is followed by a full window, and D holds its old code with LOAD high before it moves} -body {
+    set window [::ocodacsizer::bench::loadtimingWindow]
+    set code [pwlOf $loadtiming VCODE]
+    set edges [ramps [pwlOf $loadtiming VLOAD]]
+    set stop [lindex [lsearch -inline -regexp [deckLines $loadtiming] {^tran }] 2]
+    set rises [concat 0 [lmap edge [lsearch -all -inline -index 1 -exact $edges 0] {lindex $edge 0}]]
+    set falls [lmap edge [lsearch -all -inline -index 2 -exact $edges 0] {lindex $edge 0}]
+    set result {}
+    foreach rise $rises fall $falls next [concat [lrange $rises 1 end] $stop] {
+        set moves [rampsAfter [ramps $code] $rise]
+        lappend result [expr {[lindex $moves 0 0] - $rise >= 0.3e-6 && $next - $fall > $window}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test loadtiming-files {the load-timing deck writes finals of codes 127 and 128 and its probes after VREFH} -body {
+    set lines [deckLines [::ocodacsizer::bench::loadtimingDeck $spec "" {xdut.l xdut.ds7}]]
+    list [lsearch -all -inline -glob $lines "dc vcode *"] [lsearch -all -inline -glob $lines "wrdata *"]
+} -result {{{dc vcode 127 127 1} {dc vcode 128 128 1}} {{wrdata loadtiming.txt v(vout) v(load) v(vbus) v(vrefh) v(xdut.l) v(xdut.ds7)}}}
+
+test loadtiming-bad-event {an event that expects neither code is refused} -body {
+    ::ocodacsizer::bench::loadtimingDeck $spec {{odd 128 127 0.5e-9 2}}
+} -returnCodes error -match glob -result {event * is not {name from to lead expect}*}
+
+test bench-post-arguments {the sign-off configuration passes the feed-through start and the load-timing window of the benches} -body {
+    set channel [open [file join $::projectRoot signoff rdac8.toml] r]
+    set text [read $channel]
+    close $channel
+    list [regexp {post *= *"tclsh lib/measure.tcl feedthrough ([^"]+)"} $text -> start] \
+         [expr {$start == [::ocodacsizer::bench::feedthroughStart]}] \
+         [regexp {post *= *"tclsh lib/measure.tcl loadtiming ([^"]+)"} $text -> window] \
+         [expr {$window == [::ocodacsizer::bench::loadtimingWindow]}]
+} -result {1 1 1 1}
+
+test bench-transients-limited {every transient bench stops at its step limit} -body {
+    lmap deck [list $feedthrough $loadtiming [::ocodacsizer::bench::settlingDeck $spec]] {
+        expr {[lsearch -regexp [deckLines $deck] {^stop after [0-9]+$}] >= 0
+              && [lsearch -regexp [deckLines $deck] {^stop after}] < [lsearch -regexp [deckLines $deck] {^tran }]}
+    }
+} -result {1 1 1}
 
 cleanupTests

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.test     linearity and settling measurement procedures
+# measure.test     measurements of the DAC signoff benches
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -283,6 +283,379 @@ test measure-figures-no-pulse {a step with no LOAD pulse fails} -body {
     settlingCase $caseFolder
     ::ocodacsizer::measure::SettlingFigures $caseFolder 256 {{rise 255} {fall 0} {rise_mid 128} {fall_mid 0} {rise 255}} 3e-6
 } -returnCodes error -result {no LOAD pulse rises for step rise}
+
+# ------------------------------------------------------------------------------
+# Post script runs
+# ------------------------------------------------------------------------------
+
+# Runs lib/measure.tcl as the sign-off tool does, with SIGNOFF_DIR set to the
+# case folder and SIGNOFF_TEMP to temperature ("" leaves it unset). Returns
+# {exitCode stdout stderr}.
+proc postScript {temperature args} {
+    set environment [list env -u SIGNOFF_TEMP SIGNOFF_DIR=$::caseFolder]
+    if {$temperature ne ""} {
+        lappend environment SIGNOFF_TEMP=$temperature
+    }
+    set code [catch {exec {*}$environment tclsh [file join $::projectRoot lib measure.tcl] {*}$args} output options]
+    set stderr ""
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "post script did not run: $output"
+        }
+        set code [lindex $status 2]
+        set stderr $output
+        set output ""
+    }
+    return [list $code $output $stderr]
+}
+
+test measure-post-usage {an unknown mode fails with the usage line} -body {
+    postScript "" transfer
+} -result {1 {} {measure: error: usage: measure.tcl linearity | settling WINDOW | ripple | noise FROM TO | feedthrough START | loadtiming WINDOW}}
+
+# ------------------------------------------------------------------------------
+# Feedthrough
+# ------------------------------------------------------------------------------
+
+test measure-glitch-up-first {the greater deviation rises and comes first} -body {
+    set result [measure glitch {0 1 2 3 4 5} {1.0 1.3 0.8 1.0 1.0 1.0} 0 1.0]
+    lmap name {deviation at up down} {format %.4f [dict get $result $name]}
+} -result {0.3000 1.0000 0.3000 0.2000}
+
+test measure-glitch-up-last {the greater deviation rises and comes last} -body {
+    set result [measure glitch {0 1 2 3 4 5} {1.0 0.8 1.0 1.0 1.3 1.0} 0 1.0]
+    lmap name {deviation at up down} {format %.4f [dict get $result $name]}
+} -result {0.3000 4.0000 0.3000 0.2000}
+
+test measure-glitch-down-first {the greater deviation falls and comes first} -body {
+    set result [measure glitch {0 1 2 3 4 5} {1.0 0.7 1.2 1.0 1.0 1.0} 0 1.0]
+    lmap name {deviation at up down} {format %.4f [dict get $result $name]}
+} -result {-0.3000 1.0000 0.2000 0.3000}
+
+test measure-glitch-down-last {the greater deviation falls and comes last} -body {
+    set result [measure glitch {0 1 2 3 4 5} {1.0 1.2 1.0 0.7 1.0 1.0} 0 1.0]
+    lmap name {deviation at up down} {format %.4f [dict get $result $name]}
+} -result {-0.3000 3.0000 0.2000 0.3000}
+
+test measure-glitch-one-sign {a deviation of one sign leaves the other at 0} -body {
+    set result [measure glitch {0 1 2} {1.0 1.2 1.1} 0 1.0]
+    lmap name {up down} {format %.4f [dict get $result $name]}
+} -result {0.2000 0.0000}
+
+test measure-glitch-none-after {a start after every sample fails} -body {
+    measure glitch {0 1 2} {1.0 1.2 1.1} 3 1.0
+} -returnCodes error -result {no sample lies at or after 3 s}
+
+# VOUT of 0.5 V, VREFH of 1 V, the bus edge at 1 us, and a glitch of peak
+# volts at 1.2 us; before the edge an excursion of early volts at 0.5 us
+proc feedthroughCase {peak {early 0.0}} {
+    set text ""
+    for {set step 0} {$step <= 300} {incr step} {
+        set time [expr {$step * 10e-9}]
+        set vout 0.5
+        if {$step == 50} {
+            set vout [expr {0.5 + $early}]
+        }
+        if {$step == 120} {
+            set vout [expr {0.5 + $peak}]
+        }
+        append text "$time $vout 1.0\n"
+    }
+    writeCase feedthrough.txt $text
+}
+
+proc feedthroughFigures {start} {
+    set figures [::ocodacsizer::measure::FeedthroughFigures $::caseFolder $start]
+    lmap name {glitch_lsb glitch_up_lsb glitch_down_lsb glitch_at_us} {format %.4f [dict get $figures $name]}
+}
+
+test measure-feedthrough-edge {a glitch just past and just inside 0.5 LSB} -body {
+    feedthroughCase [expr {0.501 / 256}]
+    set past [feedthroughFigures 1e-6]
+    feedthroughCase [expr {-0.499 / 256}]
+    list $past [feedthroughFigures 1e-6]
+} -result {{0.5010 0.5010 0.0000 1.2000} {0.4990 0.0000 0.4990 1.2000}}
+
+test measure-feedthrough-before-start {an excursion before START does not count} -body {
+    feedthroughCase [expr {0.3 / 256}] [expr {-2.0 / 256}]
+    feedthroughFigures 1e-6
+} -result {0.3000 0.3000 0.0000 1.2000}
+
+test measure-feedthrough-held {VOUT is held at its value at START, between samples} -body {
+    writeCase feedthrough.txt "0 0.5 1.0\n1e-6 0.5 1.0\n2e-6 [expr {0.5 + 1.0 / 256}] 1.0\n3e-6 0.5 1.0\n"
+    feedthroughFigures 1.5e-6
+} -result {0.5000 0.5000 0.5000 2.0000}
+
+test measure-feedthrough-post {the post script prints the figures} -body {
+    feedthroughCase [expr {0.501 / 256}]
+    postScript "" feedthrough 1e-6
+} -result {0 {glitch_lsb = 0.501
+glitch_up_lsb = 0.501
+glitch_down_lsb = 0
+glitch_at_us = 1.2} {}}
+
+test measure-feedthrough-missing {a void run without feedthrough.txt fails} -body {
+    file delete [file join $caseFolder feedthrough.txt]
+    postScript "" feedthrough 1e-6
+} -match glob -result {1 {} {measure: error: measurement input *feedthrough.txt not found}}
+
+test measure-feedthrough-garbled {a garbled row fails} -body {
+    writeCase feedthrough.txt "0 0.5 1.0\n1e-6 0.5v 1.0\n2e-6 0.5 1.0\n"
+    ::ocodacsizer::measure::FeedthroughFigures $caseFolder 1e-6
+} -returnCodes error -match glob -result {*line 2: '0.5v' is not a number}
+
+test measure-feedthrough-outside {a START outside the data fails on either side} -body {
+    feedthroughCase 0.0
+    list [catch {::ocodacsizer::measure::FeedthroughFigures $caseFolder 3.01e-6} message] $message \
+         [catch {::ocodacsizer::measure::FeedthroughFigures $caseFolder -1e-9} message] $message
+} -result {1 {3.01e-06 s lies outside the samples, 0 s to 3e-06 s} 1 {-1e-09 s lies outside the samples, 0 s to 3e-06 s}}
+
+test measure-feedthrough-no-reference {a VREFH of 0 fails} -body {
+    writeCase feedthrough.txt "0 0.5 0\n1e-6 0.5 0\n"
+    ::ocodacsizer::measure::FeedthroughFigures $caseFolder 0
+} -returnCodes error -result {feedthrough.txt gives VREFH 0 V, not above 0}
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+test measure-rejection-first {the greatest gain comes first} -body {
+    set result [measure rejection {{10 0.01} {100 0.001} {1000 0.002}}]
+    list [format %.4f [dict get $result psrr_db]] [dict get $result psrr_hz]
+} -result {40.0000 10.0}
+
+test measure-rejection-last {the greatest gain comes last} -body {
+    set result [measure rejection {{10 0.001} {100 0.002} {1000 0.1}}]
+    list [format %.4f [dict get $result psrr_db]] [dict get $result psrr_hz]
+} -result {20.0000 1000.0}
+
+test measure-rejection-zero {a gain of 0 fails} -body {
+    measure rejection {{10 0.001} {100 0} {1000 0.002}}
+} -returnCodes error -result {rejection gain 0 at 100 Hz is not above 0}
+
+test measure-rejection-falling {a falling frequency fails} -body {
+    measure rejection {{10 0.001} {1000 0.003} {100 0.002}}
+} -returnCodes error -result {rejection frequencies do not rise: 100 Hz follows 1000 Hz}
+
+test measure-rejection-zero-frequency {a frequency of 0 fails} -body {
+    measure rejection {{0 0.001} {100 0.002}}
+} -returnCodes error -result {rejection frequency 0 Hz is not above 0}
+
+test measure-rejection-empty {no rows fail} -body {
+    measure rejection {}
+} -returnCodes error -result {rejection needs one or more rows of frequency and gain}
+
+test measure-rejection-post {the post script prints the figures, and fails without ripple.txt} -body {
+    writeCase ripple.txt "1e3 1e-3\n1e4 1e-2\n1e5 5e-3\n"
+    set printed [postScript "" ripple]
+    file delete [file join $caseFolder ripple.txt]
+    list $printed [lindex [postScript "" ripple] 0]
+} -result {{0 {psrr_db = 40
+psrr_hz = 10000} {}} 1}
+
+# ------------------------------------------------------------------------------
+# Output noise
+# ------------------------------------------------------------------------------
+
+# 100 kohm alone driven by 1 A of AC current: Re(Z) is 100 kohm at every
+# frequency, so the noise is 4kTRB.
+test measure-noise-resistor {the noise of 100 kohm over 1 Hz to 12.8 kHz against 4kTRB} -body {
+    set folder [scratchDir]
+    set deck [join {
+        {* 100 kohm resistor driven by 1 A of AC current}
+        {iout 0 out dc 0 ac 1}
+        {rout out 0 100k}
+        {.control}
+        {ac dec 20 1 12.8k}
+        {let resistance = real(v(out))}
+        {set wr_singlescale}
+        {wrdata noise.txt resistance}
+        {.endc}
+        {.end}
+        {}
+    } \n]
+    try {
+        runDecksIn $folder [dict create resistor $deck]
+        set rows [measure readColumns [file join $folder w1 noise.txt] 2]
+    } finally {
+        file delete -force $folder
+    }
+    set result [measure noiseIntegral $rows 27 1 12800]
+    set hand [expr {1e6 * sqrt(4 * 1.380649e-23 * 300.15 * 100e3 * 12799)}]
+    list [expr {abs([dict get $result vn_uv] / $hand - 1) < 0.05}] [format %.1f [dict get $result rout_ohm]]
+} -result {1 100000.0}
+
+# Re(Z) at the band edges 5 and 25 Hz is 200 and 100 ohm, so the trapezoids
+# are 1250, 2500 and 750 ohm Hz.
+test measure-noise-band-edges {rows past both band edges are cut there} -body {
+    set result [measure noiseIntegral {{0 100} {10 300} {20 200} {30 0}} 27 5 25]
+    set hand [expr {1e6 * sqrt(4 * 1.380649e-23 * 300.15 * 4500)}]
+    list [expr {abs([dict get $result vn_uv] / $hand - 1) < 1e-9}] [dict get $result rout_ohm]
+} -result {1 100.0}
+
+test measure-noise-negative {a negative Re(Z) fails} -body {
+    measure noiseIntegral {{1 100} {10 -1} {100 100}} 27 1 100
+} -returnCodes error -result {Re(Z) is negative at 10 Hz (-1 ohm)}
+
+test measure-noise-negative-edge {Re(Z) just inside and just past -1e-9 of its greatest} -body {
+    list [catch {measure noiseIntegral {{1 1e5} {10 -5e-5} {100 1e5}} 27 1 100}] \
+         [catch {measure noiseIntegral {{1 1e5} {10 -2e-4} {100 1e5}} 27 1 100}]
+} -result {0 1}
+
+test measure-noise-no-resistance {Re(Z) of 0 throughout fails} -body {
+    measure noiseIntegral {{1 0} {10 0} {100 0}} 27 1 100
+} -returnCodes error -result {Re(Z) is nowhere above 0 ohm}
+
+test measure-noise-uncovered {rows that stop short of the band fail} -body {
+    measure noiseIntegral {{1 100} {10 100} {10000 100}} 27 1 12800
+} -returnCodes error -result {noise rows from 1 Hz to 10000 Hz do not cover the band 1 Hz to 12800 Hz}
+
+test measure-noise-cover-edge {a first row just inside and just past 1e-6 above the band start} -body {
+    list [catch {measure noiseIntegral {{1.0000005 100} {100 100}} 27 1 100}] \
+         [catch {measure noiseIntegral {{1.000002 100} {100 100}} 27 1 100}] \
+         [catch {measure noiseIntegral {{1 100} {99.99995 100}} 27 1 100}] \
+         [catch {measure noiseIntegral {{1 100} {99.9998 100}} 27 1 100}]
+} -result {0 1 0 1}
+
+test measure-noise-not-rising {a repeated frequency fails} -body {
+    measure noiseIntegral {{1 100} {10 100} {10 100} {100 100}} 27 1 100
+} -returnCodes error -result {noise frequencies do not rise: 10 Hz follows 10 Hz}
+
+test measure-noise-garbled-temperature {a temperature that is no number fails} -body {
+    measure noiseIntegral {{1 100} {100 100}} 27C 1 100
+} -returnCodes error -result {noise temperature '27C' is not a number}
+
+test measure-noise-post {the post script prints vn_uv and rout_kohm at SIGNOFF_TEMP} -body {
+    writeCase noise.txt "1 1e5\n12800 1e5\n"
+    lassign [postScript 27 noise 1 12800] code output
+    set hand [expr {1e6 * sqrt(4 * 1.380649e-23 * 300.15 * 100e3 * 12799)}]
+    list $code [expr {$output eq "vn_uv = [format %.6g $hand]\nrout_kohm = 100"}]
+} -result {0 1}
+
+test measure-noise-post-no-temperature {the post script fails without SIGNOFF_TEMP} -body {
+    writeCase noise.txt "1 1e5\n12800 1e5\n"
+    postScript "" noise 1 12800
+} -result {1 {} {measure: error: SIGNOFF_TEMP is not set, so the noise temperature is unknown}}
+
+test measure-noise-post-garbled-temperature {the post script fails on a SIGNOFF_TEMP that is no number} -body {
+    writeCase noise.txt "1 1e5\n12800 1e5\n"
+    postScript warm noise 1 12800
+} -result {1 {} {measure: error: noise temperature 'warm' is not a number}}
+
+# ------------------------------------------------------------------------------
+# Load timing
+# ------------------------------------------------------------------------------
+
+# Four LOAD pulses from 0.5, 1.5, 2.5 and 3.5 us, 50 ns long, each falling
+# through half VCCD 45 ns after its edge. After fall k VOUT takes the final
+# value of code k of codes plus offset k (LSB), so the event is judged at
+# that offset; VREFH is 1 V and a sixth column is not read.
+proc loadtimingCase {offsets {codes {255 255 128 128}}} {
+    writeCase events.txt "0 255 1 5e-9\n255 0 0 5e-9\n255 128 1 5e-9\n128 0 0 5e-9\n"
+    set lsb [expr {1.0 / 256}]
+    set finals [dict create 0 0.0 128 [expr {128 * $lsb}] 255 [expr {255 * $lsb}]]
+    writeCase finals.txt [join [lmap {code value} $finals {list $code $value}] \n]\n
+    set edges {0.5e-6 1.5e-6 2.5e-6 3.5e-6}
+    set text ""
+    for {set step 0} {$step <= 420} {incr step} {
+        set time [expr {$step * 10e-9}]
+        set load 0.0
+        set vout 0.0
+        foreach edge $edges code $codes offset $offsets {
+            if {$time >= $edge - 1e-12 && $time < $edge + 50e-9 - 1e-12} {
+                set load 1.8
+            }
+            if {$time >= $edge + 50e-9 - 1e-12} {
+                set vout [expr {[dict get $finals $code] + $offset * $lsb}]
+            }
+        }
+        append text "$time $vout $load 1.8 1.0 [expr {$step % 2}]\n"
+    }
+    writeCase loadtiming.txt $text
+}
+
+proc loadtimingFigures {window} {
+    set figures [::ocodacsizer::measure::LoadtimingFigures $::caseFolder $window]
+    dict map {name value} $figures {format %.4f $value}
+}
+
+test measure-loadtiming-hold-first {a hold event 0.51 LSB off, the first hold event} -body {
+    loadtimingCase {0.1 0.51 -0.3 0.2}
+    loadtimingFigures 200e-9
+} -result {hold_error_lsb 0.5100 setup_error_lsb 0.3000 event1_lsb 0.1000 event2_lsb 0.5100 event3_lsb 0.3000 event4_lsb 0.2000}
+
+test measure-loadtiming-hold-last {a hold event 0.51 LSB off, the last hold event} -body {
+    loadtimingCase {-0.3 0.2 0.1 -0.51}
+    loadtimingFigures 200e-9
+} -result {hold_error_lsb 0.5100 setup_error_lsb 0.3000 event1_lsb 0.3000 event2_lsb 0.2000 event3_lsb 0.1000 event4_lsb 0.5100}
+
+# Judged at the old code where the new one is expected, a setup event
+# lies 255 LSB off.
+test measure-loadtiming-setup-missed {a setup event that keeps its old code} -body {
+    loadtimingCase {0 0 0 0} {0 255 128 128}
+    loadtimingFigures 200e-9
+} -result {hold_error_lsb 0.0000 setup_error_lsb 255.0000 event1_lsb 255.0000 event2_lsb 0.0000 event3_lsb 0.0000 event4_lsb 0.0000}
+
+test measure-loadtiming-post {the post script prints the figures} -body {
+    loadtimingCase {0.1 0.51 -0.3 0.2}
+    postScript "" loadtiming 200e-9
+} -result {0 {hold_error_lsb = 0.51
+setup_error_lsb = 0.3
+event1_lsb = 0.1
+event2_lsb = 0.51
+event3_lsb = 0.3
+event4_lsb = 0.2} {}}
+
+test measure-loadtiming-few-falls {more events than LOAD falls fails} -body {
+    loadtimingCase {0 0 0 0}
+    writeCase events.txt "0 255 1 5e-9\n255 0 0 5e-9\n255 128 1 5e-9\n128 0 0 5e-9\n0 255 1 5e-9\n"
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+} -returnCodes error -result {LOAD falls 4 times, fewer than the 5 events}
+
+test measure-loadtiming-window-past {a window past the data fails} -body {
+    loadtimingCase {0 0 0 0}
+    list [catch {::ocodacsizer::measure::LoadtimingFigures $caseFolder 650e-9}] \
+         [catch {::ocodacsizer::measure::LoadtimingFigures $caseFolder 660e-9} message] $message
+} -result {0 1 {event 4 is judged at 4.205e-06 s, after the last sample at 4.2e-06 s}}
+
+test measure-loadtiming-missing {a void run without events.txt fails} -body {
+    loadtimingCase {0 0 0 0}
+    file delete [file join $caseFolder events.txt]
+    postScript "" loadtiming 200e-9
+} -match glob -result {1 {} {measure: error: measurement input *events.txt not found}}
+
+test measure-loadtiming-no-final {an event whose code has no final value fails} -body {
+    loadtimingCase {0 0 0 0}
+    writeCase finals.txt "0 0.0\n255 0.99609375\n"
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+} -returnCodes error -result {finals.txt has no final value of code 128}
+
+test measure-loadtiming-expect {an expect other than 0 or 1 fails} -body {
+    loadtimingCase {0 0 0 0}
+    writeCase events.txt "0 255 1 5e-9\n255 0 0 5e-9\n255 128 2 5e-9\n128 0 0 5e-9\n"
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+} -returnCodes error -result {events.txt event 3 expects '2', not 0 or 1}
+
+test measure-loadtiming-one-kind {events of one kind only fail} -body {
+    loadtimingCase {0 0 0 0}
+    writeCase events.txt "0 255 1 5e-9\n255 0 1 5e-9\n"
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+} -returnCodes error -result {events.txt holds no hold event (expect 0)}
+
+test measure-loadtiming-uneven-rows {a row of another column count fails} -body {
+    loadtimingCase {0 0 0 0}
+    set path [file join $caseFolder loadtiming.txt]
+    set channel [open $path a]
+    puts $channel "4.21e-6 0 0 1.8 1.0"
+    close $channel
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+} -returnCodes error -match glob -result {*line 422 holds 5 values, not 6}
+
+test measure-loadtiming-few-columns {rows of fewer than five columns fail} -body {
+    writeCase loadtiming.txt "0 0 0 1.8\n1e-6 0 0 1.8\n"
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+} -returnCodes error -match glob -result {*line 1 holds 4 values, fewer than 5}
 
 file delete -force $caseFolder
 cleanupTests

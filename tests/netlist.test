@@ -241,7 +241,7 @@ test netlist-block-ports {the block has the ports of its specification} -body {
 
 test netlist-block-cells {one subcircuit for each cell} -body {
     lsort [dict keys $block]
-} -result {rdac8 rdac8_coldriver rdac8_decoder rdac8_latch rdac8_leafdriver rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_string rdac8_tree}
+} -result {rdac8 rdac8_coldriver rdac8_decoder rdac8_delay rdac8_latch rdac8_leafdriver rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_string rdac8_tree}
 
 test netlist-block-thin {no nfet_01v8 or pfet_01v8 lies outside the shifter's input inverter} -body {
     list [thinOutside $block] [llength [lsearch -all -index 2 [dict get $block rdac8_shifter instances] *01v8*]]
@@ -267,16 +267,36 @@ test netlist-block-kit-only {every element is a kit device or a cell of the bloc
     set wrong
 } -result {}
 
-test netlist-block-counts {30 tree switches, 16 rows, nine shifters, eight latches} -body {
+test netlist-block-counts {30 tree switches, 16 rows, nine shifters, eight delay stages and latches} -body {
     set counts {}
     foreach cell {rdac8_tree rdac8_rowswitch} {
         lappend counts [llength [dict get $block $cell instances]]
     }
-    foreach model {rdac8_tree rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_latch sky130_fd_pr__cap_mim_m3_1} {
+    foreach model {rdac8_tree rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_delay rdac8_latch sky130_fd_pr__cap_mim_m3_1} {
         lappend counts [llength [lsearch -all -index 2 [dict get $block rdac8 instances] $model]]
     }
     set counts
-} -result {30 1 16 16 16 9 8 1}
+} -result {30 1 16 16 16 9 8 8 1}
+
+test netlist-block-delay-path {each D bit passes its shifter, then its delay stage, then its latch} -body {
+    set top [dict get $block rdac8 instances]
+    set wrong {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set shifter [lindex [lsearch -inline -index 0 $top XS$bit] 1]
+        set delay [lindex [lsearch -inline -index 0 $top XD$bit] 1]
+        set latch [lindex [lsearch -inline -index 0 $top XL$bit] 1]
+        if {[lindex $shifter 1] ne [lindex $delay 0] || [lindex $delay 1] ne [lindex $latch 0]} {
+            lappend wrong $bit
+        }
+    }
+    set wrong
+} -result {}
+
+test netlist-block-delay-cell {the delay stage holds its sized inverters and load pairs, an even count} -body {
+    set cell [dict get $block rdac8_delay instances]
+    list [llength $cell] [lsort -unique [lmap instance [lsearch -all -inline -glob -index 0 $cell XC*] {lindex $instance 3}]] \
+            [lindex [lsearch -inline -index 0 $cell XI4N] 1]
+} -result {16 {{w=3.73 l=0.5} {w=8.03 l=0.5}} {OUT N3 VSS VSS}}
 
 test netlist-block-sizes {sizes come from the sizing file} -body {
     set top [dict get $block rdac8 instances]
@@ -393,6 +413,22 @@ test netlist-block-nocap {a sizing file without the output capacitor fails with 
     set written [file exists $folder]
     file delete -force [file dirname $folder]
     list $code [llength [split [string trim $errors] \n]] [string match "*no entry outputCap*" $errors] $written
+} -result {1 1 1 0}
+
+test netlist-block-nodelay {a sizing file without the delay stage fails with one line and writes nothing} -body {
+    set folder [file join [scratchDir] out]
+    lassign [runTool netlist -sizing [file join $::projectRoot tests cases sizing_nodelay.tcl] -out $folder] code output errors
+    set written [file exists $folder]
+    file delete -force [file dirname $folder]
+    list $code [llength [split [string trim $errors] \n]] [string match "*no entry delay*" $errors] $written
+} -result {1 1 1 0}
+
+test netlist-block-delay-odd {an odd count of delay stages fails with one line and writes nothing} -body {
+    set folder [file join [scratchDir] out]
+    lassign [runTool netlist -sizing [file join $::projectRoot tests cases sizing_delay_odd.tcl] -out $folder] code output errors
+    set written [file exists $folder]
+    file delete -force [file dirname $folder]
+    list $code [llength [split [string trim $errors] \n]] [string match "*delay stage count '3' is not an even*" $errors] $written
 } -result {1 1 1 0}
 
 test netlist-block-garbled-width {a garbled width in the sizing file fails with one line and writes nothing} -body {

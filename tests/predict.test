@@ -64,6 +64,33 @@ if {![catch {builtNetlist} netlist]} {
     dict set jobs linearity [cornerDeck tt "linearity bench" \
             [benchBody [::ocodacsizer::bench::linearityDeck $spec] [list $netlist $kitCells] {}]]
 }
+if {![catch {builtNetlist} netlist]} {
+    # ripple at the corner of the rejection prediction
+    set rippleCorner [dict get [builtSizing] predictions psrr corner]
+    dict set jobs ripple [cornerDeck $rippleCorner "ripple bench" \
+            [benchBody [::ocodacsizer::bench::rippleDeck $spec] [list $netlist $kitCells] {}]]
+
+    # feed-through at the corner of the bounce prediction, with nothing on
+    # VOUT, once with the supply resistors and once without them
+    set bounceCorner [dict get [builtSizing] predictions feedthrough_bounce corner]
+    set feedthrough [string map {"wrdata feedthrough.txt v(vout) v(vrefh)" "wrdata feedthrough.txt v(vout) v(vrefh) v(vdda)"} \
+            [::ocodacsizer::bench::feedthroughDeck $spec]]
+    set ideal [string map {"RVDDA vdda_source vdda 10" "RVDDA vdda_source vdda 1e-6"
+                           "RVCCD vccd_source vccd 10" "RVCCD vccd_source vccd 1e-6"} $feedthrough]
+    dict set jobs bounce_with [cornerDeck $bounceCorner "feed-through bench with its supply resistors" \
+            [concat {".param cload=0"} [benchBody $feedthrough [list $netlist $kitCells] {feedthrough.txt bounce_with.txt}]]]
+    dict set jobs bounce_without [cornerDeck $bounceCorner "feed-through bench without supply resistors" \
+            [concat {".param cload=0"} [benchBody $ideal [list $netlist $kitCells] {feedthrough.txt bounce_without.txt}]]]
+
+    # code paths through the first load-timing event, probed at the pins,
+    # the latch inputs and the latch enables
+    set probes {d7 d0 xdut.dd7 xdut.dd0 xdut.l xdut.lb}
+    foreach corner {tt ff_cold} {
+        dict set jobs paths_$corner [cornerDeck $corner "load-timing bench, first event" \
+                [benchBody [::ocodacsizer::bench::loadtimingDeck $spec [list {hold_down 128 127 0.5e-9 0}] $probes] \
+                [list $netlist $kitCells] [list loadtiming.txt paths_$corner.txt]]]
+    }
+}
 set runFolder [scratchDir]
 if {[catch {runDecksIn $runFolder $jobs} figures]} {
     puts "predict.test: $figures"
@@ -177,6 +204,83 @@ test predict-linearity-second {DNL and INL of the linearity bench against a seco
     list [expr {abs(abs($dnlWorst) - [dict get $result dnl_lsb]) < 1e-9}] \
          [expr {abs(abs($inlWorst) - [dict get $result inl_lsb]) < 1e-9}]
 } -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Ripple (R1)
+# ------------------------------------------------------------------------------
+
+test predict-ripple-gain "VDDA to VOUT gain at 100 kHz against an AC run of the schematic" -body {
+    set sizing [builtSizing]
+    set rows [::ocodacsizer::measure::readColumns [written ripple.txt] 2]
+    set last [lindex $rows end]
+    list [expr {abs([lindex $last 0] - 100e3) < 1}] \
+         [ratio [dict get $sizing corners $rippleCorner gain] [lindex $last 1]]
+} -result {1 inside}
+
+# ------------------------------------------------------------------------------
+# Supply bounce (R15, R16)
+# ------------------------------------------------------------------------------
+
+# Greatest deviation of VOUT after the toggles start, in LSB, and the
+# greatest dip of VDDA below its value at the start
+proc bounceFigures {name} {
+    set rows [::ocodacsizer::measure::readColumns [written $name] 4]
+    set start [::ocodacsizer::bench::feedthroughStart]
+    set times [lmap row $rows {lindex $row 0}]
+    set vout [lmap row $rows {lindex $row 1}]
+    set vdda [lmap row $rows {lindex $row 3}]
+    set held [::ocodacsizer::measure::interpolate $times $vout $start]
+    set supply [::ocodacsizer::measure::interpolate $times $vdda $start]
+    set glitch [dict get [::ocodacsizer::measure::glitch $times $vout $start $held] deviation]
+    set dip 0.0
+    foreach time $times value $vdda {
+        if {$time >= $start} {
+            set dip [expr {max($dip, $supply - $value)}]
+        }
+    }
+    return [list [expr {abs($glitch) / ([lindex $rows 0 2] / 256)}] $dip]
+}
+
+test predict-bounce-share "supply-bounce share of the feed-through against the bench with and without its supply resistors" -body {
+    set prediction [dict get [builtSizing] predictions feedthrough_bounce]
+    lassign [bounceFigures bounce_with.txt] with dip
+    lassign [bounceFigures bounce_without.txt] without
+    list [ratio [dict get $prediction value] [expr {$with - $without}]] \
+         [ratio [dict get $prediction inputs dip] $dip]
+} -result {inside inside}
+
+# ------------------------------------------------------------------------------
+# Code paths (R19)
+# ------------------------------------------------------------------------------
+
+# Mean of two delays, each from a pin crossing half VCCD to a node crossing
+# half VDDA, in the given directions
+proc pathDelay {rows vccd vdda pairs} {
+    set times [lmap row $rows {lindex $row 0}]
+    set total 0.0
+    foreach {pin node direction pinDirection} $pairs {
+        set from [::ocodacsizer::measure::crossing $times [lmap row $rows {lindex $row $pin}] [expr {$vccd / 2}] $pinDirection 0]
+        set to [::ocodacsizer::measure::crossing $times [lmap row $rows {lindex $row $node}] [expr {$vdda / 2}] $direction $from]
+        if {$from eq "" || $to eq ""} {
+            error "no crossing of column $pin or $node"
+        }
+        set total [expr {$total + $to - $from}]
+    }
+    return [expr {$total / ([llength $pairs] / 4)}]
+}
+
+foreach corner {tt ff_cold} {
+    test predict-paths-$corner "D-path and LOAD-path delays against the load-timing bench at $corner" -body {
+        set predicted [dict get [builtSizing] corners $corner]
+        set rows [::ocodacsizer::measure::readColumns [written paths_$corner.txt] 11]
+        set vccd [lindex $rows 0 3]
+        set vdda [dict get $spec corners $corner vdd]
+        # columns: time vout load vbus vrefh d7 d0 dd7 dd0 l lb; 0x80 to 0x7F
+        set dPath [pathDelay $rows $vccd $vdda {5 7 fall fall 6 8 rise rise}]
+        set loadPath [pathDelay $rows $vccd $vdda {2 9 fall fall 2 10 rise fall}]
+        list [ratio [dict get $predicted dPath] $dPath] [ratio [dict get $predicted loadPath] $loadPath]
+    } -result {inside inside}
+}
 
 file delete -force $runFolder
 cleanupTests

@@ -253,6 +253,60 @@ test size-leaf-odd {the leaf driver after its NAND2 inverts} -body {
     expr {[llength [dict get [sized] drivers leaf stages]] % 2}
 } -result 1
 
+# ------------------------------------------------------------------------------
+# Delay stage and supply current
+# ------------------------------------------------------------------------------
+
+# Drive of a corner as the delay figures take it, with round numbers
+proc roundDrive {} {
+    return [dict create vdda 3.0 nLogic 300e-6 pLogic 150e-6 nShift 150e-6 cgate 2e-15 cjn 0.5e-15 cjp 0.5e-15]
+}
+
+test size-stage-hand {an inverter of 0.5/1 um into 10 fF, by hand} -body {
+    # node 10 + 0.25 + 0.5 fF; fall 10.75f 1.5 / 150u, rise 10.75f 1.5 / 150u
+    within [::ocodacsizer::size::StageDelay [roundDrive] {0.5 1} 10e-15 1.3] [expr {1.3 * 10.75e-15 * 1.5 / 150e-6}] 1e-9
+} -result 1
+
+test size-shifter-hand {a shifter of 3/0.5 um into 2 fF, by hand} -body {
+    # node 1.5 + 1.25 + 2 fF; fall over 450u - 75u, rise over 75u
+    set node 4.75e-15
+    within [::ocodacsizer::size::ShifterDelay [roundDrive] {pullDown {width 3} pullUp {width 0.5}} 2e-15 1.0] \
+            [expr {$node * 1.5 / 375e-6 + $node * 1.5 / 75e-6 / 2}] 1e-9
+} -result 1
+
+test size-delay-margin {every corner has holdFactor times the hold margin, and one grid step less does not} -body {
+    set sized [sized]
+    set entries [size entries $spec]
+    set target [expr {[dict get $entries holdFactor] * [dict get $entries holdMargin]}]
+    set least [lindex [lsort -real [lmap corner [dict keys [dict get $sized corners]] {dict get $sized corners $corner margin}]] 0]
+    set smaller [dict get $sized delay]
+    dict set smaller loadNmos [expr {[dict get $smaller loadNmos] - 0.01}]
+    dict set smaller loadPmos [expr {round([dict get $sized logicRatio] * [dict get $smaller loadNmos] * 100) / 100.0}]
+    set paths [::ocodacsizer::size::CodePaths $spec $char $entries [dict get $sized shifter] [dict get $sized latch] $smaller]
+    set short [lindex [lsort -real [lmap corner [dict keys $paths] {dict get $paths $corner margin}]] 0]
+    list [expr {$least >= $target}] [expr {$short < $target}]
+} -result {1 1}
+
+test size-delay-corner {the least predicted margin lies at the fast corner} -body {
+    dict get [sized] predictions hold_margin corner
+} -result ff_cold
+
+test size-delay-setup {a setup limit below the added setup time fails clearly} -body {
+    set sized [sized]
+    set entries [size entries [withEntry setupLimit 1e-9]]
+    ::ocodacsizer::size::delayStage $spec $char $entries [dict get $sized shifter] [dict get $sized latch]
+} -returnCodes error -match glob -result {delay stage: * ns of added setup time at * exceeds setupLimit}
+
+test size-delay-paths {the D path is the LOAD path plus the margin at every corner} -body {
+    set wrong {}
+    dict for {corner figures} [dict get [sized] corners] {
+        if {abs([dict get $figures dPath] - [dict get $figures loadPath] - [dict get $figures margin]) > 1e-15} {
+            lappend wrong $corner
+        }
+    }
+    set wrong
+} -result {}
+
 # A dict with only the capacitor terms, at tt and ff_cold
 proc mimDict {area edge} {
     set result [dict create]
@@ -338,7 +392,7 @@ test size-predictions-meet {every binding prediction meets its limit with margin
         if {$limit eq ""} {
             continue
         }
-        set ok [expr {$name eq "psrr" ? $value >= $limit : $value <= $limit}]
+        set ok [expr {$name in {psrr hold_margin} ? $value >= $limit : $value <= $limit}]
         if {!$ok} {
             lappend failing $name
         }
@@ -420,7 +474,12 @@ foreach {name value message} {
     fanout           1.49        {*fanout = '1.49'*}
     pullUpWidth      0.41        {*pullUpWidth = '0.41'*}
     load             -1e-15      {*load = '-1e-15'*}
-    busEdge          0           {*busEdge = '0'*}
+    delayStages      3           {*delayStages = '3' must be an even whole number*}
+    delayStages      18          {*delayStages = '18' must be a number from 2 to 16}
+    holdMargin       0           {*holdMargin = '0'*}
+    holdFactor       0.99        {*holdFactor = '0.99'*}
+    setupLimit       1e-4        {*setupLimit = '1e-4'*}
+    rampFactor       0.99        {*rampFactor = '0.99'*}
     outputCap        0           {*outputCap = '0'*}
     breakStages      3           {*breakStages = '3' must be an even whole number*}
     breakStages      10          {*breakStages = '10' must be a number from 2 to 8}

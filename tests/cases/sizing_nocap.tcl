@@ -33,4 +33,5 @@ set sizing {
         delay    {nmos 0.42 pmos 0.91 stages 2}
         select   {nmos 0.42 pmos 1.82}
     }
+    delay        {stages 4 nmos 0.42 pmos 0.91 loadNmos 3.73 loadPmos 8.03}
 }

@@ -27,5 +27,6 @@ set sizing {
         delay    {nmos 0.42 pmos 0.91 stages 2}
         select   {nmos 0.42 pmos 1.82}
     }
+    delay        {stages 4 nmos 0.42 pmos 0.91 loadNmos 3.73 loadPmos 8.03}
     outputCap    {model sky130_fd_pr__cap_mim_m3_1 width 9.85 length 9.85}
 }

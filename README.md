@@ -11,7 +11,9 @@ interface. Its code comes from a 1.8 V sky130_fd_sc_hd bus and its switches
 run from the 3.0 V to 3.6 V VDDA rail. This release measures the kit's
 device coefficients in ngspice, sizes the whole DAC from them, and writes
 the whole schematic of rdac8 from kit devices, with the reference-current,
-linearity, transfer and settling benches that sign-off runs on it. The only
+linearity, transfer, settling, ripple, noise, feed-through and load-timing
+benches that sign-off runs on it, and bisects the hold margin of the code
+path once for the views (`hold`, build/NAME/hold.tcl). The only
 layout is the resistor string
 `rdac8_string`, drawn with the unit that the sizing picks: 256 res_high_po
 units in 16 interleaved rows of 16, with dummy units at the row ends, a
@@ -44,7 +46,7 @@ off. `SIGNOFF OPEN` means that every failing item stands in
 
 On a fresh machine, from the project's root:
 
-    make          # characterisation, sizing, netlist, layout and benches
+    make          # characterisation, sizing, netlist, hold margin, layout and benches
     make test     # the above, the tcltest suite, then signoff run signoff/rdac8.toml
 
 `make test` fails when a test fails or when `signoff run` fails.
@@ -64,6 +66,8 @@ The tool takes a command and its options:
                                   [-sizing build/rdac8/sizing.tcl]
     tclsh bin/ocodacsizer benches [-spec specs/rdac8.tcl] [-out build/rdac8]
                                   [-sizing build/rdac8/sizing.tcl]
+    tclsh bin/ocodacsizer hold    [-spec specs/rdac8.tcl] [-out build/rdac8]
+                                  [-sizing build/rdac8/sizing.tcl] [-netlist FILE] [-corner NAME]
 
 `size` reads the specification and the coefficient file and writes
 build/NAME/sizing.tcl with every chosen size and every predicted figure,
@@ -82,18 +86,30 @@ the form of its decks. They are listed below.
 | linearity | operating point at code 128, every tap of the string read | dnl_lsb, inl_lsb and their codes |
 | transfer | DC sweep of 32 codes, every row and leaf position twice | path_error_lsb, the greatest distance of VOUT from its tap |
 | settling | transient of steps 0, 255, 0, 128, 0, each from a LOAD pulse | settle_us, settle_mid_us |
+| ripple | AC on the VDDA source at code 128, 1 Hz to 100 kHz | psrr_db, the least rejection |
+| noise | AC current into VOUT at code 128, 1 Hz to 12.8 kHz | vn_uv, from 4kT Re(Z_out) |
+| feedthrough | transient at code 128 with LOAD low, D toggling 0x00 and 0xFF, then a LOAD pulse at 0x80; VOUT loaded with {cload} | glitch_lsb |
+| loadtiming | transient, D from 0x80 to 0x7F and back 0.5 ns and 100 ns before LOAD falls | hold_error_lsb, setup_error_lsb |
 
 Every bench of the block holds LOAD high on a known code first and is void
-unless VOUT lies within 0.5 LSB of that code. The linearity and settling
-benches write their voltages into their run folders, and
-`tclsh lib/measure.tcl linearity|settling`, their post script, prints the
-figures from them. `layout` writes the Magic script of the string and runs
+unless VOUT lies within 0.5 LSB of that code. Every bench but refcurrent
+and transfer writes its voltages into its run folder, and
+`tclsh lib/measure.tcl MODE`, its post script, prints the figures from
+them. `layout` writes the Magic script of the string and runs
 it to GDS.
 
 These three commands read the sizing file given by `-sizing`, by default
 build/NAME/sizing.tcl for the specification named NAME, independent of
 `-out`. `netlist` takes every device size from it, and `layout` and
 `benches` the width and length of the unit resistor.
+
+`hold` bisects, on the schematic at the corner of least predicted hold
+margin, the greatest time by which D[7:0] may move from 0x80 to 0x7F and
+back before LOAD falls and still leave the old code in the latches. It
+runs a fixed count of transients, to 0.05 ns within 0 to 3.2 ns, and writes
+build/NAME/hold.tcl for the views. A margin outside that bracket, a missing
+netlist or prediction, or a run that fails stops it with one line and exit
+code 1.
 
 `characterise` measures every device coefficient of the kit in ngspice at
 the locked corners and writes build/char/KIT.tcl (doc/characterisation.rst).
@@ -119,7 +135,7 @@ The folders hold the following.
 | Path | Contents |
 |------|----------|
 | bin/ocodacsizer | command-line entry |
-| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, layout, bench, measure, output |
+| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, layout, bench, measure, hold, output |
 | char/ | characterisation decks (SPICE with ngspice control scripts) |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
