@@ -11,22 +11,28 @@ built. R22 to R25 concern the next release and stand with r2r6 and trimr3 in
 signoff/pending. Each fault found is kept here with the case in which the
 plan fails, the change that removes it and the test or run that will show it
 removed. So far the characterisation, the sizing, the whole schematic of
-rdac8 with its reference-current, linearity, transfer and settling benches
-have been built, and the resistor string cell rdac8_string is laid out. The
-string passes DRC, LVS and extraction in sign-off with the unit that the
-sizing picks. The covering tests of R3 to R5, R12, R17, R18 and R26 exist,
-and tests cover part of R2, R6 and R16. Everything else that covers a
-finding stands as a row of signoff/pending.
+rdac8 with the delay stages of its code path and every bench of the
+specification have been built, and the resistor string cell rdac8_string is
+laid out. The string passes DRC, LVS and extraction in sign-off with the
+unit that the sizing picks. The covering tests of R3 to R6, R12, R17 to R21
+and R26 exist. R1, R2, R10, R11 and R14 to R16 are met on the schematic and
+wait for the layout, whose extracted netlist their rows must also meet.
+Everything else that covers a finding stands as a row of signoff/pending.
 
 1 Findings
 ----------
 
 The findings are listed in the following table. R8, R9, R12 and R19 to R21
-carry no severity grade. The figures of R10, R11, R13 to R16 and R18 are hand
-calculations on the plan as written, and nothing was simulated for them.
-Those of R12 come from its tcltests, the failing case of R17 from a
-transient at tt of the sized devices with the keeper always on, and the
-times of R26 from a sweep of every code in signoff, on one core a run.
+carry no severity grade. The failing cases of R10, R11, R13 to R16 and R18
+are hand calculations on the plan as written. The figures of R12 come from
+its tcltests, the failing case of R17 from a transient at tt of the sized
+devices with the keeper always on, and the times of R26 from a sweep of
+every code in signoff, on one core a run. The figures in the last column of
+R1, R2, R10, R11 and R14 to R16 come from ``signoff run signoff/rdac8.toml``
+on the schematic of commit 65965af, and the ratios from the decks of
+tests/predict.test run on that build. The loss of the old code without the
+delay stages comes from the loadtiming bench on the schematic of commit
+761bf18 at tt and ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +51,11 @@ times of R26 from a sweep of every code in signoff, on one core a run.
      - The leaf lines of each tree are gated with its row select. The prediction sums every
        closed gate, weighted by its transfer resistance.
      - psrr row at every corner and a tcltest of the rejection prediction against an AC run
-       of the schematic. The prediction exists (tcltest size-hand-ripple holds it against a
-       hand sum). The AC run and the row are not built yet (project:review:R1).
+       of the schematic. tcltest size-hand-ripple holds the prediction against a hand sum,
+       and predict-ripple-gain holds its gain at 100 kHz against the ripple bench at ss_hot
+       (ratio 1.007; 1.003 to 1.014 at the other corners but sf_hot, 0.790). The psrr row
+       is met on the schematic (least 70.9 dB, sf_hot). The row on the extracted netlist
+       waits for the layout (project:review:R1).
    * - R2 No upper bound on the string resistance
      - The head term of the mismatch model favours a narrow, long unit. The smallest area is
        reached at 0.35 um by 5.3 um (6.3 kohm, 1.6 Mohm in all), which settles at mid-scale in
@@ -55,8 +64,9 @@ times of R26 from a sweep of every code in signoff, on one core a run.
      - A resistance window is set first, bounded below by the reference current at ff_cold and
        above by rejection and mid-scale settling at ss_hot. The smallest unit inside it is used.
      - A sizing tcltest whose area-optimal unit lies above the window and must be rejected
-       (size-unit-above-window, passing), with the psrr and settling_mid rows, which are not
-       built yet (project:review:R2).
+       (size-unit-above-window, passing), with the psrr and settling_mid rows, both met on
+       the schematic. Their rows on the extracted netlist wait for the layout
+       (project:review:R2).
    * - R3 Three sigma is the median worst INL of 40 samples
      - The worst INL of a string is the peak of a Brownian bridge. Over 40 samples its median
        is 3.0 and its 90th percentile 3.55 times the mid-scale spread. A unit sized at 3 sigma
@@ -105,8 +115,8 @@ times of R26 from a sweep of every code in signoff, on one core a run.
      - Every row at fs_cold and a tcltest of the ratio selection with unequal values in both
        orders. The selection test passes (size-shifter-least). At fs_cold the latch is written
        both ways through its shifter (schematic-latch-write-fs_cold), the schematic takes codes
-       0, 1, 128, 254 and 255 (schematic-codes-fs_cold) and the iref row is met on the
-       schematic. The other rows at fs_cold are not built yet (project:review:R6).
+       0, 1, 128, 254 and 255 (schematic-codes-fs_cold), and every row of the specification
+       is met on the schematic at fs_cold.
    * - R7 CI time met only on 8 cores
      - Over 70 ngspice processes at about 8 s of model loading each, 45 linearity runs, the
        transients, extraction and three fault rebuilds take about 76 min on 2 cores, against
@@ -140,8 +150,9 @@ times of R26 from a sweep of every code in signoff, on one core a run.
      - The coupling budget is taken from the capacitance of the output bus and selected tree
        alone, and the bench runs with no external load and at 2 pF, printing the greater
        glitch (R14 replaced a first fix at 50 fF, R15 split the budget).
-     - feedthrough row at both loads and every corner. Not built yet
-       (project:review:R10_feedthrough_load).
+     - feedthrough row at both loads and every corner. Met on the schematic: 0.112 LSB at
+       ff_cold with nothing on VOUT, 0.0095 LSB at 2 pF. The row on the extracted netlist
+       waits for the layout (project:review:R10_feedthrough_load).
    * - R11 No setup or hold time of D[7:0] at the falling edge of LOAD
      - The decimator registers D and LOAD on one clock, so LOAD falls as D changes (0x80 to
        0x7F). LOAD passes its own level shifter and drives eight latches while each D bit drives
@@ -154,7 +165,10 @@ times of R26 from a sweep of every code in signoff, on one core a run.
        moves 0.5 ns before LOAD falls, and the new code to be taken within 0.5 LSB when D
        moves 100 ns before.
      - loadtiming bench with both code transitions on the extracted netlist at every corner.
-       Not built yet (project:review:R11_load_setup_hold).
+       The bench and the own rows hold_error and setup_error exist and are met on the
+       schematic (greatest 0.0045 and 0.014 LSB, ss_hot). Without the delay stages the old
+       code was lost at tt and ss_hot (about 1.0 LSB). The rows on the extracted netlist wait
+       for the layout (project:review:R11_load_setup_hold).
    * - R12 Row order does not turn a gradient into an alternating residue
      - The plan and the string's datasheet said that the order 0, 15, 1, 14, ... leaves a
        residue of alternating sign. At 0.1 % per row pitch it leaves an S-shaped bow of
@@ -183,7 +197,9 @@ times of R26 from a sweep of every code in signoff, on one core a run.
        allows.
      - Serious
      - The feed-through bench runs with no external load and at 2 pF.
-     - feedthrough row at both loads. Not built yet (project:review:R14_feedthrough_no_load).
+     - feedthrough row at both loads, met on the schematic with nothing on VOUT as well as at
+       2 pF. The row on the extracted netlist waits for the layout
+       (project:review:R14_feedthrough_no_load).
    * - R15 Feed-through budget left nothing for supply bounce
      - A full bus toggle switches eight level shifters and delay stages at once, about 1.15 mA
        through the bench's 10 ohm VDDA feed if half of their 1.15 pC moves in 0.5 ns. The
@@ -195,8 +211,13 @@ times of R26 from a sweep of every code in signoff, on one core a run.
        drivers of the trees and row switches run from an RC-filtered branch of VDDA where the
        prediction exceeds its share.
      - feedthrough row and a tcltest of the bounce prediction against the bench. The sizing
-       predicts the bounce from characterised capacitances. The bench, the measured switching
-       charge and the test are not built yet (project:review:R15_supply_bounce).
+       predicts the bounce from the peak supply current of a bit's code path.
+       predict-bounce-share holds it (0.146 LSB) against the bench at ff_cold with nothing on
+       VOUT, run with and without its supply resistors (0.112 LSB, of which the run without
+       the resistors leaves nothing), and the predicted dip (24.2 mV) against the bench's
+       (30.4 mV). The bounce stays under its 0.2 LSB share, so the gate drivers stay on
+       VDDA. The recomputation on the extracted node waits for the layout
+       (project:review:R15_supply_bounce).
    * - R16 The 0.2 pF bus allowance exists in no view
      - The sizing predicted the no-load feed-through against a 0.2 pF output node, but the
        schematic holds kit devices only, about 6.5 fF on that node. The 8.23 mV supply dip then
@@ -210,8 +231,9 @@ times of R26 from a sweep of every code in signoff, on one core a run.
      - feedthrough row at no load and 2 pF and the bounce prediction against the bench. The
        capacitor is in the schematic, top plate on VOUT (netlist-block-capacitor), and the
        sizing's node at tt lies within 10 % of what an AC run of the schematic sees
-       (schematic-node-tt). The bench, the extracted node and the test are not built yet
-       (project:review:R16).
+       (schematic-node-tt). The feedthrough row is met on the schematic at both loads and the
+       bounce prediction is held on the netlist's node (R15). The extracted node waits for
+       the layout (project:review:R16).
    * - R17 The latch keeper beats the level-shifter pull-up
      - The shifter's output is held high only by its 0.5 um pfet_g5v0d10v5, and a 0.42 um
        keeper nfet holding a 0 sinks more than it sources, so the write fails. A transient
@@ -242,20 +264,27 @@ times of R26 from a sweep of every code in signoff, on one core a run.
      - Not graded
      - The pin-to-latch-input and pin-to-latch-enable delays are each held against the bench,
        and the margin only as a row.
-     - Delay tcltests against the loadtiming transients. Not built yet (project:review:R19).
+     - Delay tcltests predict-paths-tt and predict-paths-ff_cold against the first event of
+       the loadtiming bench. D path ratios 1.023 (tt) and 1.008 (ff_cold), LOAD path 0.780
+       and 0.781. The margin is held only by the hold_error row.
    * - R20 Hold-margin bisection at every corner
      - A bisection at every corner brings back the search that the review of R15 removed, 60
        transients of the whole block against 20.
      - Not graded
      - The rows keep four fixed-lead transients per corner, and the tool bisects once, on the
        schematic at the corner of least predicted margin, for the Verilog model.
-     - The loadtiming bench and the bisection tcltests. Not built yet (project:review:R20).
+     - The loadtiming bench, four fixed-lead events per corner, and ``ocodacsizer hold``,
+       which bisects at ff_cold in 8 runs to 0.05 ns (1.10 ns kept, 1.15 ns lost, against a
+       predicted 1.00 ns). tests/hold.test holds the bisection to a margin just inside and
+       just outside its bracket and stops it at a failing run.
    * - R21 Feed-through LOAD pulse loads the toggled code
      - A LOAD pulse with D unchanged after the toggles loads 0x00 or 0xFF, so the glitch reads
        about 128 LSB on any design.
      - Not graded
      - D returns to 0x80 and VOUT settles before the pulse.
-     - feedthrough bench. Not built yet (project:review:R21).
+     - feedthrough bench, which returns D to 0x80 and waits 0.6 us before its LOAD pulse
+       (tcltest feedthrough-return). The pulse reloads 0x80 and is part of the glitch that
+       the row reads.
    * - R26 A DC sweep of every code is too slow for 45 runs
      - signoff runs ngspice in HSPICE compatibility, in which a DC sweep solves every point
        from its initial state. On the whole schematic a point takes 55 to 69 Newton

@@ -120,7 +120,7 @@ branch of VDDA.
 
 The tables below were printed by ``tclsh doc/sizetable.tcl`` from
 build/rdac8/sizing.tcl as ``make size`` wrote it on 2026-12-20 from the
-sources of commit ff902fd.
+sources of commit 65965af.
 
 The chosen devices are listed below. A pair of widths gives the NMOS and
 the PMOS of a gate, and a driver lists its stages from the input.
@@ -162,6 +162,12 @@ the PMOS of a gate, and a driver lists its stages from the input.
    * - latch output inverter, NMOS and PMOS
      - 0.42/0.91 by 0.5
      - 
+   * - D delay stage, NMOS and PMOS per stage
+     - 0.42/0.91 by 0.5
+     - 4 stages
+   * - D delay load pair, NMOS and PMOS per stage
+     - 3.73/8.03 by 0.5
+     - gates on each stage node, sources on VSS and VDDA
    * - decoder NAND4, NMOS and PMOS
      - 1.68/0.91 by 0.5
      - 
@@ -226,7 +232,11 @@ with nothing on VOUT, where the node is the output capacitor and the
 junctions alone. feedthrough_coupling is the coupling capacitance that the
 0.3 LSB wiring share allows between code wiring and the output path, a
 budget for the layout rather than a figure to meet. logic_delay is part of
-each settling figure.
+each settling figure. hold_margin is the least over the corners and is held
+to ``holdMargin``, while the sizing itself asks ``holdFactor`` times that.
+d_path and load_path are the greatest delays from the pins to the latch
+inputs and to the latch enables, and setup_added, the delay stage alone, is
+held to ``setupLimit``.
 
 The predictions of the run named in section 2 are listed below.
 
@@ -250,22 +260,22 @@ The predictions of the run named in section 2 are listed below.
      - dB
      - ss_hot
    * - settling_rise
-     - 0.862
+     - 0.8614
      - 2
      - us
      - ss_hot
    * - settling_fall
-     - 0.4604
+     - 0.4598
      - 2
      - us
      - ss_hot
    * - settling_mid
-     - 0.8318
+     - 0.8312
      - 2
      - us
      - ss_hot
    * - logic_delay
-     - 0.001505
+     - 0.0009541
      - 
      - us
      - ss_hot
@@ -285,7 +295,7 @@ The predictions of the run named in section 2 are listed below.
      - LSB
      - tt
    * - feedthrough_bounce
-     - 0.1104
+     - 0.1464
      - 0.2
      - LSB
      - ff_cold
@@ -294,6 +304,65 @@ The predictions of the run named in section 2 are listed below.
      - 
      - fF
      - ff_cold
+   * - hold_margin
+     - 1.003
+     - 0.5
+     - ns
+     - ff_cold
+   * - setup_added
+     - 1.767
+     - 100
+     - ns
+     - ss_hot
+   * - d_path
+     - 2.056
+     - 
+     - ns
+     - ss_hot
+   * - load_path
+     - 0.3993
+     - 
+     - ns
+     - ss_hot
+
+The delays of the code path at every corner are given below. The hold
+margin is the D path less the LOAD path, and the delay stage alone is the
+setup time that it adds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - D path (ns)
+     - LOAD path (ns)
+     - Hold margin (ns)
+     - Delay stage (ns)
+   * - tt
+     - 1.680
+     - 0.307
+     - 1.373
+     - 1.463
+   * - ss_hot
+     - 2.056
+     - 0.399
+     - 1.657
+     - 1.767
+   * - ff_cold
+     - 1.230
+     - 0.227
+     - 1.003
+     - 1.066
+   * - fs_cold
+     - 1.378
+     - 0.306
+     - 1.071
+     - 1.141
+   * - sf_hot
+     - 1.876
+     - 0.343
+     - 1.533
+     - 1.633
 
 The factors of the Monte Carlo of the string are given below.
 
@@ -321,16 +390,29 @@ bench on the schematic or by the extraction of the layout.
    * - wiring of the output bus and the trees
      - Not counted. The node holds only the output capacitor and the
        junctions until the top cell is extracted.
-   * - logic delay
-     - Each stage swings half its supply at its measured drive current. The
-       sum follows the column path through the shifter, its buffer, the
-       latch and the column driver. The decoder and the break-before-make
-       delay of the row select are not in it. It is at most 1.5 ns
-       (ss_hot), against settling of hundreds of ns.
-   * - switching charge of the bounce share
-     - Taken from the characterised gate capacitances of the level-shifter
-       nodes and their buffer stages, not from a measured switching charge.
-       The feed-through bench will measure it.
+   * - stage delays of the code path
+     - Each inverter swings its node through half its supply at the full
+       current of its NMOS and then of its PMOS, times ``rampFactor``
+       (1.3). Against the first event of the loadtiming bench the D path
+       reads 0.89 to 1.02 of the schematic and the LOAD path only 0.72 to
+       0.78 at the five corners, because the shifter's rising node also
+       carries the gate-drain overlap of its wide pull-down, which swings
+       the other way and is not characterised. The predicted hold margin is
+       therefore about 0.07 ns high at ff_cold. The bisection on the
+       schematic found 1.10 ns there against a predicted 1.00 ns, because
+       the latch still closes after its enables cross half of VDDA. The
+       logic delay of the settling figures, at most 0.95 ns (ss_hot), uses
+       the same stage delays and leaves out the decoder and the
+       break-before-make delay of the row select.
+   * - supply bounce
+     - The charge of a bit's edge is half the capacitance of each of its
+       nodes times VDDA. Against a transient of one bit's shifter, buffer,
+       delay stage and latch at ff_cold it gives 216 fC against 220 fC and
+       a peak current of 0.30 mA against 0.36 to 0.40 mA, so the dip is
+       predicted at 24.2 mV against the bench's 30.4 mV. The coupling from
+       the five path gates into the output node is taken whole, while the
+       bench passes only about 0.61 of it, so the bounce reads 0.146 LSB
+       against the bench's 0.112 LSB.
    * - string wiring
      - Not in the unit resistance. The extracted string adds 2.8 % to
        3.8 % (doc/rdac8_string.rst).
@@ -339,6 +421,9 @@ bench on the schematic or by the extraction of the layout.
        not reach the signal nodes.
 
 The schematic of the whole DAC, build/rdac8/rdac8.spice, is written from
-this file, and signoff runs the refcurrent bench on it. The other
-predictions have not yet been held against ngspice runs of the schematic.
-That comparison stands in signoff/pending as project:rdac8:predictions.
+this file, and signoff runs every bench of the specification on it.
+tests/predict.test holds the DNL spread, the settling figures, the gain of
+the ripple path at 100 kHz, the bounce share and its dip, and the D-path
+and LOAD-path delays against ngspice runs of that schematic, each within a
+ratio of 0.7 to 1.4. The one-bit transient named above is a run of its own
+at ff_cold on the build of commit 65965af and is not a test.

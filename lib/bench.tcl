@@ -403,13 +403,37 @@ proc ::ocodacsizer::bench::Pwl {pairs} {
     return "PWL([join [lmap value $pairs {expr {[string is double -strict $value] ? [format %.9g $value] : $value}}] { }])"
 }
 
+# Final VOUT of each code from a one-point DC sweep with LOAD high, into
+# finals.txt as code and volts
+proc ::ocodacsizer::bench::FinalLines {codes} {
+    set lines {}
+    set redirect >
+    foreach code $codes {
+        lappend lines "dc vcode $code $code 1" "let final = v(vout)" "echo \"$code \$&final\" $redirect finals.txt"
+        set redirect >>
+    }
+    return $lines
+}
+
+# End of a transient bench: the run, limited in steps, the code check at
+# its first point, and the waveform file of a valid run. maxStep "" leaves
+# the greatest step to ngspice.
+proc ::ocodacsizer::bench::TransientLines {bench units code step stop maxStep file vectors} {
+    variable stepLimit
+    set run "tran [format %.6g $step] [format %.9g $stop]"
+    if {$maxStep ne ""} {
+        append run " 0 [format %.6g $maxStep]"
+    }
+    return [list "stop after $stepLimit" $run {*}[CodeCheck $units $code 0] "set wr_singlescale" \
+            {*}[VoidOr $bench [list "wrdata $file [join $vectors]"]]]
+}
+
 # Settling: code 0 latched, then 255, 0, mid-scale and 0, each loaded by a
 # LOAD pulse after D has moved. The final value of every end code comes
 # from an operating point with LOAD high in the same run (finals.txt); the
 # transient goes to settling.txt (time, VOUT, LOAD at its pin, VCCD).
 proc ::ocodacsizer::bench::settlingDeck {spec} {
     variable settleStep
-    variable stepLimit
     variable settleSteps
     set units [dict get $spec units]
     lassign [SettleWaves $spec] code load stop
@@ -421,16 +445,8 @@ proc ::ocodacsizer::bench::settlingDeck {spec} {
     lappend out "VCODE code 0 [Pwl $code]"
     lappend out ""
     lappend out ".control"
-    set redirect >
-    foreach end $ends {
-        lappend out "dc vcode $end $end 1" "let final = v(vout)" "echo \"$end \$&final\" $redirect finals.txt"
-        set redirect >>
-    }
-    lappend out "stop after $stepLimit"
-    lappend out "tran [format %.6g $settleStep] [format %.6g $stop]"
-    lappend out {*}[CodeCheck $units 0 0]
-    lappend out "set wr_singlescale"
-    lappend out {*}[VoidOr settling [list "wrdata settling.txt v(vout) v(load) v(vbus)"]]
+    lappend out {*}[FinalLines $ends]
+    lappend out {*}[TransientLines settling $units 0 $settleStep $stop "" settling.txt {v(vout) v(load) v(vbus)}]
     return [join $out \n]
 }
 
@@ -539,7 +555,6 @@ proc ::ocodacsizer::bench::FeedthroughWaves {spec} {
 proc ::ocodacsizer::bench::feedthroughDeck {spec} {
     variable feedthroughStep
     variable feedthroughMaxStep
-    variable stepLimit
     set units [dict get $spec units]
     set half [expr {$units / 2}]
     lassign [FeedthroughWaves $spec] code load stop
@@ -556,11 +571,8 @@ proc ::ocodacsizer::bench::feedthroughDeck {spec} {
     lappend out "VCODE code 0 [Pwl $code]"
     lappend out ""
     lappend out ".control"
-    lappend out "stop after $stepLimit"
-    lappend out "tran [format %.6g $feedthroughStep] [format %.9g $stop] 0 [format %.6g $feedthroughMaxStep]"
-    lappend out {*}[CodeCheck $units $half 0]
-    lappend out "set wr_singlescale"
-    lappend out {*}[VoidOr feedthrough [list "wrdata feedthrough.txt v(vout) v(vrefh)"]]
+    lappend out {*}[TransientLines feedthrough $units $half $feedthroughStep $stop $feedthroughMaxStep \
+            feedthrough.txt {v(vout) v(vrefh)}]
     return [join $out \n]
 }
 
@@ -621,7 +633,6 @@ proc ::ocodacsizer::bench::loadtimingDeck {spec {events ""} {probes ""}} {
     variable loadtimingEvents
     variable loadtimingStep
     variable loadtimingMaxStep
-    variable stepLimit
     if {$events eq ""} {
         set events $loadtimingEvents
     }
@@ -653,17 +664,9 @@ proc ::ocodacsizer::bench::loadtimingDeck {spec {events ""} {probes ""}} {
         lappend out "echo \"$from $to $expect [format %.9g $lead]\" $redirect events.txt"
         set redirect >>
     }
-    set redirect >
-    foreach value $codes {
-        lappend out "dc vcode $value $value 1" "let final = v(vout)" "echo \"$value \$&final\" $redirect finals.txt"
-        set redirect >>
-    }
-    lappend out "stop after $stepLimit"
-    lappend out "tran [format %.6g $loadtimingStep] [format %.9g $stop] 0 [format %.6g $loadtimingMaxStep]"
-    lappend out {*}[CodeCheck $units $first 0]
-    lappend out "set wr_singlescale"
+    lappend out {*}[FinalLines $codes]
     set vectors [concat {v(vout) v(load) v(vbus) v(vrefh)} [lmap probe $probes {string cat "v($probe)"}]]
-    lappend out {*}[VoidOr loadtiming [list "wrdata loadtiming.txt [join $vectors]"]]
+    lappend out {*}[TransientLines loadtiming $units $first $loadtimingStep $stop $loadtimingMaxStep loadtiming.txt $vectors]
     return [join $out \n]
 }
 
