@@ -113,7 +113,9 @@ bit is the larger of the two groups' charge over time, and the dip is
 eight times that current through the supply resistance. Where the bounce
 exceeds ``feedthroughBounce`` the sizing sets ``filteredGateSupply``, which
 asks for the gate drivers of the trees and row switches on an RC-filtered
-branch of VDDA.
+branch of VDDA. The netlist does not build that branch and refuses a sizing
+that asks for it. The present sizing does not (0.146 LSB against 0.2 LSB),
+and the feed-through bench reads 0.112 LSB at ff_cold with nothing on VOUT.
 
 2 Sizes
 -------

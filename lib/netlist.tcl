@@ -198,6 +198,12 @@ proc ::ocodacsizer::netlist::checkSizing {sizing source} {
     if {[dict get $sizing outputCap model] ne "sky130_fd_pr__cap_mim_m3_1"} {
         error "$source: output capacitor model '[dict get $sizing outputCap model]' is not sky130_fd_pr__cap_mim_m3_1"
     }
+    if {[dict exists $sizing filteredGateSupply] && [dict get $sizing filteredGateSupply] ni {0 1}} {
+        error "$source: filteredGateSupply '[dict get $sizing filteredGateSupply]' is not 0 or 1"
+    }
+    if {[dict exists $sizing filteredGateSupply] && [dict get $sizing filteredGateSupply]} {
+        error "$source: the sizing asks for the gate drivers on a filtered branch of VDDA, which the netlist does not build"
+    }
 }
 
 # ------------------------------------------------------------------------------

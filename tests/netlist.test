@@ -431,6 +431,14 @@ test netlist-block-delay-odd {an odd count of delay stages fails with one line a
     list $code [llength [split [string trim $errors] \n]] [string match "*delay stage count '3' is not an even*" $errors] $written
 } -result {1 1 1 0}
 
+test netlist-block-filtered-supply {a sizing that asks for the filtered gate supply fails with one line and writes nothing} -body {
+    set folder [file join [scratchDir] out]
+    lassign [runTool netlist -sizing [file join $::projectRoot tests cases sizing_filtered.tcl] -out $folder] code output errors
+    set written [file exists $folder]
+    file delete -force [file dirname $folder]
+    list $code [llength [split [string trim $errors] \n]] [string match "*filtered branch of VDDA, which the netlist does not build" [string trim $errors]] $written
+} -result {1 1 1 0}
+
 test netlist-block-garbled-width {a garbled width in the sizing file fails with one line and writes nothing} -body {
     set folder [file join [scratchDir] out]
     lassign [runTool netlist -sizing [file join $::projectRoot tests cases sizing_width_garbled.tcl] -out $folder] code output errors
