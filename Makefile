@@ -5,7 +5,7 @@
 SPEC     ?= specs/rdac8.tcl
 BUILD    ?= build/rdac8
 TOOL     := tclsh bin/ocodacsizer
-SOURCES  := bin/ocodacsizer $(wildcard lib/*.tcl) $(SPEC) signoff/rdac8.limits.toml
+SOURCES  := bin/ocodacsizer $(wildcard lib/*.tcl) $(wildcard lib/layout/*.tcl) $(SPEC) signoff/rdac8.limits.toml
 KIT      ?= sky130A
 JOBS     ?=
 
@@ -57,6 +57,13 @@ $(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl
 
 check:
 	tclsh tests/all.tcl
+
+# Own layout rules on the analog core. The folder rules/ shares the name, so
+# the target is declared phony here to keep it from reading as up to date.
+.PHONY: rules
+rules:
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set))
+	$(PYTHON_EXE) rules/rdac8_rules.py $(BUILD)/rdac8_core.gds
 
 signoff: all
 	signoff run signoff/rdac8.toml

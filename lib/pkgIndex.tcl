@@ -7,7 +7,7 @@ foreach {name file} {
     ocodacsizer::spec      spec.tcl
     ocodacsizer::strplan   strplan.tcl
     ocodacsizer::netlist   netlist.tcl
-    ocodacsizer::layout    layout.tcl
+    ocodacsizer::layout    layout/string.tcl
     ocodacsizer::output    output.tcl
     ocodacsizer::bench     bench.tcl
     ocodacsizer::budget    budget.tcl

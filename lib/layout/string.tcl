@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# layout.tcl     Magic script generator for the resistor string
+# string.tcl     Magic script generator for the resistor string
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6

@@ -111,6 +111,13 @@ build/NAME/hold.tcl for the views. A margin outside that bracket, a missing
 netlist or prediction, or a run that fails stops it with one line and exit
 code 1.
 
+`make rules` runs `$PYTHON_EXE rules/rdac8_rules.py build/rdac8/rdac8_core.gds`,
+which checks that a closed p+ guard ring surrounds the deep n-well and that
+the deep n-well covers every switch. It prints each rule with its verdict
+and exits non-zero on a failure, and with a one-line reason on a missing or
+unreadable file or a layout without the layers it checks. The analog core
+is not drawn yet, so the target fails until it is.
+
 `characterise` measures every device coefficient of the kit in ngspice at
 the locked corners and writes build/char/KIT.tcl (doc/characterisation.rst).
 It runs up to N ngspice processes at once, one thread each, N being the
@@ -135,8 +142,9 @@ The folders hold the following.
 | Path | Contents |
 |------|----------|
 | bin/ocodacsizer | command-line entry |
-| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, layout, bench, measure, hold, output |
+| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, bench, measure, hold, output; lib/layout/ holds the layout generators, one file a cell (string.tcl) |
 | char/ | characterisation decks (SPICE with ngspice control scripts) |
+| rules/ | rdac8_rules.py, the own layout rules on the GDS of the analog core (KLayout Python, run with `$PYTHON_EXE`) |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | doc/ | the reference budget, the characterisation, the sizing report, the string's datasheet, the design review table and the generators of their tables |
