@@ -16,6 +16,7 @@ foreach {name file} {
     ocodacsizer::size      size.tcl
     ocodacsizer::measure   measure.tcl
     ocodacsizer::hold      hold.tcl
+    ocodacsizer::postlayout postlayout.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }
