@@ -32,12 +32,13 @@ size: $(BUILD)/sizing.tcl
 $(BUILD)/sizing.tcl: $(SOURCES) build/char/$(KIT).tcl
 	$(TOOL) size -spec $(SPEC) -char build/char/$(KIT).tcl -out $(BUILD)
 
-netlist: $(BUILD)/rdac8.spice
+netlist: $(BUILD)/rdac8.spice $(BUILD)/rdac8_switches.spice
 hold:    $(BUILD)/hold.tcl
-layout:  $(BUILD)/rdac8_string.gds
+layout:  $(BUILD)/rdac8_string.gds $(BUILD)/rdac8_switches.gds
 benches: $(BUILD)/bench/refcurrent.sp
 
-$(BUILD)/rdac8.spice: $(SOURCES) $(BUILD)/sizing.tcl
+# One run writes the block, string and switch array netlists.
+$(BUILD)/rdac8.spice $(BUILD)/rdac8_switches.spice &: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) netlist -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 # The hold margin is bisected once, on the schematic at the corner of least
@@ -45,7 +46,8 @@ $(BUILD)/rdac8.spice: $(SOURCES) $(BUILD)/sizing.tcl
 $(BUILD)/hold.tcl: $(SOURCES) $(BUILD)/sizing.tcl $(BUILD)/rdac8.spice
 	$(TOOL) hold -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
-$(BUILD)/rdac8_string.gds: $(SOURCES) $(BUILD)/sizing.tcl
+# One run draws the string and the switch array.
+$(BUILD)/rdac8_string.gds $(BUILD)/rdac8_switches.gds &: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) layout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 $(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl

@@ -7,7 +7,8 @@ package require ocodacsizer::strplan
 package provide ocodacsizer::netlist 1.0
 
 namespace eval ::ocodacsizer::netlist {
-    namespace export stringPorts stringNetlist blockPorts blockNetlist checkSizing cells
+    namespace export stringPorts stringNetlist blockPorts blockNetlist checkSizing cells \
+            rowTaps rowLines switchesPorts switchesNetlist
 
     variable models {
         nfet   sky130_fd_pr__nfet_g5v0d10v5
@@ -422,6 +423,36 @@ proc ::ocodacsizer::netlist::blockPorts {spec} {
     return $ports
 }
 
+# Tap nets of a row in the order of the tree's leaf ports. Odd rows run
+# right to left, so their trees take the taps in reverse.
+proc ::ocodacsizer::netlist::rowTaps {spec row} {
+    set columns [dict get $spec columns]
+    set taps {}
+    for {set position 0} {$position < $columns} {incr position} {
+        set within [expr {$row % 2 ? $columns - 1 - $position : $position}]
+        lappend taps [::ocodacsizer::strplan::tapNet [dict get $spec units] [expr {$row * $columns + $within}]]
+    }
+    return $taps
+}
+
+# Select nets of a row in the order of the tree's line ports; reversed rows
+# take the complement of every column line.
+proc ::ocodacsizer::netlist::rowLines {spec row} {
+    set lines [list LEAF$row LEAFB$row]
+    for {set bit 1} {$bit < [Levels [dict get $spec columns]]} {incr bit} {
+        lappend lines {*}[expr {$row % 2 ? [list C${bit}B C$bit] : [list C$bit C${bit}B]}]
+    }
+    return $lines
+}
+
+# Tree and row switch of one row, as both the top cell and the switch
+# array instance them
+proc ::ocodacsizer::netlist::RowSwitching {spec row} {
+    set name [dict get $spec name]
+    set words [concat XT$row [rowTaps $spec $row] ROOT$row [rowLines $spec $row] VSS ${name}_tree]
+    return [list {*}[Card $words] "XW$row ROOT$row VOUT SEL$row VSS ${name}_rowswitch"]
+}
+
 # Top cell. Odd rows run right to left, so their trees take the taps in
 # reverse and the complement of every select line.
 proc ::ocodacsizer::netlist::TopCell {spec sizing} {
@@ -429,7 +460,6 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
     set bits [dict get $spec bits]
     set rows [dict get $spec rows]
     set columns [dict get $spec columns]
-    set units [dict get $spec units]
     set levels [Levels $columns]
     set plan [::ocodacsizer::strplan::plan $rows $columns]
 
@@ -458,18 +488,7 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
         set reversed [expr {$row % 2}]
         lassign [expr {$reversed ? {LEAFB LEAF} : {LEAF LEAFB}}] leafTrue leafComplement
         lappend body "XG$row SEL$row A0 A0B $leafTrue$row $leafComplement$row VDDA VSS ${name}_rowgate"
-        set words [list XT$row]
-        for {set position 0} {$position < $columns} {incr position} {
-            set within [expr {$reversed ? $columns - 1 - $position : $position}]
-            lappend words [::ocodacsizer::strplan::tapNet $units [expr {$row * $columns + $within}]]
-        }
-        lappend words ROOT$row LEAF$row LEAFB$row
-        for {set bit 1} {$bit < $levels} {incr bit} {
-            lappend words {*}[expr {$reversed ? [list C${bit}B C$bit] : [list C$bit C${bit}B]}]
-        }
-        lappend words VSS ${name}_tree
-        lappend body {*}[Card $words]
-        lappend body "XW$row ROOT$row VOUT SEL$row VSS ${name}_rowswitch"
+        lappend body {*}[RowSwitching $spec $row]
     }
 
     lappend body "* output capacitor, top plate on VOUT"
@@ -512,4 +531,55 @@ proc ::ocodacsizer::netlist::BlockLines {spec sizing source} {
     lappend lines {*}[ShifterCell $spec $sizing]
     lappend lines {*}[TopCell $spec $sizing]
     return $lines
+}
+
+# ------------------------------------------------------------------------------
+# Switch array
+# ------------------------------------------------------------------------------
+
+proc ::ocodacsizer::netlist::switchesPorts {spec} {
+    set units [dict get $spec units]
+    set ports {}
+    for {set tap 0} {$tap < $units} {incr tap} {
+        lappend ports [::ocodacsizer::strplan::tapNet $units $tap]
+    }
+    for {set bit 1} {$bit < [Levels [dict get $spec columns]]} {incr bit} {
+        lappend ports C$bit C${bit}B
+    }
+    foreach line {LEAF LEAFB SEL} {
+        for {set row 0} {$row < [dict get $spec rows]} {incr row} {
+            lappend ports $line$row
+        }
+    }
+    lappend ports VOUT VSS VDDA
+    return $ports
+}
+
+# The trees and row switches of every row. VDDA only biases the deep n-well
+# around them, so no device of the schematic takes it.
+proc ::ocodacsizer::netlist::SwitchesCell {spec} {
+    set body {}
+    for {set row 0} {$row < [dict get $spec rows]} {incr row} {
+        lappend body "* row $row"
+        lappend body {*}[RowSwitching $spec $row]
+    }
+    return [Subckt "[dict get $spec name]_switches" [switchesPorts $spec] $body]
+}
+
+proc ::ocodacsizer::netlist::switchesNetlist {spec sizing source} {
+    checkSizing $sizing $source
+    set cell "[dict get $spec name]_switches"
+    if {[catch {
+        set lines {}
+        lappend lines "* $cell.spice  switch trees and row switches of [dict get $spec name]"
+        lappend lines "* Written by ocodacsizer netlist from $source. Kit devices only."
+        lappend lines ""
+        lappend lines {*}[TreeCell $spec $sizing]
+        lappend lines {*}[RowswitchCell $spec $sizing]
+        lappend lines {*}[lrange [SwitchesCell $spec] 0 end-1]
+        lappend lines ""
+    } message]} {
+        error "$source: $message"
+    }
+    return [join $lines \n]
 }

@@ -8,6 +8,7 @@ foreach {name file} {
     ocodacsizer::strplan   strplan.tcl
     ocodacsizer::netlist   netlist.tcl
     ocodacsizer::layout    layout/string.tcl
+    ocodacsizer::layout::switches layout/switches.tcl
     ocodacsizer::output    output.tcl
     ocodacsizer::bench     bench.tcl
     ocodacsizer::budget    budget.tcl

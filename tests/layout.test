@@ -6,6 +6,7 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require ocodacsizer::spec
 package require ocodacsizer::netlist
 package require ocodacsizer::layout
+package require ocodacsizer::layout::switches
 package require ocodacsizer::output
 
 set layoutSpec [testSpec]
@@ -156,5 +157,214 @@ test layout-magic-no-gds {a script that writes no GDS fails the run} -body {
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {Magic wrote no empty.gds*}
+
+# ------------------------------------------------------------------------------
+# Switch array
+# ------------------------------------------------------------------------------
+
+set switchSizing [::ocodacsizer::spec::loadSizing $::sizingUnit]
+
+# Reads the device, rect, tapRing and pinOn lines of a switch array script
+# in a safe interpreter, the rings drawn by the script's own tapRing;
+# returns {devices rects pins}, as lists of {cell name x y}, {layer left
+# bottom right top} and {layer name left bottom right top}.
+proc switchShapes {text} {
+    set reader [interp create -safe]
+    $reader eval [::ocodacsizer::layout::SwitchesProcs]
+    $reader eval {
+        set devices {}
+        set rects {}
+        set pins {}
+        proc device {cellName name x y} {
+            lappend ::devices [list $cellName $name $x $y]
+        }
+        proc rect {layer left bottom right top} {
+            lappend ::rects [list $layer $left $bottom $right $top]
+        }
+        proc pinOn {layer name left bottom right top} {
+            lappend ::pins [list $layer $name $left $bottom $right $top]
+        }
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^(device|rect|tapRing|pinOn) } $line]} {
+            $reader eval $line
+        }
+    }
+    set result [$reader eval {list $devices $rects $pins}]
+    interp delete $reader
+    return $result
+}
+
+proc rectsOf {rects layer} {
+    return [lmap rect $rects {expr {[lindex $rect 0] eq $layer ? [lrange $rect 1 end] : [continue]}}]
+}
+
+proc overlaps {one other} {
+    lassign $one left bottom right top
+    lassign $other otherLeft otherBottom otherRight otherTop
+    return [expr {$left < $otherRight && $otherLeft < $right && $bottom < $otherTop && $otherBottom < $top}]
+}
+
+# Whether rectangles ring the box inner. The free space is flooded from the
+# box over a grid of all their edges; space that meets only at a corner
+# still joins, so pieces that touch only at corners leave the ring open.
+proc ringClosed {ring inner} {
+    set xs [list [expr {[lindex $inner 0] - 1}]]
+    set ys [list [expr {[lindex $inner 1] - 1}]]
+    foreach box [concat $ring [list $inner]] {
+        lassign $box left bottom right top
+        lappend xs $left $right [expr {$left - 1}] [expr {$right + 1}]
+        lappend ys $bottom $top [expr {$bottom - 1}] [expr {$top + 1}]
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set columns [expr {[llength $xs] - 1}]
+    set rows [expr {[llength $ys] - 1}]
+    set covered [dict create]
+    set start ""
+    for {set i 0} {$i < $columns} {incr i} {
+        set x [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+        for {set j 0} {$j < $rows} {incr j} {
+            set y [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+            foreach box $ring {
+                lassign $box left bottom right top
+                if {$x > $left && $x < $right && $y > $bottom && $y < $top} {
+                    dict set covered $i,$j 1
+                }
+            }
+            lassign $inner left bottom right top
+            if {$start eq "" && $x > $left && $x < $right && $y > $bottom && $y < $top} {
+                set start [list $i $j]
+            }
+        }
+    }
+    set seen [dict create [join $start ,] 1]
+    set queue [list $start]
+    while {[llength $queue]} {
+        set queue [lassign $queue cell]
+        lassign $cell i j
+        if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
+            return 0
+        }
+        foreach di {-1 0 1} {
+            foreach dj {-1 0 1} {
+                set next "[expr {$i + $di}],[expr {$j + $dj}]"
+                if {![dict exists $covered $next] && ![dict exists $seen $next]} {
+                    dict set seen $next 1
+                    lappend queue [split $next ,]
+                }
+            }
+        }
+    }
+    return 1
+}
+
+set switchScript [::ocodacsizer::layout::switchesScript $layoutSpec $switchSizing]
+lassign [switchShapes $switchScript] switchDevices switchRects switchPins
+
+test layout-switches-count {496 switches, 16 of them row switches, each placed once} -body {
+    set names [lsort -unique [lmap device $::switchDevices {lindex $device 1}]]
+    list [llength $::switchDevices] [llength $names] \
+            [llength [lsearch -all -index 0 $::switchDevices switchCell]] \
+            [llength [lsearch -all -index 0 $::switchDevices rowCell]]
+} -result {496 496 480 16}
+
+test layout-switches-dnwell {one deep n-well holds every switch} -body {
+    set wells [rectsOf $::switchRects dnwell]
+    lassign [lindex $wells 0] left bottom right top
+    set outside {}
+    foreach device $::switchDevices {
+        lassign $device - name x y
+        if {$x <= $left || $x >= $right || $y <= $bottom || $y >= $top} {
+            lappend outside $name
+        }
+    }
+    list [llength $wells] $outside
+} -result {1 {}}
+
+test layout-switches-ring {the p+ guard ring is closed around the deep n-well} -body {
+    set well [lindex [rectsOf $::switchRects dnwell] 0]
+    set ring [lmap box [rectsOf $::switchRects mvpsubdiff] {expr {[overlaps $box $well] ? [continue] : $box}}]
+    list [llength $ring] [ringClosed $ring $well]
+} -result {4 1}
+
+test layout-switches-ring-open {a guard ring without its left side is open} -body {
+    set well [lindex [rectsOf $::switchRects dnwell] 0]
+    set ring [lmap box [rectsOf $::switchRects mvpsubdiff] {expr {[overlaps $box $well] ? [continue] : $box}}]
+    set left [lindex [lsort -integer -index 2 $ring] 0]
+    ringClosed [lsearch -all -inline -not -exact $ring $left] $well
+} -result 0
+
+test layout-switches-ports {every port is labelled once on metal, in port order} -body {
+    set names [lmap pin $::switchPins {lindex $pin 1}]
+    set layers [lsort -unique [lmap pin $::switchPins {lindex $pin 0}]]
+    list [expr {$names eq [::ocodacsizer::netlist::switchesPorts $::layoutSpec] ? "same" : $names}] $layers
+} -result {same {metal1 metal2 metal3}}
+
+test layout-switches-reversed {odd rows take their taps in reverse order from the left} -body {
+    set rows [dict create]
+    foreach pin $::switchPins {
+        lassign $pin layer name left bottom
+        set tap 0
+        if {$name eq "VREFL" || [regexp {^TAP(\d+)$} $name -> tap]} {
+            dict lappend rows [expr {$tap / 16}] [list $bottom $layer $tap]
+        }
+    }
+    set wrong {}
+    set first {}
+    dict for {row entries} $rows {
+        set order [lmap entry [lsort -index 0 -integer [lsort -index 1 $entries]] {lindex $entry 2}]
+        set expected {}
+        for {set j 0} {$j < 16} {incr j} {
+            lappend expected [expr {16 * $row + ($row % 2 ? 15 - $j : $j)}]
+        }
+        if {$order ne $expected} {
+            lappend wrong $row
+        }
+        lappend first [lindex $order 0]
+    }
+    list [dict size $rows] $wrong [lrange $first 0 3]
+} -result {16 {} {0 31 32 63}}
+
+test layout-switches-rows {each tree lies at the height of its row in the string} -body {
+    set pitch [dict get [::ocodacsizer::layout::stringGeometry $::layoutSpec] pitchY]
+    set wrong {}
+    foreach device $::switchDevices {
+        lassign $device - name x y
+        regexp {^R(\d+)} $name -> row
+        set bottom [expr {([::ocodacsizer::strplan::placeOfRow 16 $row] + 1) * $pitch}]
+        if {$y <= $bottom || $y >= $bottom + $pitch} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
+
+test layout-switches-short-pitch {rows too short for a strip fail with one line} -body {
+    set spec [::ocodacsizer::spec::withUnit $::layoutSpec {width 2.85 length 0.5} short]
+    ::ocodacsizer::layout::switchesScript $spec $::switchSizing
+} -returnCodes error -result {the switch strip needs 6.350 um of height, more than the row pitch of 5.660 um}
+
+test layout-switches-short-switch {a switch shorter than the kit allows fails the layout command} -body {
+    set folder [scratchDir]
+    set sizing [file join $folder sizing.tcl]
+    set text [ReadFile $::sizingUnit]
+    ::ocodacsizer::output::writeText $sizing [string map {"switch       {width 0.5 length 0.5}" "switch       {width 0.5 length 0.3}"} $text]
+    lassign [runTool layout -sizing $sizing -out [file join $folder out]] code output errors
+    list $code $errors [file exists [file join $folder out]] [glob -nocomplain -tails -directory $folder *.stage*]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {ocodacsizer: error: switch length '0.3' is below the kit's least 0.5 um
+} 0 {}}
+
+test layout-switches-gds {the layout command writes the switch array's GDS and script} -body {
+    set folder [scratchDir]
+    lassign [runTool layout -sizing $::sizingUnit -out $folder] code output errors
+    set gds [file join $folder rdac8_switches.gds]
+    list $code $errors [expr {[file isfile $gds] && [file size $gds] > 0}] \
+            [file isfile [file join $folder rdac8_switches.tcl]] [regexp {rdac8_switches.gds \(} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {} 1 1 1}
 
 cleanupTests

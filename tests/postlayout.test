@@ -72,4 +72,25 @@ test postlayout-recompute {the bounce and the wiring limit follow the extracted 
          [expr {[dict get $figures bounce] < [dict get $sizing predictions feedthrough_bounce value]}]
 } -result {1 1 1 1}
 
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+test postlayout-cli {the command writes the recomputed figures} -body {
+    set folder [file join [scratchDir] out]
+    lassign [runTool postlayout -sizing [file join $::projectRoot build rdac8 sizing.tcl] -extracted $core -out $folder] code output errors
+    source [file join $folder postlayout.tcl]
+    file delete -force [file dirname $folder]
+    list $code [near [dict get $postlayout wiring] 10.25e-15] [string match "postlayout: *node * fF at ff_cold*" $output]
+} -result {0 1 1}
+
+test postlayout-cli-missing {a missing extracted netlist fails with one line and writes nothing} -body {
+    set folder [file join [scratchDir] out]
+    lassign [runTool postlayout -sizing [file join $::projectRoot build rdac8 sizing.tcl] \
+            -extracted [file join $cases absent.spice] -out $folder] code output errors
+    set written [file exists $folder]
+    file delete -force [file dirname $folder]
+    list $code [llength [split [string trim $errors] \n]] [string match "*extracted netlist * not found" [string trim $errors]] $written
+} -result {1 1 1 0}
+
 cleanupTests

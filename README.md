@@ -13,12 +13,15 @@ device coefficients in ngspice, sizes the whole DAC from them, and writes
 the whole schematic of rdac8 from kit devices, with the reference-current,
 linearity, transfer, settling, ripple, noise, feed-through and load-timing
 benches that sign-off runs on it, and bisects the hold margin of the code
-path once for the views (`hold`, build/NAME/hold.tcl). The only
-layout is the resistor string
-`rdac8_string`, drawn with the unit that the sizing picks: 256 res_high_po
-units in 16 interleaved rows of 16, with dummy units at the row ends, a
-dummy row above and below, and a VSS substrate ring. Everything else of
-rdac8, and the next blocks, is listed in `signoff/pending`.
+path once for the views (`hold`, build/NAME/hold.tcl). Two cells are laid
+out. The resistor string `rdac8_string` is drawn with the unit that the
+sizing picks: 256 res_high_po units in 16 interleaved rows of 16, with dummy
+units at the row ends, a dummy row above and below, and a VSS substrate
+ring. The switch array `rdac8_switches` holds the 16 trees and row switches
+in one isolated p-well inside a deep n-well, each tree in a strip at the
+height of its string row, with an n-well ring on VDDA and a closed p+ ring
+on VSS around it. Everything else of rdac8, the analog core that joins the
+two first, and the next blocks are listed in `signoff/pending`.
 
 ## 1 Tools
 
@@ -95,8 +98,11 @@ Every bench of the block holds LOAD high on a known code first and is void
 unless VOUT lies within 0.5 LSB of that code. Every bench but refcurrent
 and transfer writes its voltages into its run folder, and
 `tclsh lib/measure.tcl MODE`, its post script, prints the figures from
-them. `layout` writes the Magic script of the string and runs
-it to GDS.
+them. `layout` writes the Magic scripts of the string and of the switch
+array and runs them to GDS. `postlayout` reads the extracted analog core
+(by default build/extracted/NAME_core.spice, which `signoff extract` writes)
+and recomputes the output node, the bounce share and the wiring limit of
+the feed-through on it, into build/NAME/postlayout.tcl.
 
 These three commands read the sizing file given by `-sizing`, by default
 build/NAME/sizing.tcl for the specification named NAME, independent of
