@@ -32,13 +32,13 @@ size: $(BUILD)/sizing.tcl
 $(BUILD)/sizing.tcl: $(SOURCES) build/char/$(KIT).tcl
 	$(TOOL) size -spec $(SPEC) -char build/char/$(KIT).tcl -out $(BUILD)
 
-netlist: $(BUILD)/rdac8.spice $(BUILD)/rdac8_switches.spice
+netlist: $(BUILD)/rdac8.spice $(BUILD)/rdac8_switches.spice $(BUILD)/rdac8_core.spice
 hold:    $(BUILD)/hold.tcl
 layout:  $(BUILD)/rdac8_string.gds $(BUILD)/rdac8_switches.gds
 benches: $(BUILD)/bench/refcurrent.sp
 
-# One run writes the block, string and switch array netlists.
-$(BUILD)/rdac8.spice $(BUILD)/rdac8_switches.spice &: $(SOURCES) $(BUILD)/sizing.tcl
+# One run writes the block, string, switch array and core netlists.
+$(BUILD)/rdac8.spice $(BUILD)/rdac8_switches.spice $(BUILD)/rdac8_core.spice &: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) netlist -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 # The hold margin is bisected once, on the schematic at the corner of least

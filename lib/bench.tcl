@@ -304,7 +304,7 @@ proc ::ocodacsizer::bench::linearityDeck {spec} {
     lappend out "let taps = vector($units)"
     lappend out "let taps\[0\] = 0"
     for {set tap 1} {$tap < $units} {incr tap} {
-        lappend out "let taps\[$tap\] = v(xdut.tap$tap)"
+        lappend out "let taps\[$tap\] = v(xdut.xcore.tap$tap)"
     }
     lappend out "let code = vector($units)"
     lappend out "setscale code"
@@ -346,7 +346,7 @@ proc ::ocodacsizer::bench::transferDeck {spec} {
     lappend out "let path = vector([llength $codes]) * 0"
     set index 0
     foreach code $codes {
-        set tap [expr {$code == 0 ? "0" : "v(xdut.tap$code)\[$index\]"}]
+        set tap [expr {$code == 0 ? "0" : "v(xdut.xcore.tap$code)\[$index\]"}]
         lappend out "let path\[$index\] = abs(v(vout)\[$index\] - $tap) / lsb"
         incr index
     }

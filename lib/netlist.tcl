@@ -461,7 +461,6 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
     set rows [dict get $spec rows]
     set columns [dict get $spec columns]
     set levels [Levels $columns]
-    set plan [::ocodacsizer::strplan::plan $rows $columns]
 
     set body [list "* level shifters and latches"]
     lappend body "XSLOAD LOAD L LB VCCD VDDA VSS ${name}_shifter"
@@ -480,27 +479,22 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
     lappend body "* row decoder"
     lappend body {*}[Card [concat XDEC [DecoderPorts $spec] ${name}_decoder]]
 
-    lappend body "* string"
-    lappend body {*}[Card [concat XSTR [stringPorts $plan] ${name}_string]]
-
+    lappend body "* row gating"
     for {set row 0} {$row < $rows} {incr row} {
-        lappend body "* row $row"
         set reversed [expr {$row % 2}]
         lassign [expr {$reversed ? {LEAFB LEAF} : {LEAF LEAFB}}] leafTrue leafComplement
         lappend body "XG$row SEL$row A0 A0B $leafTrue$row $leafComplement$row VDDA VSS ${name}_rowgate"
-        lappend body {*}[RowSwitching $spec $row]
     }
 
-    lappend body "* output capacitor, top plate on VOUT"
-    set capacitor [dict get $sizing outputCap]
-    lappend body "XCOUT VOUT VREFL [dict get $capacitor model] [Size [dict get $capacitor width] [dict get $capacitor length]]"
+    lappend body "* analog core: string, switch array and output capacitor"
+    lappend body {*}[Card [concat XCORE [corePorts $spec] ${name}_core]]
     return [Subckt $name [blockPorts $spec] $body]
 }
 
 # Names of the block's cells, leaves first
 proc ::ocodacsizer::netlist::cells {spec} {
     set name [dict get $spec name]
-    return [lmap cell {string tree rowgate rowswitch coldriver leafdriver decoder latch delay shifter} {
+    return [lmap cell {string tree rowgate rowswitch switches core coldriver leafdriver decoder latch delay shifter} {
         set cell ${name}_$cell
     }]
 }
@@ -529,6 +523,8 @@ proc ::ocodacsizer::netlist::BlockLines {spec sizing source} {
     lappend lines {*}[LatchCell $spec $sizing]
     lappend lines {*}[DelayCell $spec $sizing]
     lappend lines {*}[ShifterCell $spec $sizing]
+    lappend lines {*}[SwitchesCell $spec]
+    lappend lines {*}[CoreCell $spec $sizing]
     lappend lines {*}[TopCell $spec $sizing]
     return $lines
 }
@@ -577,6 +573,57 @@ proc ::ocodacsizer::netlist::switchesNetlist {spec sizing source} {
         lappend lines {*}[TreeCell $spec $sizing]
         lappend lines {*}[RowswitchCell $spec $sizing]
         lappend lines {*}[lrange [SwitchesCell $spec] 0 end-1]
+        lappend lines ""
+    } message]} {
+        error "$source: $message"
+    }
+    return [join $lines \n]
+}
+
+# Ports of the analog core: references, the tree and row lines, the output
+# bus and the supplies
+proc ::ocodacsizer::netlist::corePorts {spec} {
+    set ports {VREFH VREFL}
+    for {set bit 1} {$bit < [Levels [dict get $spec columns]]} {incr bit} {
+        lappend ports C$bit C${bit}B
+    }
+    foreach line {LEAF LEAFB SEL} {
+        for {set row 0} {$row < [dict get $spec rows]} {incr row} {
+            lappend ports $line$row
+        }
+    }
+    lappend ports VOUT VSS VDDA
+    return $ports
+}
+
+# Analog core: the string, the switch array on its taps, and the output
+# capacitor with its top plate on VOUT
+proc ::ocodacsizer::netlist::CoreCell {spec sizing} {
+    set name [dict get $spec name]
+    set plan [::ocodacsizer::strplan::plan [dict get $spec rows] [dict get $spec columns]]
+    set capacitor [dict get $sizing outputCap]
+    set body [list "* string"]
+    lappend body {*}[Card [concat XSTR [stringPorts $plan] ${name}_string]]
+    lappend body "* switch array"
+    lappend body {*}[Card [concat XSW [switchesPorts $spec] ${name}_switches]]
+    lappend body "* output capacitor, top plate on VOUT"
+    lappend body "XCOUT VOUT VREFL [dict get $capacitor model] [Size [dict get $capacitor width] [dict get $capacitor length]]"
+    return [Subckt "${name}_core" [corePorts $spec] $body]
+}
+
+proc ::ocodacsizer::netlist::coreNetlist {spec sizing source} {
+    checkSizing $sizing $source
+    set cell "[dict get $spec name]_core"
+    if {[catch {
+        set lines {}
+        lappend lines "* $cell.spice  analog core of [dict get $spec name]"
+        lappend lines "* Written by ocodacsizer netlist from $source. Kit devices only."
+        lappend lines ""
+        lappend lines {*}[StringCell $spec]
+        lappend lines {*}[TreeCell $spec $sizing]
+        lappend lines {*}[RowswitchCell $spec $sizing]
+        lappend lines {*}[SwitchesCell $spec]
+        lappend lines {*}[lrange [CoreCell $spec $sizing] 0 end-1]
         lappend lines ""
     } message]} {
         error "$source: $message"

@@ -241,7 +241,7 @@ test netlist-block-ports {the block has the ports of its specification} -body {
 
 test netlist-block-cells {one subcircuit for each cell} -body {
     lsort [dict keys $block]
-} -result {rdac8 rdac8_coldriver rdac8_decoder rdac8_delay rdac8_latch rdac8_leafdriver rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_string rdac8_tree}
+} -result {rdac8 rdac8_coldriver rdac8_core rdac8_decoder rdac8_delay rdac8_latch rdac8_leafdriver rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_string rdac8_switches rdac8_tree}
 
 test netlist-block-thin {no nfet_01v8 or pfet_01v8 lies outside the shifter's input inverter} -body {
     list [thinOutside $block] [llength [lsearch -all -index 2 [dict get $block rdac8_shifter instances] *01v8*]]
@@ -267,16 +267,23 @@ test netlist-block-kit-only {every element is a kit device or a cell of the bloc
     set wrong
 } -result {}
 
-test netlist-block-counts {30 tree switches, 16 rows, nine shifters, eight delay stages and latches} -body {
+test netlist-block-counts {30 tree switches, 16 rows, nine shifters, eight delay stages and latches, one core} -body {
     set counts {}
     foreach cell {rdac8_tree rdac8_rowswitch} {
         lappend counts [llength [dict get $block $cell instances]]
     }
-    foreach model {rdac8_tree rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_delay rdac8_latch sky130_fd_pr__cap_mim_m3_1} {
-        lappend counts [llength [lsearch -all -index 2 [dict get $block rdac8 instances] $model]]
+    foreach {cell model} {rdac8_switches rdac8_tree rdac8 rdac8_rowgate rdac8_switches rdac8_rowswitch
+            rdac8 rdac8_shifter rdac8 rdac8_delay rdac8 rdac8_latch rdac8 rdac8_core
+            rdac8_core rdac8_string rdac8_core rdac8_switches rdac8_core sky130_fd_pr__cap_mim_m3_1} {
+        lappend counts [llength [lsearch -all -index 2 [dict get $block $cell instances] $model]]
     }
     set counts
-} -result {30 1 16 16 16 9 8 8 1}
+} -result {30 1 16 16 16 9 8 8 1 1 1 1}
+
+test netlist-block-core-ports {the core joins the top's nets by name} -body {
+    set core [lsearch -inline -index 2 [dict get $block rdac8 instances] rdac8_core]
+    expr {[lindex $core 1] eq [dict get $block rdac8_core ports]}
+} -result 1
 
 test netlist-block-delay-path {each D bit passes its shifter, then its delay stage, then its latch} -body {
     set top [dict get $block rdac8 instances]
@@ -299,7 +306,7 @@ test netlist-block-delay-cell {the delay stage holds its sized inverters and loa
 } -result {16 {{w=3.73 l=0.5} {w=8.03 l=0.5}} {OUT N3 VSS VSS}}
 
 test netlist-block-sizes {sizes come from the sizing file} -body {
-    set top [dict get $block rdac8 instances]
+    set top [dict get $block rdac8_core instances]
     set capacitor [lindex [lsearch -inline -index 2 $top sky130_fd_pr__cap_mim_m3_1] 3]
     set shifter [dict get $block rdac8_shifter instances]
     set pullDown [lindex [lsearch -inline -index 0 $shifter XN1] 3]
@@ -308,7 +315,7 @@ test netlist-block-sizes {sizes come from the sizing file} -body {
 } -result {{w=9.85 l=9.85} w=9.85 {w=3.2 l=0.5} {{w=0.5 l=0.5}}}
 
 test netlist-block-capacitor {the output capacitor's top plate is VOUT, its bottom VREFL} -body {
-    lindex [lsearch -inline -index 2 [dict get $block rdac8 instances] sky130_fd_pr__cap_mim_m3_1] 1
+    lindex [lsearch -inline -index 2 [dict get $block rdac8_core instances] sky130_fd_pr__cap_mim_m3_1] 1
 } -result {VOUT VREFL}
 
 # Taps that VOUT reaches through closed switches at a code, with the select
@@ -331,7 +338,7 @@ proc reachedTaps {block code} {
         }
     }
     set edges {}
-    foreach instance [dict get $block rdac8 instances] {
+    foreach instance [dict get $block rdac8_switches instances] {
         lassign $instance name nodes model
         switch -- $model {
             rdac8_rowswitch {
@@ -386,10 +393,10 @@ test netlist-block-paths {at every code VOUT reaches its own tap and no other} -
 
 test netlist-block-paths-planted {a reversed row whose first column lines are swapped reaches wrong taps} -body {
     set planted $block
-    set instances [dict get $block rdac8 instances]
+    set instances [dict get $block rdac8_switches instances]
     set index [lsearch -index 0 $instances XT1]
     lset instances $index 1 [string map {"C1B C1 " "C1 C1B "} [lindex $instances $index 1]]
-    dict set planted rdac8 instances $instances
+    dict set planted rdac8_switches instances $instances
     set wrong 0
     for {set code 16} {$code < 32} {incr code} {
         if {[reachedTaps $planted $code] ne [list [tapName 256 $code]]} {
