@@ -9,7 +9,7 @@ SOURCES  := bin/ocodacsizer $(wildcard lib/*.tcl) $(wildcard lib/layout/*.tcl) $
 KIT      ?= sky130A
 JOBS     ?=
 
-.PHONY: all budget char size netlist hold layout benches check signoff test pending lock clean
+.PHONY: all budget char size netlist hold layout benches extract check signoff test pending lock clean
 
 all: char size netlist hold layout benches
 
@@ -34,7 +34,7 @@ $(BUILD)/sizing.tcl: $(SOURCES) build/char/$(KIT).tcl
 
 netlist: $(BUILD)/rdac8.spice $(BUILD)/rdac8_switches.spice $(BUILD)/rdac8_core.spice
 hold:    $(BUILD)/hold.tcl
-layout:  $(BUILD)/rdac8_string.gds $(BUILD)/rdac8_switches.gds
+layout:  $(BUILD)/rdac8_string.gds $(BUILD)/rdac8_switches.gds $(BUILD)/rdac8_core.gds
 benches: $(BUILD)/bench/refcurrent.sp
 
 # One run writes the block, string, switch array and core netlists.
@@ -46,8 +46,8 @@ $(BUILD)/rdac8.spice $(BUILD)/rdac8_switches.spice $(BUILD)/rdac8_core.spice &: 
 $(BUILD)/hold.tcl: $(SOURCES) $(BUILD)/sizing.tcl $(BUILD)/rdac8.spice
 	$(TOOL) hold -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
-# One run draws the string and the switch array.
-$(BUILD)/rdac8_string.gds $(BUILD)/rdac8_switches.gds &: $(SOURCES) $(BUILD)/sizing.tcl
+# One run draws the string, the switch array and the core that joins them.
+$(BUILD)/rdac8_string.gds $(BUILD)/rdac8_switches.gds $(BUILD)/rdac8_core.gds &: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) layout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 $(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl
@@ -57,21 +57,34 @@ $(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# Signoff's extraction of the core, which tests/core.test reads
+extract: build/extracted/rdac8_core.spice
+
+build/extracted/rdac8_core.spice: $(BUILD)/rdac8_core.gds $(BUILD)/rdac8_core.spice
+	signoff extract signoff/rdac8.toml rdac8_core
+
 check:
 	tclsh tests/all.tcl
 
 # Own layout rules on the analog core. The folder rules/ shares the name, so
 # the target is declared phony here to keep it from reading as up to date.
-.PHONY: rules
-rules:
+.PHONY: rules postlayout
+rules: $(BUILD)/rdac8_core.gds
 	$(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set))
 	$(PYTHON_EXE) rules/rdac8_rules.py $(BUILD)/rdac8_core.gds
+
+# Output node, bounce and wiring limit on the extracted core
+postlayout: build/extracted/rdac8_core.spice
+	$(TOOL) postlayout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 signoff: all
 	signoff run signoff/rdac8.toml
 
 test: all
+	$(MAKE) extract
+	$(MAKE) postlayout
 	$(MAKE) check
+	$(MAKE) rules
 	$(MAKE) signoff
 
 pending:

@@ -9,6 +9,7 @@ foreach {name file} {
     ocodacsizer::netlist   netlist.tcl
     ocodacsizer::layout    layout/string.tcl
     ocodacsizer::layout::switches layout/switches.tcl
+    ocodacsizer::layout::core layout/core.tcl
     ocodacsizer::output    output.tcl
     ocodacsizer::bench     bench.tcl
     ocodacsizer::budget    budget.tcl

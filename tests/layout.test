@@ -7,6 +7,7 @@ package require ocodacsizer::spec
 package require ocodacsizer::netlist
 package require ocodacsizer::layout
 package require ocodacsizer::layout::switches
+package require ocodacsizer::layout::core
 package require ocodacsizer::output
 
 set layoutSpec [testSpec]
@@ -363,6 +364,155 @@ test layout-switches-gds {the layout command writes the switch array's GDS and s
     set gds [file join $folder rdac8_switches.gds]
     list $code $errors [expr {[file isfile $gds] && [file size $gds] > 0}] \
             [file isfile [file join $folder rdac8_switches.tcl]] [regexp {rdac8_switches.gds \(} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {} 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Analog core
+# ------------------------------------------------------------------------------
+
+# Reads the subcell, gencell, expectBox, wire and pinOn lines of a core
+# script in a safe interpreter; returns {subcells generated boxes wires
+# pins}: subcells as {name cell x y}, generated as {generator name}, boxes
+# and wires keyed by instance and net, wires as {layer left bottom right
+# top} and pins as {layer name left bottom right top}.
+proc coreShapes {text} {
+    set reader [interp create -safe]
+    $reader eval {
+        set subcells {}
+        set generated {}
+        set boxes [dict create]
+        set wires [dict create]
+        set pins {}
+        proc subcell {name cell x y} {
+            lappend ::subcells [list $name $cell $x $y]
+        }
+        proc expectBox {name box} {
+            dict set ::boxes $name $box
+        }
+        proc wire {net layer left bottom right top} {
+            dict lappend ::wires $net [list $layer $left $bottom $right $top]
+        }
+        proc pinOn {layer name left bottom right top} {
+            lappend ::pins [list $layer $name $left $bottom $right $top]
+        }
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^(subcell|expectBox|wire|pinOn) } $line]} {
+            $reader eval $line
+        } elseif {[regexp {^magic::gencell (\S+) (\S+) } $line -> generator name]} {
+            $reader eval [list lappend generated [list $generator $name]]
+        }
+    }
+    set result [$reader eval {list $subcells $generated $boxes $wires $pins}]
+    interp delete $reader
+    return $result
+}
+
+# Whether two rectangles of a route join: the same layer, or a via and
+# a metal on either side of it, overlapping or touching
+proc joined {one other} {
+    set below {via1 metal1 via2 metal2 via3 metal3}
+    set above {via1 metal2 via2 metal3 via3 metal4}
+    lassign $one layer left bottom right top
+    lassign $other otherLayer otherLeft otherBottom otherRight otherTop
+    if {$left > $otherRight || $otherLeft > $right || $bottom > $otherTop || $otherBottom > $top} {
+        return 0
+    }
+    if {$layer eq $otherLayer} {
+        return 1
+    }
+    foreach {via metal} [concat $below $above] {
+        if {($layer eq $via && $otherLayer eq $metal) || ($otherLayer eq $via && $layer eq $metal)} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Number of separate pieces in a list of route rectangles
+proc pieces {rects} {
+    set count [llength $rects]
+    set piece {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend piece $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[lindex $piece $i] != [lindex $piece $j] && [joined [lindex $rects $i] [lindex $rects $j]]} {
+                set from [lindex $piece $j]
+                set to [lindex $piece $i]
+                set piece [lmap value $piece {expr {$value == $from ? $to : $value}}]
+            }
+        }
+    }
+    return [llength [lsort -unique $piece]]
+}
+
+proc inside {point box} {
+    lassign $point x y
+    lassign $box left bottom right top
+    return [expr {$x >= $left && $x <= $right && $y >= $bottom && $y <= $top}]
+}
+
+set coreScriptText [::ocodacsizer::layout::coreScript $layoutSpec $switchSizing]
+lassign [coreShapes $coreScriptText] coreSubcells coreGenerated coreBoxes coreWires corePins
+
+test layout-core-subcells {the core holds one string, one switch array and one generated capacitor} -body {
+    list [lmap subcell $::coreSubcells {lrange $subcell 0 1}] $::coreGenerated
+} -result {{{XSTR rdac8_string} {XSW rdac8_switches}} {{sky130::sky130_fd_pr__cap_mim_m3_1 XCOUT}}}
+
+test layout-core-taps {every tap is wired once, from its place in the string to its port on the switch array} -body {
+    set stringPins [::ocodacsizer::layout::ScriptPins [::ocodacsizer::layout::stringScript $::layoutSpec] pin]
+    set switchPins [::ocodacsizer::layout::ScriptPins $::switchScript pinOn]
+    set switchX [lindex [lsearch -inline -index 0 $::coreSubcells XSW] 2]
+    set units [dict get $::layoutSpec units]
+    set wrong {}
+    for {set tap 0} {$tap < $units} {incr tap} {
+        set net [::ocodacsizer::strplan::tapNet $units $tap]
+        set rects [expr {[dict exists $::coreWires $net] ? [dict get $::coreWires $net] : {}}]
+        set from [::ocodacsizer::layout::Centre [dict get $stringPins $net]]
+        set port [dict get $switchPins $net]
+        set portBox [::ocodacsizer::layout::Shift [lrange $port 1 end] $switchX 0]
+        set atString [llength [lmap rect $rects {expr {[inside $from [lrange $rect 1 end]] ? 1 : [continue]}}]]
+        set atSwitch [llength [lmap rect $rects {
+            expr {[lindex $rect 0] eq [lindex $port 0] && [overlaps [lrange $rect 1 end] $portBox] ? 1 : [continue]}
+        }]]
+        if {![llength $rects] || [pieces $rects] != 1 || !$atString || !$atSwitch} {
+            lappend wrong $net
+        }
+    }
+    set others [lsort [lmap net [dict keys $::coreWires] {expr {[regexp {^TAP\d+$} $net] ? [continue] : $net}}]]
+    list $wrong $others
+} -result {{} {VOUT VREFH VREFL VSS}}
+
+test layout-core-ports {every port of the core is labelled once on metal, in port order} -body {
+    set names [lmap pin $::corePins {lindex $pin 1}]
+    set layers [lsort -unique [lmap pin $::corePins {lindex $pin 0}]]
+    list [expr {$names eq [::ocodacsizer::netlist::corePorts $::layoutSpec] ? "same" : $names}] $layers
+} -result {same {metal1 metal2 metal3}}
+
+test layout-core-capacitor {the output capacitor lies over the switch array, inside its deep n-well} -body {
+    lassign [lsearch -inline -index 0 $::coreSubcells XSW] - - x y
+    set well [::ocodacsizer::layout::Shift [dict get [::ocodacsizer::layout::switchesGeometry $::layoutSpec $::switchSizing] dnwell] $x $y]
+    lassign [dict get $::coreBoxes XCOUT] left bottom right top
+    lassign $well wellLeft wellBottom wellRight wellTop
+    list [expr {$left > $wellLeft && $bottom > $wellBottom && $right < $wellRight && $top < $wellTop}] \
+            [expr {($right - $left) * 0.005}] [expr {($top - $bottom) * 0.005}]
+} -result {1 11.71 10.25}
+
+test layout-core-short-pitch {rows too short for the core's metal 2 tracks fail with one line} -body {
+    set spec [::ocodacsizer::spec::withUnit $::layoutSpec {width 2.85 length 1.4} short]
+    ::ocodacsizer::layout::coreScript $spec $::switchSizing
+} -returnCodes error -match glob -result {the core channel needs * um of metal 2 below the staircase, the row has * um}
+
+test layout-core-gds {the layout command writes the core's GDS and script} -body {
+    set folder [scratchDir]
+    lassign [runTool layout -sizing $::sizingUnit -out $folder] code output errors
+    set gds [file join $folder rdac8_core.gds]
+    list $code $errors [expr {[file isfile $gds] && [file size $gds] > 0}] \
+            [file isfile [file join $folder rdac8_core.tcl]] [regexp {rdac8_core.gds \(} $output]
 } -cleanup {
     file delete -force $folder
 } -result {0 {} 1 1 1}

@@ -13,15 +13,18 @@ device coefficients in ngspice, sizes the whole DAC from them, and writes
 the whole schematic of rdac8 from kit devices, with the reference-current,
 linearity, transfer, settling, ripple, noise, feed-through and load-timing
 benches that sign-off runs on it, and bisects the hold margin of the code
-path once for the views (`hold`, build/NAME/hold.tcl). Two cells are laid
-out. The resistor string `rdac8_string` is drawn with the unit that the
+path once for the views (`hold`, build/NAME/hold.tcl). The analog core
+`rdac8_core` is laid out from two cells. The resistor string `rdac8_string` is drawn with the unit that the
 sizing picks: 256 res_high_po units in 16 interleaved rows of 16, with dummy
 units at the row ends, a dummy row above and below, and a VSS substrate
 ring. The switch array `rdac8_switches` holds the 16 trees and row switches
 in one isolated p-well inside a deep n-well, each tree in a strip at the
 height of its string row, with an n-well ring on VDDA and a closed p+ ring
-on VSS around it. Everything else of rdac8, the analog core that joins the
-two first, and the next blocks are listed in `signoff/pending`.
+on VSS around it. The core places the switch array beside the string,
+wires every tap to its leaf switch across a channel between them, and
+draws the 0.2 pF output capacitor over the switch array. Everything else of
+rdac8 (the code path's layout, the shielded output bus and the top cell)
+and the next blocks are listed in `signoff/pending`.
 
 ## 1 Tools
 
@@ -50,7 +53,8 @@ off. `SIGNOFF OPEN` means that every failing item stands in
 On a fresh machine, from the project's root:
 
     make          # characterisation, sizing, netlist, hold margin, layout and benches
-    make test     # the above, the tcltest suite, then signoff run signoff/rdac8.toml
+    make test     # the above, signoff's extraction of the core, the post-layout step,
+                  # the tcltest suite, the own layout rules, then signoff run signoff/rdac8.toml
 
 `make test` fails when a test fails or when `signoff run` fails.
 `bash .ci/run` does the same from a clean build folder, with an empty HOME,
@@ -98,8 +102,8 @@ Every bench of the block holds LOAD high on a known code first and is void
 unless VOUT lies within 0.5 LSB of that code. Every bench but refcurrent
 and transfer writes its voltages into its run folder, and
 `tclsh lib/measure.tcl MODE`, its post script, prints the figures from
-them. `layout` writes the Magic scripts of the string and of the switch
-array and runs them to GDS. `postlayout` reads the extracted analog core
+them. `layout` writes the Magic scripts of the string, the switch array
+and the core and runs them to GDS. `postlayout` reads the extracted analog core
 (by default build/extracted/NAME_core.spice, which `signoff extract` writes)
 and recomputes the output node, the bounce share and the wiring limit of
 the feed-through on it, into build/NAME/postlayout.tcl.
@@ -121,8 +125,8 @@ code 1.
 which checks that a closed p+ guard ring surrounds the deep n-well and that
 the deep n-well covers every switch. It prints each rule with its verdict
 and exits non-zero on a failure, and with a one-line reason on a missing or
-unreadable file or a layout without the layers it checks. The analog core
-is not drawn yet, so the target fails until it is.
+unreadable file or a layout without the layers it checks. `make test` runs
+it, and the no_guard_ring fault must fail it.
 
 `characterise` measures every device coefficient of the kit in ngspice at
 the locked corners and writes build/char/KIT.tcl (doc/characterisation.rst).
