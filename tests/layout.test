@@ -517,4 +517,12 @@ test layout-core-gds {the layout command writes the core's GDS and script} -body
     file delete -force $folder
 } -result {0 {} 1 1 1}
 
+# The string generator moved into lib/layout/ unchanged. Its outline at the
+# test unit (2.85 um by 2 um) is the one that the generator gave before the
+# move, at commit 761bf18.
+test layout-string-outline-kept {the string keeps its outline after the move to lib/layout/} -body {
+    lassign [::ocodacsizer::layout::stringArea [::ocodacsizer::layout::stringGeometry [testSpec]]] width height
+    list [format %.2f $width] [format %.2f $height]
+} -result {73.46 132.48}
+
 cleanupTests
