@@ -12,12 +12,14 @@ signoff/pending. Each fault found is kept here with the case in which the
 plan fails, the change that removes it and the test or run that will show it
 removed. So far the characterisation, the sizing, the whole schematic of
 rdac8 with the delay stages of its code path and every bench of the
-specification have been built, and the resistor string cell rdac8_string is
-laid out. The string passes DRC, LVS and extraction in sign-off with the
-unit that the sizing picks. The covering tests of R3 to R6, R12, R17 to R21
-and R26 exist. R1, R2, R10, R11 and R14 to R16 are met on the schematic and
-wait for the layout, whose extracted netlist their rows must also meet.
-Everything else that covers a finding stands as a row of signoff/pending.
+specification have been built, and the analog core rdac8_core (the string,
+the switch array in its deep n-well and the output capacitor) is laid out.
+The string, the switch array and the core pass DRC, LVS and extraction in
+sign-off with the unit that the sizing picks. The covering tests of R3 to
+R6, R12, R17 to R21 and R26 exist. R1, R2, R10, R11 and R14 to R16 are met
+on the schematic and wait for the layout, whose extracted netlist their rows
+must also meet. Everything else that covers a finding stands as a row of
+signoff/pending.
 
 1 Findings
 ----------
@@ -216,7 +218,8 @@ delay stages comes from the loadtiming bench on the schematic of commit
        VOUT, run with and without its supply resistors (0.112 LSB, of which the run without
        the resistors leaves nothing), and the predicted dip (24.2 mV) against the bench's
        (30.4 mV). The bounce stays under its 0.2 LSB share, so the gate drivers stay on
-       VDDA. The recomputation on the extracted node waits for the layout
+       VDDA. ``ocodacsizer postlayout`` recomputes it on the extracted rdac8_core (0.123 LSB
+       at ff_cold). The row on the extracted top cell waits for its layout
        (project:review:R15_supply_bounce).
    * - R16 The 0.2 pF bus allowance exists in no view
      - The sizing predicted the no-load feed-through against a 0.2 pF output node, but the
@@ -232,8 +235,11 @@ delay stages comes from the loadtiming bench on the schematic of commit
        capacitor is in the schematic, top plate on VOUT (netlist-block-capacitor), and the
        sizing's node at tt lies within 10 % of what an AC run of the schematic sees
        (schematic-node-tt). The feedthrough row is met on the schematic at both loads and the
-       bounce prediction is held on the netlist's node (R15). The extracted node waits for
-       the layout (project:review:R16).
+       bounce prediction is held on the netlist's node (R15). The capacitor is drawn in
+       rdac8_core, and ``ocodacsizer postlayout`` adds the 34.9 fF of extracted VOUT wiring
+       (node 214.3 fF at ff_cold, bounce 0.123 LSB, wiring limit 0.070 fF;
+       doc/rdac8_core.rst). The row on the extracted top cell waits for its layout
+       (project:review:R16).
    * - R17 The latch keeper beats the level-shifter pull-up
      - The shifter's output is held high only by its 0.5 um pfet_g5v0d10v5, and a 0.42 um
        keeper nfet holding a 0 sinks more than it sources, so the write fails. A transient

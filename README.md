@@ -157,7 +157,7 @@ The folders hold the following.
 | rules/ | rdac8_rules.py, the own layout rules on the GDS of the analog core (KLayout Python, run with `$PYTHON_EXE`) |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | the reference budget, the characterisation, the sizing report, the string's datasheet, the design review table and the generators of their tables |
+| doc/ | the reference budget, the characterisation, the sizing report, the datasheets of the string and the analog core, the design review table and the generators of their tables |
 | tests/ | tcltest suite, including schematic.test and predict.test on the built schematic in ngspice, cases/, faults/ |
 | build/ | everything generated; never committed |
 
