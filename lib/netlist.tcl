@@ -533,12 +533,9 @@ proc ::ocodacsizer::netlist::BlockLines {spec sizing source} {
 # Switch array
 # ------------------------------------------------------------------------------
 
-proc ::ocodacsizer::netlist::switchesPorts {spec} {
-    set units [dict get $spec units]
+# Column lines, then the leaf and select lines of every row
+proc ::ocodacsizer::netlist::LinePorts {spec} {
     set ports {}
-    for {set tap 0} {$tap < $units} {incr tap} {
-        lappend ports [::ocodacsizer::strplan::tapNet $units $tap]
-    }
     for {set bit 1} {$bit < [Levels [dict get $spec columns]]} {incr bit} {
         lappend ports C$bit C${bit}B
     }
@@ -547,8 +544,16 @@ proc ::ocodacsizer::netlist::switchesPorts {spec} {
             lappend ports $line$row
         }
     }
-    lappend ports VOUT VSS VDDA
     return $ports
+}
+
+proc ::ocodacsizer::netlist::switchesPorts {spec} {
+    set units [dict get $spec units]
+    set ports {}
+    for {set tap 0} {$tap < $units} {incr tap} {
+        lappend ports [::ocodacsizer::strplan::tapNet $units $tap]
+    }
+    return [concat $ports [LinePorts $spec] {VOUT VSS VDDA}]
 }
 
 # The trees and row switches of every row. VDDA only biases the deep n-well
@@ -583,17 +588,7 @@ proc ::ocodacsizer::netlist::switchesNetlist {spec sizing source} {
 # Ports of the analog core: references, the tree and row lines, the output
 # bus and the supplies
 proc ::ocodacsizer::netlist::corePorts {spec} {
-    set ports {VREFH VREFL}
-    for {set bit 1} {$bit < [Levels [dict get $spec columns]]} {incr bit} {
-        lappend ports C$bit C${bit}B
-    }
-    foreach line {LEAF LEAFB SEL} {
-        for {set row 0} {$row < [dict get $spec rows]} {incr row} {
-            lappend ports $line$row
-        }
-    }
-    lappend ports VOUT VSS VDDA
-    return $ports
+    return [concat {VREFH VREFL} [LinePorts $spec] {VOUT VSS VDDA}]
 }
 
 # Analog core: the string, the switch array on its taps, and the output
