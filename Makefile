@@ -2,8 +2,9 @@
 # Makefile     build, test and sign-off of ocodacsizer blocks
 # ------------------------------------------------------------------------------
 
-SPEC     ?= specs/rdac8.tcl
-BUILD    ?= build/rdac8
+NAME     ?= rdac8
+SPEC     ?= specs/$(NAME).tcl
+BUILD    ?= build/$(NAME)
 TOOL     := tclsh bin/ocodacsizer
 SOURCES  := bin/ocodacsizer $(wildcard lib/*.tcl) $(wildcard lib/layout/*.tcl) $(SPEC) signoff/rdac8.limits.toml
 KIT      ?= sky130A
@@ -32,22 +33,22 @@ size: $(BUILD)/sizing.tcl
 $(BUILD)/sizing.tcl: $(SOURCES) build/char/$(KIT).tcl
 	$(TOOL) size -spec $(SPEC) -char build/char/$(KIT).tcl -out $(BUILD)
 
-netlist: $(BUILD)/rdac8.spice $(BUILD)/rdac8_switches.spice $(BUILD)/rdac8_core.spice
+netlist: $(BUILD)/$(NAME).spice $(BUILD)/$(NAME)_switches.spice $(BUILD)/$(NAME)_core.spice
 hold:    $(BUILD)/hold.tcl
-layout:  $(BUILD)/rdac8_string.gds $(BUILD)/rdac8_switches.gds $(BUILD)/rdac8_core.gds
+layout:  $(BUILD)/$(NAME)_string.gds $(BUILD)/$(NAME)_switches.gds $(BUILD)/$(NAME)_core.gds
 benches: $(BUILD)/bench/refcurrent.sp
 
 # One run writes the block, string, switch array and core netlists.
-$(BUILD)/rdac8.spice $(BUILD)/rdac8_switches.spice $(BUILD)/rdac8_core.spice &: $(SOURCES) $(BUILD)/sizing.tcl
+$(BUILD)/$(NAME).spice $(BUILD)/$(NAME)_switches.spice $(BUILD)/$(NAME)_core.spice &: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) netlist -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 # The hold margin is bisected once, on the schematic at the corner of least
 # predicted margin, for the views.
-$(BUILD)/hold.tcl: $(SOURCES) $(BUILD)/sizing.tcl $(BUILD)/rdac8.spice
+$(BUILD)/hold.tcl: $(SOURCES) $(BUILD)/sizing.tcl $(BUILD)/$(NAME).spice
 	$(TOOL) hold -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 # One run draws the string, the switch array and the core that joins them.
-$(BUILD)/rdac8_string.gds $(BUILD)/rdac8_switches.gds $(BUILD)/rdac8_core.gds &: $(SOURCES) $(BUILD)/sizing.tcl
+$(BUILD)/$(NAME)_string.gds $(BUILD)/$(NAME)_switches.gds $(BUILD)/$(NAME)_core.gds &: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) layout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 $(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl
@@ -57,10 +58,11 @@ $(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# Signoff's extraction of the core, which tests/core.test reads
+# Signoff's extraction of the core, which tests/core.test reads. The
+# extraction, rules and sign-off targets are rdac8's, whatever NAME is.
 extract: build/extracted/rdac8_core.spice
 
-build/extracted/rdac8_core.spice: $(BUILD)/rdac8_core.gds $(BUILD)/rdac8_core.spice
+build/extracted/rdac8_core.spice: build/rdac8/rdac8_core.gds build/rdac8/rdac8_core.spice
 	signoff extract signoff/rdac8.toml rdac8_core
 
 check:
@@ -69,13 +71,13 @@ check:
 # Own layout rules on the analog core. The folder rules/ shares the name, so
 # the target is declared phony here to keep it from reading as up to date.
 .PHONY: rules postlayout
-rules: $(BUILD)/rdac8_core.gds
+rules: build/rdac8/rdac8_core.gds
 	$(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set))
-	$(PYTHON_EXE) rules/rdac8_rules.py $(BUILD)/rdac8_core.gds
+	$(PYTHON_EXE) rules/rdac8_rules.py build/rdac8/rdac8_core.gds
 
 # Output node, bounce and wiring limit on the extracted core
 postlayout: build/extracted/rdac8_core.spice
-	$(TOOL) postlayout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
+	$(TOOL) postlayout -spec specs/rdac8.tcl -sizing build/rdac8/sizing.tcl -out build/rdac8
 
 signoff: all
 	signoff run signoff/rdac8.toml

@@ -7,7 +7,8 @@ design work began, R10 and R11 in a second reading, R12 against the landed
 string, R13 to R15 in a reading of the fixes made for R10 to R12, and R16 to
 R21 in a reading of the netlist, bench and layout steps against the landed
 sizing. R26 came from the measured cost of the linearity bench while it was
-built. R22 to R25 concern the next release and stand with r2r6 and trimr3 in
+built, and R32 from a 6-bit specification taken through the layout. R22 to
+R25 concern the next release and stand with r2r6 and trimr3 in
 signoff/pending. Each fault found is kept here with the case in which the
 plan fails, the change that removes it and the test or run that will show it
 removed. So far the characterisation, the sizing, the whole schematic of
@@ -16,7 +17,7 @@ specification have been built, and the analog core rdac8_core (the string,
 the switch array in its deep n-well and the output capacitor) is laid out.
 The string, the switch array and the core pass DRC, LVS and extraction in
 sign-off with the unit that the sizing picks. The covering tests of R3 to
-R6, R12, R17 to R21 and R26 exist. R1, R2, R10, R11 and R14 to R16 are met
+R6, R12, R17 to R21, R26 and R32 exist. R1, R2, R10, R11 and R14 to R16 are met
 on the schematic and wait for the layout, whose extracted netlist their rows
 must also meet. Everything else that covers a finding stands as a row of
 signoff/pending.
@@ -307,6 +308,18 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - Own row path_error on the transfer bench at every corner. It read 0.016 LSB at sf_hot
        (code 0) and below 0.001 LSB at the other corners in signoff on the schematic of the
        working tree on 2026-12-20.
+   * - R32 Unit lengths between two 0.01 um grid points drawn longer than sized
+     - The sizing searched unit lengths on a 0.005 um grid. Magic's res_high_po generator grows
+       the body by half the length each way from its centre on its 0.005 um internal grid, so
+       a length such as 2.495 um is drawn 2.5 um long, and the string generator's box check
+       stopped the 6-bit case ("R0C0 spans 0 0 70 1332, the generator expects 0 0 70 1331").
+       Had the check been absent, the drawn units would differ from the netlist's by 0.005 um.
+     - Moderate
+     - The sizing and the sizing file's check take unit lengths on the 0.01 um grid only.
+       rdac8's unit (2.85 by 1.69 um) is unchanged.
+     - tcltest sizes-unit-box: the box that the string generator expects against the one
+       that Magic draws for every drawn width at 0.5, 2.49 and 100 um; spec.test
+       sizing-length-halfgrid refuses 2.495 um.
 
 2 Closing a row
 ---------------

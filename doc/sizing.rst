@@ -22,9 +22,14 @@ measured, smallest first, and for each width searches the unit.
    spread and INL at the inlPercentile point of the worst absolute INL of a
    set of 40 strings. Both factors come from a Monte Carlo of the string in
    Tcl with a fixed seed, so the largest unit spread allowed follows.
-2. For each drawn width of res_high_po the shortest length on the 0.005 um
+2. For each drawn width of res_high_po the shortest length on the 0.01 um
    grid that meets that spread is found, with the spread taken from the
-   fitted body and head terms.
+   fitted body and head terms. Magic's res_high_po generator grows the
+   body by half the length each way from its centre on its 0.005 um
+   internal grid, so a length between two 0.01 um points would be drawn
+   0.005 um longer than the netlist's; tests/sizes.test holds the unit box
+   that the string generator expects against the one that Magic draws for
+   every drawn width.
 3. The resistance window bounds the string. The reference current at every
    corner, times irefFactor, must meet the iref row, which sets the lower
    bound at the lowest-resistance corner. Ripple rejection (with psrrMargin)
@@ -122,7 +127,9 @@ and the feed-through bench reads 0.112 LSB at ff_cold with nothing on VOUT.
 
 The tables below were printed by ``tclsh doc/sizetable.tcl`` from
 build/rdac8/sizing.tcl as ``make size`` wrote it on 2026-12-20 from the
-sources of commit 65965af.
+sources of commit 65965af. They were printed again once the unit lengths
+moved to the 0.01 um grid (R32 of doc/design_review.rst), and only the
+resistance window table changed: its lower bound and the area-optimal unit.
 
 The chosen devices are listed below. A pair of widths gives the NMOS and
 the PMOS of a gate, and a driver lists its stages from the input.
@@ -212,7 +219,7 @@ window, so it is not picked.
      - String (kohm)
      - Set by
    * - lower bound
-     - 70.6
+     - 70.8
      - iref at every corner
    * - upper bound
      - 189.5
@@ -221,8 +228,8 @@ window, so it is not picked.
      - 85.9
      - 2.85 by 1.69 um, 9322 um2
    * - area-optimal unit without the window
-     - 777.8
-     - 0.69 by 5.335 um, 6657 um2
+     - 778.4
+     - 0.69 by 5.340 um, 6660 um2
 
 3 Predictions
 -------------

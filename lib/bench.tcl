@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require ocodacsizer::strplan
 package require ocodacsizer::netlist
+package require ocodacsizer::measure
 package provide ocodacsizer::bench 1.0
 
 namespace eval ::ocodacsizer::bench {
@@ -33,9 +34,6 @@ namespace eval ::ocodacsizer::bench {
     variable settlePulse  50e-9
     variable settleLead   50e-9
     variable settleStep   25e-9
-
-    # steps of the settling bench, {name end code} in order from code 0
-    variable settleSteps {{rise full} {fall 0} {rise_mid half} {fall_mid 0}}
 
     # ripple and noise: points per decade of the AC sweeps
     variable acPoints 10
@@ -68,12 +66,13 @@ namespace eval ::ocodacsizer::bench {
     variable loadtimingMaxStep  4e-9
 
     # load-timing events, {name from to lead expect}: expect 0 when the old
-    # code must stay, 1 when the new code must be taken
+    # code must stay, 1 when the new code must be taken; codes as named by
+    # ::ocodacsizer::measure::namedCode (mid-scale and the code below it)
     variable loadtimingEvents {
-        {hold_down  128 127 0.5e-9 0}
-        {hold_up    127 128 0.5e-9 0}
-        {setup_down 128 127 100e-9 1}
-        {setup_up   127 128 100e-9 1}
+        {hold_down  half  below 0.5e-9 0}
+        {hold_up    below half  0.5e-9 0}
+        {setup_down half  below 100e-9 1}
+        {setup_up   below half  100e-9 1}
     }
 }
 
@@ -299,6 +298,7 @@ proc ::ocodacsizer::bench::linearityDeck {spec} {
     lappend out "VCODE code 0 $half"
     lappend out ""
     lappend out ".control"
+    lappend out [CodesLine $units]
     lappend out "op"
     lappend out {*}[CodeCheck $units $half ""]
     lappend out "let taps = vector($units)"
@@ -361,13 +361,14 @@ proc ::ocodacsizer::bench::transferDeck {spec} {
     return [join $out \n]
 }
 
-# Code of a settling step's end
+# Code of a name (full, half, below or a number) at the block's code count
 proc ::ocodacsizer::bench::StepCode {spec code} {
-    switch -- $code {
-        full    {return [expr {[dict get $spec units] - 1}]}
-        half    {return [expr {[dict get $spec units] / 2}]}
-        default {return $code}
-    }
+    return [::ocodacsizer::measure::namedCode [dict get $spec units] $code]
+}
+
+# Line that writes the code count into codes.txt for the post script
+proc ::ocodacsizer::bench::CodesLine {units} {
+    return "echo \"$units\" > codes.txt"
 }
 
 # PWL times and values of the code source and LOAD's driver input: code 0
@@ -377,7 +378,7 @@ proc ::ocodacsizer::bench::SettleWaves {spec} {
     variable settleWindow
     variable settlePulse
     variable settleLead
-    variable settleSteps
+    set settleSteps $::ocodacsizer::measure::settleSteps
     set edge 0.5e-9
     set lead 100e-9
     set period [expr {$settleWindow + $settleLead + $settlePulse}]
@@ -434,7 +435,7 @@ proc ::ocodacsizer::bench::TransientLines {bench units code step stop maxStep fi
 # transient goes to settling.txt (time, VOUT, LOAD at its pin, VCCD).
 proc ::ocodacsizer::bench::settlingDeck {spec} {
     variable settleStep
-    variable settleSteps
+    set settleSteps $::ocodacsizer::measure::settleSteps
     set units [dict get $spec units]
     lassign [SettleWaves $spec] code load stop
     set ends [lsort -integer -unique [concat 0 [lmap step $settleSteps {StepCode $spec [lindex $step 1]}]]]
@@ -445,6 +446,7 @@ proc ::ocodacsizer::bench::settlingDeck {spec} {
     lappend out "VCODE code 0 [Pwl $code]"
     lappend out ""
     lappend out ".control"
+    lappend out [CodesLine $units]
     lappend out {*}[FinalLines $ends]
     lappend out {*}[TransientLines settling $units 0 $settleStep $stop "" settling.txt {v(vout) v(load) v(vbus)}]
     return [join $out \n]
@@ -571,6 +573,7 @@ proc ::ocodacsizer::bench::feedthroughDeck {spec} {
     lappend out "VCODE code 0 [Pwl $code]"
     lappend out ""
     lappend out ".control"
+    lappend out [CodesLine $units]
     lappend out {*}[TransientLines feedthrough $units $half $feedthroughStep $stop $feedthroughMaxStep \
             feedthrough.txt {v(vout) v(vrefh)}]
     return [join $out \n]
@@ -623,31 +626,46 @@ proc ::ocodacsizer::bench::LoadtimingWaves {events} {
     return [list $code $load $rise]
 }
 
-# Load timing: for each event D[7:0] moves from one code to another its
+# Events of the load-timing bench with their codes as numbers: the given
+# events, or loadtimingEvents when none are given. A code may be a number
+# or a name that ::ocodacsizer::measure::namedCode knows.
+proc ::ocodacsizer::bench::loadtimingEvents {spec {events ""}} {
+    if {$events eq ""} {
+        set events $::ocodacsizer::bench::loadtimingEvents
+    }
+    set units [dict get $spec units]
+    set resolved {}
+    foreach event $events {
+        lassign $event name from to lead expect
+        if {[llength $event] != 5 || $expect ni {0 1}} {
+            error "event '$event' is not {name from to lead expect} with expect 0 or 1"
+        }
+        set codes {}
+        foreach value [list $from $to] {
+            if {$value in {full half below}} {
+                set value [::ocodacsizer::measure::namedCode $units $value]
+            }
+            if {![string is entier -strict $value] || $value < 0 || $value >= $units} {
+                error "code '$value' of event $name is not from 0 to [expr {$units - 1}]"
+            }
+            lappend codes $value
+        }
+        lappend resolved [list $name {*}$codes $lead $expect]
+    }
+    return $resolved
+}
+
+# Load timing: for each event the code bus moves from one code to another its
 # lead ahead of LOAD's fall, and VOUT a window after the fall must show
 # the old code (expect 0) or the new one (expect 1). The deck writes
 # events.txt (old code, new code, expect, lead), finals.txt (code, VOUT
 # from an operating point with LOAD high) and loadtiming.txt (time, VOUT,
 # LOAD at its pin, VCCD, VREFH, then v(P) of every probe P).
 proc ::ocodacsizer::bench::loadtimingDeck {spec {events ""} {probes ""}} {
-    variable loadtimingEvents
     variable loadtimingStep
     variable loadtimingMaxStep
-    if {$events eq ""} {
-        set events $loadtimingEvents
-    }
+    set events [loadtimingEvents $spec $events]
     set units [dict get $spec units]
-    foreach event $events {
-        lassign $event name from to lead expect
-        if {[llength $event] != 5 || $expect ni {0 1}} {
-            error "event '$event' is not {name from to lead expect} with expect 0 or 1"
-        }
-        foreach value [list $from $to] {
-            if {![string is entier -strict $value] || $value < 0 || $value >= $units} {
-                error "code '$value' of event $name is not from 0 to [expr {$units - 1}]"
-            }
-        }
-    }
     set first [lindex $events 0 1]
     set codes [lsort -integer -unique [concat {*}[lmap event $events {lrange $event 1 2}]]]
     lassign [LoadtimingWaves $events] code load stop
@@ -658,6 +676,7 @@ proc ::ocodacsizer::bench::loadtimingDeck {spec {events ""} {probes ""}} {
     lappend out "VCODE code 0 [Pwl $code]"
     lappend out ""
     lappend out ".control"
+    lappend out [CodesLine $units]
     set redirect >
     foreach event $events {
         lassign $event name from to lead expect

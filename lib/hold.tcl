@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require ocodacsizer::char
 package require ocodacsizer::bench
+package require ocodacsizer::measure
 package require ocodacsizer::spicerun
 package require ocodacsizer::output
 package provide ocodacsizer::hold 1.0
@@ -190,8 +191,8 @@ proc ::ocodacsizer::hold::deck {spec corner netlist lead} {
     dict set setting name $corner
     set name [dict get $spec name]
     set bits [dict get $spec bits]
-    set half [expr {[dict get $spec units] / 2}]
-    set below [expr {$half - 1}]
+    set half [::ocodacsizer::measure::namedCode [dict get $spec units] half]
+    set below [::ocodacsizer::measure::namedCode [dict get $spec units] below]
     set times [Times $lead]
     dict with times {}
 
@@ -247,8 +248,8 @@ proc ::ocodacsizer::hold::deck {spec corner netlist lead} {
 # that did not write mid-scale and then the code below it while LOAD was
 # high is void and raises an error.
 proc ::ocodacsizer::hold::keeps {spec figures} {
-    set half [expr {[dict get $spec units] / 2}]
-    set below [expr {$half - 1}]
+    set half [::ocodacsizer::measure::namedCode [dict get $spec units] half]
+    set below [::ocodacsizer::measure::namedCode [dict get $spec units] below]
     foreach name {start undecided_start loaded undecided_loaded code_down undecided_code_down code_up undecided_code_up} {
         if {![dict exists $figures $name]} {
             error "run printed no $name"

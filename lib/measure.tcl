@@ -7,7 +7,46 @@ package provide ocodacsizer::measure 1.0
 
 namespace eval ::ocodacsizer::measure {
     namespace export readColumns worst linearity crossing settling interpolate \
-        rejection noiseIntegral glitch report
+        rejection noiseIntegral glitch report namedCode codeCount
+
+    # steps of the settling bench, {name end code} in order from code 0
+    variable settleSteps {{rise full} {fall 0} {rise_mid half} {fall_mid 0}}
+}
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+# Code of a name at a code count: full scale (full), mid-scale (half), the
+# code below mid-scale (below), or a whole number from 0 to codes - 1
+proc ::ocodacsizer::measure::namedCode {codes name} {
+    if {![string is entier -strict $codes] || $codes < 4 || ($codes & ($codes - 1))} {
+        error "code count '$codes' is not a power of 2 of 4 or more"
+    }
+    switch -- $name {
+        full    {return [expr {$codes - 1}]}
+        half    {return [expr {$codes / 2}]}
+        below   {return [expr {$codes / 2 - 1}]}
+    }
+    if {![string is entier -strict $name] || $name < 0 || $name >= $codes} {
+        error "code '$name' is not full, half, below or a whole number from 0 to [expr {$codes - 1}]"
+    }
+    return [expr {$name}]
+}
+
+# Code count of a run from codes.txt, which the deck writes
+proc ::ocodacsizer::measure::codeCount {folder} {
+    set rows [readColumns [file join $folder codes.txt] 1]
+    if {[llength $rows] != 1} {
+        error "codes.txt holds [llength $rows] values, not one code count"
+    }
+    set codes [lindex $rows 0 0]
+    if {$codes != round($codes)} {
+        error "codes.txt gives the code count $codes, not a whole number"
+    }
+    set codes [expr {int(round($codes))}]
+    namedCode $codes 0
+    return $codes
 }
 
 # ------------------------------------------------------------------------------
@@ -435,12 +474,13 @@ proc ::ocodacsizer::measure::NoiseFigures {folder celsius from to} {
 
 # Figures of a feedthrough run from feedthrough.txt (time, VOUT, VREFH):
 # the glitch of VOUT after start against its value at start, in LSB of
-# VREFH / 256.
-proc ::ocodacsizer::measure::FeedthroughFigures {folder start} {
+# VREFH / codes.
+proc ::ocodacsizer::measure::FeedthroughFigures {folder codes start} {
+    namedCode $codes 0
     set rows [readColumns [file join $folder feedthrough.txt] 3]
     set times [lmap row $rows {lindex $row 0}]
     set vout [lmap row $rows {lindex $row 1}]
-    set lsb [expr {[lindex $rows 0 2] / 256.0}]
+    set lsb [expr {[lindex $rows 0 2] / double($codes)}]
     if {!($lsb > 0)} {
         error "feedthrough.txt gives VREFH [lindex $rows 0 2] V, not above 0"
     }
@@ -460,8 +500,10 @@ proc ::ocodacsizer::measure::FeedthroughFigures {folder start} {
 # are not read). Event k is judged window after the k-th fall of LOAD
 # through half VCCD: VOUT must lie at the final value of from-code when
 # expect is 0 (hold) and of to-code when it is 1 (setup). Returns the
-# greatest error in LSB of each kind and the error of every event.
-proc ::ocodacsizer::measure::LoadtimingFigures {folder window} {
+# greatest error in LSB of VREFH / codes of each kind and the error of
+# every event.
+proc ::ocodacsizer::measure::LoadtimingFigures {folder codes window} {
+    namedCode $codes 0
     Number "load timing window" $window
     if {!($window > 0)} {
         error "load timing window $window s is not above 0"
@@ -488,7 +530,7 @@ proc ::ocodacsizer::measure::LoadtimingFigures {folder window} {
     set vout [lmap row $rows {lindex $row 1}]
     set load [lmap row $rows {lindex $row 2}]
     set half [expr {[lindex $rows 0 3] / 2.0}]
-    set lsb [expr {[lindex $rows 0 4] / 256.0}]
+    set lsb [expr {[lindex $rows 0 4] / double($codes)}]
     if {!($half > 0)} {
         error "loadtiming.txt gives the bus VCCD [lindex $rows 0 3] V, not above 0"
     }
@@ -558,18 +600,23 @@ proc ::ocodacsizer::measure::report {figures} {
 
 # Run as a post script: tclsh lib/measure.tcl MODE ARGS, in the project's
 # root with SIGNOFF_DIR set to the run folder and SIGNOFF_TEMP to the run's
-# temperature in degrees C.
+# temperature in degrees C. The linearity, settling, feedthrough and
+# loadtiming modes take the code count from the codes.txt of their decks.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
     if {[catch {
         switch -- [lindex $argv 0] {
             linearity {
-                ::ocodacsizer::measure::report [::ocodacsizer::measure::LinearityFigures $folder 256]
+                set codes [::ocodacsizer::measure::codeCount $folder]
+                ::ocodacsizer::measure::report [::ocodacsizer::measure::LinearityFigures $folder $codes]
             }
             settling {
                 set window [lindex $argv 1]
-                set figures [::ocodacsizer::measure::SettlingFigures $folder 256 \
-                        {{rise 255} {fall 0} {rise_mid 128} {fall_mid 0}} $window]
+                set codes [::ocodacsizer::measure::codeCount $folder]
+                set steps [lmap step $::ocodacsizer::measure::settleSteps {
+                    list [lindex $step 0] [::ocodacsizer::measure::namedCode $codes [lindex $step 1]]
+                }]
+                set figures [::ocodacsizer::measure::SettlingFigures $folder $codes $steps $window]
                 set full [expr {max([dict get $figures rise], [dict get $figures fall])}]
                 set mid [expr {max([dict get $figures rise_mid], [dict get $figures fall_mid])}]
                 dict for {name value} $figures {
@@ -589,10 +636,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                         $::env(SIGNOFF_TEMP) [lindex $argv 1] [lindex $argv 2]]
             }
             feedthrough {
-                ::ocodacsizer::measure::report [::ocodacsizer::measure::FeedthroughFigures $folder [lindex $argv 1]]
+                ::ocodacsizer::measure::report [::ocodacsizer::measure::FeedthroughFigures $folder \
+                        [::ocodacsizer::measure::codeCount $folder] [lindex $argv 1]]
             }
             loadtiming {
-                ::ocodacsizer::measure::report [::ocodacsizer::measure::LoadtimingFigures $folder [lindex $argv 1]]
+                ::ocodacsizer::measure::report [::ocodacsizer::measure::LoadtimingFigures $folder \
+                        [::ocodacsizer::measure::codeCount $folder] [lindex $argv 1]]
             }
             default {
                 error "usage: measure.tcl linearity | settling WINDOW | ripple | noise FROM TO\

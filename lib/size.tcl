@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require ocodacsizer::char
 package require ocodacsizer::layout
+package require ocodacsizer::spec
 package provide ocodacsizer::size 1.0
 
 namespace eval ::ocodacsizer::size {
@@ -13,9 +14,6 @@ namespace eval ::ocodacsizer::size {
             latch chain inverter outputCap mimCap size write load
 
     variable boltzmann 1.380649e-23
-
-    # length grid of the unit, um
-    variable lengthGrid 0.005
 
     # widths are drawn on this grid, um
     variable widthGrid 0.01
@@ -594,7 +592,7 @@ proc ::ocodacsizer::size::Checks {spec char entries limits design} {
 # test must turn from false to true as the length grows. Returns "" when it
 # never holds.
 proc ::ocodacsizer::size::FirstLength {test least greatest} {
-    variable lengthGrid
+    set lengthGrid $::ocodacsizer::spec::lengthGrid
     set low [expr {int(round($least / $lengthGrid))}]
     set high [expr {int(round($greatest / $lengthGrid))}]
     if {![{*}$test [expr {$high * $lengthGrid}]]} {
@@ -885,7 +883,7 @@ proc ::ocodacsizer::size::size {spec char} {
             set spreadLength [FirstLength $spreadTest {*}$lengthRange]
             set lowerLength [FirstLength $lowerTest {*}$lengthRange]
             set failLength [FirstLength $upperFails {*}$lengthRange]
-            set upperLength [expr {$failLength eq "" ? [lindex $lengthRange 1] : $failLength - $::ocodacsizer::size::lengthGrid}]
+            set upperLength [format %.3f [expr {$failLength eq "" ? [lindex $lengthRange 1] : $failLength - $::ocodacsizer::spec::lengthGrid}]]
             set record [dict create width $width spreadLength $spreadLength lowerLength $lowerLength upperLength $upperLength]
             if {$spreadLength ne ""} {
                 dict set record spreadArea [Area $spec $width $spreadLength]

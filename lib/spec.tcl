@@ -15,7 +15,12 @@ namespace eval ::ocodacsizer::spec {
     # kits whose device names the generators know
     variable knownKits {sky130A}
 
+    # Unit length range and grid, um. Magic's res_high_po generator grows
+    # the body by half the length each way from its centre on the 0.005 um
+    # internal grid, so a length off the 0.01 um grid is drawn 0.005 um
+    # longer than the netlist's.
     variable lengthRange {0.5 100.0}
+    variable lengthGrid  0.01
     variable bitsRange   {4 10}
 }
 
@@ -132,6 +137,7 @@ proc ::ocodacsizer::spec::loadSizing {path} {
 proc ::ocodacsizer::spec::withUnit {spec unit source} {
     variable drawnWidths
     variable lengthRange
+    variable lengthGrid
 
     if {[catch {dict size $unit}]} {
         error "$source: unit is not a dictionary"
@@ -160,8 +166,8 @@ proc ::ocodacsizer::spec::withUnit {spec unit source} {
     if {![string is double -strict $length] || $length < $least || $length > $greatest} {
         error "$source: unit length '$length' must lie from $least to $greatest um"
     }
-    if {abs(round($length / 0.005) * 0.005 - $length) > 1e-9} {
-        error "$source: unit length '$length' is off the 0.005 um grid"
+    if {abs(round($length / $lengthGrid) * $lengthGrid - $length) > 1e-9} {
+        error "$source: unit length '$length' is off the $lengthGrid um grid"
     }
 
     dict set spec unit [dict create width $width length $length \

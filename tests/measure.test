@@ -232,11 +232,15 @@ test measure-crossing {the rising crossing of a level between samples} -body {
 
 # Four steps of a first-order output, 100 ns time constant and 5 ns of
 # delay after each LOAD edge, written as the settling bench writes them
-proc settlingCase {folder} {
-    set lsb [expr {1.0 / 256}]
-    set targets {0 255 0 128 0}
+# for a block of codes codes
+proc settlingCase {folder {codes 256}} {
+    set lsb [expr {1.0 / $codes}]
+    set full [expr {$codes - 1}]
+    set half [expr {$codes / 2}]
+    set targets [list 0 $full 0 $half 0]
     set edges {200e-9 3.3e-6 6.4e-6 9.5e-6}
-    writeCase finals.txt "0 0.0\n128 [expr {128 * $lsb}]\n255 [expr {255 * $lsb}]\n"
+    writeCase codes.txt "$codes\n"
+    writeCase finals.txt "0 0.0\n$half [expr {$half * $lsb}]\n$full [expr {$full * $lsb}]\n"
     set text ""
     set value 0.0
     for {set step 0} {$step <= 1300} {incr step} {
@@ -315,6 +319,71 @@ test measure-post-usage {an unknown mode fails with the usage line} -body {
 } -result {1 {} {measure: error: usage: measure.tcl linearity | settling WINDOW | ripple | noise FROM TO | feedthrough START | loadtiming WINDOW}}
 
 # ------------------------------------------------------------------------------
+# Code count
+# ------------------------------------------------------------------------------
+
+test measure-named-codes {full scale, mid-scale and the code below at 6, 8 and 10 bits} -body {
+    lmap codes {64 256 1024} {
+        lmap name {full half below 0 5} {measure namedCode $codes $name}
+    }
+} -result {{63 32 31 0 5} {255 128 127 0 5} {1023 512 511 0 5}}
+
+test measure-named-code-range {a code just past full scale and a code below 0 fail} -body {
+    list [catch {measure namedCode 64 64} message] $message [catch {measure namedCode 64 -1}] \
+         [catch {measure namedCode 64 63}]
+} -result {1 {code '64' is not full, half, below or a whole number from 0 to 63} 1 0}
+
+test measure-named-code-count {a code count that is no power of 2 of 4 or more fails} -body {
+    lmap codes {96 2 x 4} {catch {measure namedCode $codes half}}
+} -result {1 1 1 0}
+
+test measure-code-count-missing {a run without codes.txt fails} -body {
+    file delete [file join $caseFolder codes.txt]
+    measure codeCount $caseFolder
+} -returnCodes error -match glob -result {measurement input *codes.txt not found}
+
+test measure-code-count-garbled {a garbled, doubled or odd code count fails} -body {
+    set messages {}
+    foreach text {"64k\n" "64\n64\n" "64.5\n" "48\n"} {
+        writeCase codes.txt $text
+        catch {measure codeCount $caseFolder} message
+        lappend messages [regsub {^.*codes.txt} $message codes.txt]
+    }
+    writeCase codes.txt "64\n"
+    lappend messages [measure codeCount $caseFolder]
+} -result {{codes.txt line 1: '64k' is not a number} {codes.txt holds 2 values, not one code count} {codes.txt gives the code count 64.5, not a whole number} {code count '48' is not a power of 2 of 4 or more} 64}
+
+# A 64-code block: a linearity step 0.3 LSB high, and settling against
+# tau ln(step / 0.5 LSB) with steps of 63 and 32 LSB, to one 10 ns sample
+test measure-post-linearity-64 {the linearity post script takes the code count from codes.txt} -body {
+    set text ""
+    for {set code 0} {$code < 64} {incr code} {
+        append text "$code [expr {$code / 64.0 + ($code == 20 ? 0.3 / 64 : 0)}]\n"
+    }
+    writeCase taps.txt $text
+    writeCase codes.txt "64\n"
+    lassign [postScript "" linearity] code output
+    list $code [lmap line [split $output \n] {
+        regexp {^(\S+) = (\S+)$} $line -> name value
+        list $name [format %.4f $value]
+    }]
+} -result {0 {{dnl_lsb 0.3000} {dnl_code 19.0000} {inl_lsb 0.3000} {inl_code 20.0000}}}
+
+test measure-post-settling-64 {the settling post script takes its step codes from the code count} -body {
+    settlingCase $caseFolder 64
+    lassign [postScript "" settling 3e-6] code output
+    set figures [dict create]
+    foreach line [split $output \n] {
+        regexp {^(\S+) = (\S+)$} $line -> name value
+        dict set figures $name $value
+    }
+    list $code [lmap {name step} {rise_us 63 fall_us 63 rise_mid_us 32 fall_mid_us 32} {
+        set hand [expr {1e6 * (5e-9 + 100e-9 * log($step / 0.5))}]
+        expr {abs([dict get $figures $name] - $hand) < 0.01 ? "$name" : "$name [dict get $figures $name] against $hand"}
+    }]
+} -result {0 {rise_us fall_us rise_mid_us fall_mid_us}}
+
+# ------------------------------------------------------------------------------
 # Feedthrough
 # ------------------------------------------------------------------------------
 
@@ -349,7 +418,8 @@ test measure-glitch-none-after {a start after every sample fails} -body {
 
 # VOUT of 0.5 V, VREFH of 1 V, the bus edge at 1 us, and a glitch of peak
 # volts at 1.2 us; before the edge an excursion of early volts at 0.5 us
-proc feedthroughCase {peak {early 0.0}} {
+proc feedthroughCase {peak {early 0.0} {codes 256}} {
+    writeCase codes.txt "$codes\n"
     set text ""
     for {set step 0} {$step <= 300} {incr step} {
         set time [expr {$step * 10e-9}]
@@ -366,7 +436,7 @@ proc feedthroughCase {peak {early 0.0}} {
 }
 
 proc feedthroughFigures {start} {
-    set figures [::ocodacsizer::measure::FeedthroughFigures $::caseFolder $start]
+    set figures [::ocodacsizer::measure::FeedthroughFigures $::caseFolder 256 $start]
     lmap name {glitch_lsb glitch_up_lsb glitch_down_lsb glitch_at_us} {format %.4f [dict get $figures $name]}
 }
 
@@ -395,6 +465,13 @@ glitch_up_lsb = 0.501
 glitch_down_lsb = 0
 glitch_at_us = 1.2} {}}
 
+# A 64-code block: a glitch of 0.501 LSB of VREFH / 64
+test measure-post-feedthrough-64 {the feed-through post script takes the LSB from the code count} -body {
+    feedthroughCase [expr {0.501 / 64}] 0.0 64
+    lassign [postScript "" feedthrough 1e-6] code output
+    list $code [regexp -line -inline {^glitch_lsb = .*$} $output]
+} -result {0 {{glitch_lsb = 0.501}}}
+
 test measure-feedthrough-missing {a void run without feedthrough.txt fails} -body {
     file delete [file join $caseFolder feedthrough.txt]
     postScript "" feedthrough 1e-6
@@ -402,18 +479,18 @@ test measure-feedthrough-missing {a void run without feedthrough.txt fails} -bod
 
 test measure-feedthrough-garbled {a garbled row fails} -body {
     writeCase feedthrough.txt "0 0.5 1.0\n1e-6 0.5v 1.0\n2e-6 0.5 1.0\n"
-    ::ocodacsizer::measure::FeedthroughFigures $caseFolder 1e-6
+    ::ocodacsizer::measure::FeedthroughFigures $caseFolder 256 1e-6
 } -returnCodes error -match glob -result {*line 2: '0.5v' is not a number}
 
 test measure-feedthrough-outside {a START outside the data fails on either side} -body {
     feedthroughCase 0.0
-    list [catch {::ocodacsizer::measure::FeedthroughFigures $caseFolder 3.01e-6} message] $message \
-         [catch {::ocodacsizer::measure::FeedthroughFigures $caseFolder -1e-9} message] $message
+    list [catch {::ocodacsizer::measure::FeedthroughFigures $caseFolder 256 3.01e-6} message] $message \
+         [catch {::ocodacsizer::measure::FeedthroughFigures $caseFolder 256 -1e-9} message] $message
 } -result {1 {3.01e-06 s lies outside the samples, 0 s to 3e-06 s} 1 {-1e-09 s lies outside the samples, 0 s to 3e-06 s}}
 
 test measure-feedthrough-no-reference {a VREFH of 0 fails} -body {
     writeCase feedthrough.txt "0 0.5 0\n1e-6 0.5 0\n"
-    ::ocodacsizer::measure::FeedthroughFigures $caseFolder 0
+    ::ocodacsizer::measure::FeedthroughFigures $caseFolder 256 0
 } -returnCodes error -result {feedthrough.txt gives VREFH 0 V, not above 0}
 
 # ------------------------------------------------------------------------------
@@ -552,6 +629,7 @@ test measure-noise-post-garbled-temperature {the post script fails on a SIGNOFF_
 # value of code k of codes plus offset k (LSB), so the event is judged at
 # that offset; VREFH is 1 V and a sixth column is not read.
 proc loadtimingCase {offsets {codes {255 255 128 128}}} {
+    writeCase codes.txt "256\n"
     writeCase events.txt "0 255 1 5e-9\n255 0 0 5e-9\n255 128 1 5e-9\n128 0 0 5e-9\n"
     set lsb [expr {1.0 / 256}]
     set finals [dict create 0 0.0 128 [expr {128 * $lsb}] 255 [expr {255 * $lsb}]]
@@ -576,7 +654,7 @@ proc loadtimingCase {offsets {codes {255 255 128 128}}} {
 }
 
 proc loadtimingFigures {window} {
-    set figures [::ocodacsizer::measure::LoadtimingFigures $::caseFolder $window]
+    set figures [::ocodacsizer::measure::LoadtimingFigures $::caseFolder 256 $window]
     dict map {name value} $figures {format %.4f $value}
 }
 
@@ -610,13 +688,13 @@ event4_lsb = 0.2} {}}
 test measure-loadtiming-few-falls {more events than LOAD falls fails} -body {
     loadtimingCase {0 0 0 0}
     writeCase events.txt "0 255 1 5e-9\n255 0 0 5e-9\n255 128 1 5e-9\n128 0 0 5e-9\n0 255 1 5e-9\n"
-    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 256 200e-9
 } -returnCodes error -result {LOAD falls 4 times, fewer than the 5 events}
 
 test measure-loadtiming-window-past {a window past the data fails} -body {
     loadtimingCase {0 0 0 0}
-    list [catch {::ocodacsizer::measure::LoadtimingFigures $caseFolder 650e-9}] \
-         [catch {::ocodacsizer::measure::LoadtimingFigures $caseFolder 660e-9} message] $message
+    list [catch {::ocodacsizer::measure::LoadtimingFigures $caseFolder 256 650e-9}] \
+         [catch {::ocodacsizer::measure::LoadtimingFigures $caseFolder 256 660e-9} message] $message
 } -result {0 1 {event 4 is judged at 4.205e-06 s, after the last sample at 4.2e-06 s}}
 
 test measure-loadtiming-missing {a void run without events.txt fails} -body {
@@ -628,19 +706,19 @@ test measure-loadtiming-missing {a void run without events.txt fails} -body {
 test measure-loadtiming-no-final {an event whose code has no final value fails} -body {
     loadtimingCase {0 0 0 0}
     writeCase finals.txt "0 0.0\n255 0.99609375\n"
-    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 256 200e-9
 } -returnCodes error -result {finals.txt has no final value of code 128}
 
 test measure-loadtiming-expect {an expect other than 0 or 1 fails} -body {
     loadtimingCase {0 0 0 0}
     writeCase events.txt "0 255 1 5e-9\n255 0 0 5e-9\n255 128 2 5e-9\n128 0 0 5e-9\n"
-    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 256 200e-9
 } -returnCodes error -result {events.txt event 3 expects '2', not 0 or 1}
 
 test measure-loadtiming-one-kind {events of one kind only fail} -body {
     loadtimingCase {0 0 0 0}
     writeCase events.txt "0 255 1 5e-9\n255 0 1 5e-9\n"
-    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 256 200e-9
 } -returnCodes error -result {events.txt holds no hold event (expect 0)}
 
 test measure-loadtiming-uneven-rows {a row of another column count fails} -body {
@@ -649,12 +727,12 @@ test measure-loadtiming-uneven-rows {a row of another column count fails} -body 
     set channel [open $path a]
     puts $channel "4.21e-6 0 0 1.8 1.0"
     close $channel
-    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 256 200e-9
 } -returnCodes error -match glob -result {*line 422 holds 5 values, not 6}
 
 test measure-loadtiming-few-columns {rows of fewer than five columns fail} -body {
     writeCase loadtiming.txt "0 0 0 1.8\n1e-6 0 0 1.8\n"
-    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 200e-9
+    ::ocodacsizer::measure::LoadtimingFigures $caseFolder 256 200e-9
 } -returnCodes error -match glob -result {*line 1 holds 4 values, fewer than 5}
 
 file delete -force $caseFolder

@@ -92,7 +92,11 @@ test sizing-length-long {a length above 100 um is refused} -body {
 
 test sizing-length-offgrid {a length off the grid is refused} -body {
     sizingCase sizing_length_offgrid.tcl
-} -returnCodes error -match glob -result {*sizing_length_offgrid.tcl: unit length '2.0025' is off the 0.005 um grid*}
+} -returnCodes error -match glob -result {*sizing_length_offgrid.tcl: unit length '2.0025' is off the 0.01 um grid*}
+
+test sizing-length-halfgrid {a length on the 0.005 um grid between two 0.01 um points is refused, since Magic would draw it 0.005 um longer} -body {
+    sizingCase sizing_length_halfgrid.tcl
+} -returnCodes error -match glob -result {*sizing_length_halfgrid.tcl: unit length '2.495' is off the 0.01 um grid*}
 
 # ------------------------------------------------------------------------------
 # Broken specification files

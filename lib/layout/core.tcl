@@ -34,26 +34,12 @@ namespace eval ::ocodacsizer::layout {
         portOverlap     0.50
         referenceWidth  0.30
         metal3Space     0.30
-        capMargin       0.80
-        capSpace        1.40
         linkWidth       0.60
         linkOverlap     0.10
         outWidth        1.00
         outGap          0.50
         outDepth        0.80
         pinLength       0.50
-    }
-
-    # cap_mim_m3_1 from Magic's generator, um: the bottom plate runs past
-    # the capm by 0.2 on three sides and by 1.66 on the right, where its
-    # metal 4 contact strip stands, and the top plate starts 0.395 inside
-    # the cell.
-    variable capShape {
-        left    0.20
-        right   1.66
-        bottom  0.20
-        top     0.20
-        plate   0.395
     }
 }
 
@@ -218,9 +204,12 @@ proc ::ocodacsizer::layout::coreGeometry {spec sizing} {
     # capacitor in the lower left corner of the deep n-well, clear of the
     # column lines
     variable capShape
+    foreach key {capMargin capSpace} {
+        dict set g $key [dict get $w $key]
+    }
     set capacitor [dict get $sizing outputCap]
-    set capWidth [U [expr {[dict get $capacitor width] + [dict get $capShape left] + [dict get $capShape right]}]]
-    set capHeight [U [expr {[dict get $capacitor length] + [dict get $capShape bottom] + [dict get $capShape top]}]]
+    set capWidth [CapBox $capacitor width]
+    set capHeight [CapBox $capacitor height]
     lassign [dict get $g dnwell] wellLeft wellBottom - wellTop
     set capLeft [expr {$wellLeft + [dict get $g capMargin]}]
     set capBottom [expr {$wellBottom + [dict get $g capMargin]}]

@@ -48,6 +48,22 @@ namespace eval ::ocodacsizer::layout {
         contactWidth  0.40
         pinLength     0.50
         pinMargin     0.50
+        capMargin     0.80
+        capSpace      1.40
+    }
+
+    # cap_mim_m3_1 from Magic's generator, um: the bottom plate runs past
+    # the capm by 0.2 on three sides and by 1.66 on the right, where its
+    # metal 4 contact strip stands, and the top plate starts 0.395 inside
+    # the cell. The core places the output capacitor over the first tree
+    # level, capMargin inside the deep n-well and capSpace clear of the
+    # first column line.
+    variable capShape {
+        left    0.20
+        right   1.66
+        bottom  0.20
+        top     0.20
+        plate   0.395
     }
 }
 
@@ -144,11 +160,43 @@ proc ::ocodacsizer::layout::switchesGeometry {spec sizing} {
         lappend places [concat $item $x]
         set previous $kind
     }
+    # The first tree level is widened where the output capacitor over it
+    # would reach the first column line; only short strips need it.
+    set tapHalf [expr {[dict get $g tapWidth] / 2}]
+    set capRoom 0
+    if {[dict exists $sizing outputCap width]} {
+        set capRight [expr {-$tapHalf - [dict get $g wellMargin] - [dict get $g dnwellInside] \
+                + [dict get $g capMargin] + [CapBox [dict get $sizing outputCap] width]}]
+        set firstLine ""
+        foreach place $places {
+            if {[lindex $place 0] eq "tap" && [llength $place] == 3} {
+                set firstLine [lindex $place end]
+                break
+            }
+        }
+        if {$firstLine eq ""} {
+            error "the switch strip has no column line"
+        }
+        set lineLeft [expr {$firstLine - [dict get $g lineOffset] - [dict get $g busWidth] / 2}]
+        set short [expr {$capRight + [dict get $g capSpace] - $lineLeft}]
+        if {$short > 0} {
+            set capRoom [expr {2 * (($short + 1) / 2)}]
+            set widened {}
+            set moving 0
+            foreach place $places {
+                if {[lindex $place 0] eq "tap" && [llength $place] == 3} {
+                    set moving 1
+                }
+                lappend widened [expr {$moving ? [lreplace $place end end [expr {[lindex $place end] + $capRoom}]] : $place}]
+            }
+            set places $widened
+        }
+    }
+    dict set g capRoom $capRoom
     dict set g devicePitch $devicePitch
     dict set g places $places
 
     # rings outward from the isolated p-well
-    set tapHalf [expr {[dict get $g tapWidth] / 2}]
     set lastTap [lindex $places end end]
     set isoLeft  [expr {-$tapHalf - [dict get $g wellMargin]}]
     set isoRight [expr {$lastTap + $tapHalf + [dict get $g wellMargin]}]
@@ -192,6 +240,22 @@ proc ::ocodacsizer::layout::switchesGeometry {spec sizing} {
 
     StripBands g
     return $g
+}
+
+# Width or height of the output capacitor's cell, internal units
+proc ::ocodacsizer::layout::CapBox {capacitor side} {
+    variable capShape
+    foreach key {width length} {
+        if {![dict exists $capacitor $key] || ![string is double -strict [dict get $capacitor $key]]
+                || [dict get $capacitor $key] <= 0} {
+            error "the sizing's output capacitor has no $key above 0"
+        }
+    }
+    switch -- $side {
+        width  {return [U [expr {[dict get $capacitor width] + [dict get $capShape left] + [dict get $capShape right]}]]}
+        height {return [U [expr {[dict get $capacitor length] + [dict get $capShape bottom] + [dict get $capShape top]}]]}
+        default {error "capacitor side '$side' is not width or height"}
+    }
 }
 
 proc ::ocodacsizer::layout::Grow {box by} {

@@ -108,6 +108,20 @@ and the core and runs them to GDS. `postlayout` reads the extracted analog core
 and recomputes the output node, the bounce share and the wiring limit of
 the feed-through on it, into build/NAME/postlayout.tcl.
 
+A specification may ask for any even bit count from 4 to 10. Every code
+that a bench or the hold search uses (mid-scale, the code below it, full
+scale) follows from the bit count, and the linearity, settling,
+feedthrough and loadtiming decks write the code count into codes.txt, from
+which their post scripts take the LSB. tests/sizes.test takes
+tests/cases/rdac6.tcl and tests/cases/rdac4.tcl (specs/rdac8.tcl with
+another name and bit count, on rdac8's limits) through `size`, `netlist`,
+`benches` and `layout` to GDS and runs the 6-bit linearity bench at tt;
+tests/cases/rdac10.tcl stops in `size` with one line, since no switch
+width and unit meet the mismatch spread inside the resistance window of
+rdac8's rows. The Makefile's build targets take the block's name from
+`NAME` (default rdac8); its sign-off, extraction and rules targets are
+rdac8's.
+
 These three commands read the sizing file given by `-sizing`, by default
 build/NAME/sizing.tcl for the specification named NAME, independent of
 `-out`. `netlist` takes every device size from it, and `layout` and
