@@ -35,7 +35,8 @@ $(BUILD)/sizing.tcl: $(SOURCES) build/char/$(KIT).tcl
 
 netlist: $(BUILD)/$(NAME).spice $(BUILD)/$(NAME)_switches.spice $(BUILD)/$(NAME)_core.spice
 hold:    $(BUILD)/hold.tcl
-layout:  $(BUILD)/$(NAME)_string.gds $(BUILD)/$(NAME)_switches.gds $(BUILD)/$(NAME)_core.gds
+LAYOUTS := $(foreach part,string switches core shifter delay latch bit,$(BUILD)/$(NAME)_$(part).gds)
+layout:  $(LAYOUTS)
 benches: $(BUILD)/bench/refcurrent.sp
 
 # One run writes the block, string, switch array and core netlists.
@@ -47,8 +48,9 @@ $(BUILD)/$(NAME).spice $(BUILD)/$(NAME)_switches.spice $(BUILD)/$(NAME)_core.spi
 $(BUILD)/hold.tcl: $(SOURCES) $(BUILD)/sizing.tcl $(BUILD)/$(NAME).spice
 	$(TOOL) hold -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
-# One run draws the string, the switch array and the core that joins them.
-$(BUILD)/$(NAME)_string.gds $(BUILD)/$(NAME)_switches.gds $(BUILD)/$(NAME)_core.gds &: $(SOURCES) $(BUILD)/sizing.tcl
+# One run draws the string, the switch array and the core that joins them,
+# and the cells of the code path.
+$(LAYOUTS) &: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) layout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 $(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl
@@ -58,12 +60,14 @@ $(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# Signoff's extraction of the core, which tests/core.test reads. The
-# extraction, rules and sign-off targets are rdac8's, whatever NAME is.
-extract: build/extracted/rdac8_core.spice
+# Signoff's extraction of the core, the level shifter and the bit slice,
+# which tests/core.test and tests/cells.test read. The extraction, rules
+# and sign-off targets are rdac8's, whatever NAME is.
+EXTRACTED := $(foreach cell,core shifter bit,build/extracted/rdac8_$(cell).spice)
+extract: $(EXTRACTED)
 
-build/extracted/rdac8_core.spice: build/rdac8/rdac8_core.gds build/rdac8/rdac8_core.spice
-	signoff extract signoff/rdac8.toml rdac8_core
+build/extracted/rdac8_%.spice: build/rdac8/rdac8_%.gds build/rdac8/rdac8.spice
+	signoff extract signoff/rdac8.toml rdac8_$*
 
 check:
 	tclsh tests/all.tcl

@@ -14,9 +14,10 @@ plan fails, the change that removes it and the test or run that will show it
 removed. So far the characterisation, the sizing, the whole schematic of
 rdac8 with the delay stages of its code path and every bench of the
 specification have been built, and the analog core rdac8_core (the string,
-the switch array in its deep n-well and the output capacitor) is laid out.
-The string, the switch array and the core pass DRC, LVS and extraction in
-sign-off with the unit that the sizing picks. The covering tests of R3 to
+the switch array in its deep n-well and the output capacitor) is laid out,
+as are the code-input cells of one bit (level shifter, delay stage, latch
+and the bit slice rdac8_bit). These cells pass DRC, LVS and extraction in
+sign-off with the sizes that the sizing picks. The covering tests of R3 to
 R6, R12, R17 to R21, R26 and R32 exist. R1, R2, R10, R11 and R14 to R16 are met
 on the schematic and wait for the layout, whose extracted netlist their rows
 must also meet. Everything else that covers a finding stands as a row of
@@ -253,7 +254,9 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - tcltests schematic-latch-write and schematic-latch-hold at every corner, which write
        0 to 1 and 1 to 0 through the shifters and buffers and hold with LOAD low, and the
        transfer bench, whose sweep takes its 32 codes, every row and leaf position twice,
-       within 0.5 LSB of their values at every corner.
+       within 0.5 LSB of their values at every corner. The write test runs again on
+       signoff's R-C extraction of the drawn bit slice rdac8_bit at every corner
+       (tcltests cells-slice-write, doc/rdac8_bit.rst).
    * - R18 Settling read against the value at the end of a short window
      - A design with a 400 ns time constant settles in 2.49 us and fails the row, but in a
        2 us window it is still 1.72 LSB short at the end, so a bench that takes the end of
@@ -273,7 +276,9 @@ delay stages comes from the loadtiming bench on the schematic of commit
        and the margin only as a row.
      - Delay tcltests predict-paths-tt and predict-paths-ff_cold against the first event of
        the loadtiming bench. D path ratios 1.023 (tt) and 1.008 (ff_cold), LOAD path 0.780
-       and 0.781. The margin is held only by the hold_error row.
+       and 0.781. The margin is held only by the hold_error row. On the extracted bit
+       slice the D path is held against the sizing's path with the nodeWiring allowance at
+       tt and ss_hot (tcltests cells-slice-dpath, doc/rdac8_bit.rst, section 4).
    * - R20 Hold-margin bisection at every corner
      - A bisection at every corner brings back the search that the review of R15 removed, 60
        transients of the whole block against 20.

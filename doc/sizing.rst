@@ -107,6 +107,15 @@ over only part of the swing. A level shifter is its falling node, against
 the other pull-up, and half of its rising node, through its pull-up alone.
 The logic delay of the settling figures uses the same stage delays.
 
+The delay stage is sized on the schematic's paths. For the drawn cells the
+sizing file also gives, at every corner, the D and LOAD paths with
+``nodeWiring`` added to every node (dPathDrawn, loadPathDrawn). Its 3.05 fF
+is the mean wiring capacitance of the D path's nodes in signoff's R-C
+extraction of rdac8_bit (doc/rdac8_bit.rst, section 4), and
+tests/cells.test holds dPathDrawn against the extracted slice. The LOAD
+path's wiring is larger once L and LB run through eight slices, and waits
+for the strip.
+
 The supply bounce of the feed-through is the dip of VDDA through the
 bench's ``supplyResistance`` when all eight D bits toggle at once, coupled
 from the gates of the five closed switches of the output path into the

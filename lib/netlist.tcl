@@ -8,7 +8,7 @@ package provide ocodacsizer::netlist 1.0
 
 namespace eval ::ocodacsizer::netlist {
     namespace export stringPorts stringNetlist blockPorts blockNetlist checkSizing cells \
-            rowTaps rowLines switchesPorts switchesNetlist
+            rowTaps rowLines switchesPorts switchesNetlist bitPorts
 
     variable models {
         nfet   sky130_fd_pr__nfet_g5v0d10v5
@@ -414,6 +414,20 @@ proc ::ocodacsizer::netlist::ShifterCell {spec sizing} {
     return [Subckt "[dict get $spec name]_shifter" {IN OUT OUTB VCCD VDDA VSS} $body]
 }
 
+proc ::ocodacsizer::netlist::bitPorts {spec} {
+    return {D L LB Q QB VCCD VDDA VSS}
+}
+
+# One D bit: shifter, delay stage and latch
+proc ::ocodacsizer::netlist::BitCell {spec} {
+    set name [dict get $spec name]
+    set body {}
+    lappend body "XS D DS DSB VCCD VDDA VSS ${name}_shifter"
+    lappend body "XD DS DD VDDA VSS ${name}_delay"
+    lappend body "XL DD L LB Q QB VDDA VSS ${name}_latch"
+    return [Subckt "${name}_bit" [bitPorts $spec] $body]
+}
+
 proc ::ocodacsizer::netlist::blockPorts {spec} {
     set ports {VDDA VCCD VSS VREFH VREFL}
     for {set bit [expr {[dict get $spec bits] - 1}]} {$bit >= 0} {incr bit -1} {
@@ -462,12 +476,10 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
     set columns [dict get $spec columns]
     set levels [Levels $columns]
 
-    set body [list "* level shifters and latches"]
+    set body [list "* LOAD shifter and bit slices"]
     lappend body "XSLOAD LOAD L LB VCCD VDDA VSS ${name}_shifter"
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend body "XS$bit D$bit DS$bit DSB$bit VCCD VDDA VSS ${name}_shifter"
-        lappend body "XD$bit DS$bit DD$bit VDDA VSS ${name}_delay"
-        lappend body "XL$bit DD$bit L LB Q$bit QB$bit VDDA VSS ${name}_latch"
+        lappend body "XB$bit D$bit L LB Q$bit QB$bit VCCD VDDA VSS ${name}_bit"
     }
 
     lappend body "* column and leaf address drivers"
@@ -494,7 +506,7 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
 # Names of the block's cells, leaves first
 proc ::ocodacsizer::netlist::cells {spec} {
     set name [dict get $spec name]
-    return [lmap cell {string tree rowgate rowswitch switches core coldriver leafdriver decoder latch delay shifter} {
+    return [lmap cell {string tree rowgate rowswitch switches core coldriver leafdriver decoder latch delay shifter bit} {
         set cell ${name}_$cell
     }]
 }
@@ -523,6 +535,7 @@ proc ::ocodacsizer::netlist::BlockLines {spec sizing source} {
     lappend lines {*}[LatchCell $spec $sizing]
     lappend lines {*}[DelayCell $spec $sizing]
     lappend lines {*}[ShifterCell $spec $sizing]
+    lappend lines {*}[BitCell $spec]
     lappend lines {*}[SwitchesCell $spec]
     lappend lines {*}[CoreCell $spec $sizing]
     lappend lines {*}[TopCell $spec $sizing]

@@ -10,6 +10,8 @@ foreach {name file} {
     ocodacsizer::layout    layout/string.tcl
     ocodacsizer::layout::switches layout/switches.tcl
     ocodacsizer::layout::core layout/core.tcl
+    ocodacsizer::layout::gates layout/gates.tcl
+    ocodacsizer::layout::bit layout/bit.tcl
     ocodacsizer::output    output.tcl
     ocodacsizer::bench     bench.tcl
     ocodacsizer::budget    budget.tcl
@@ -19,6 +21,7 @@ foreach {name file} {
     ocodacsizer::measure   measure.tcl
     ocodacsizer::hold      hold.tcl
     ocodacsizer::postlayout postlayout.tcl
+    ocodacsizer::cellcheck cellcheck.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

@@ -43,6 +43,7 @@ namespace eval ::ocodacsizer::size {
         holdFactor        {1 10}
         setupLimit        {1e-9 1e-5}
         rampFactor        {1 3}
+        nodeWiring        {0 1e-12}
     }
 
     variable Cache [dict create]
@@ -641,6 +642,12 @@ proc ::ocodacsizer::size::Drive {spec char corner} {
             cjp [::ocodacsizer::char::value $char cjunction pfet_g5v0d10v5 1x0.5 $corner $vdda]]
 }
 
+# Wiring capacitance of each logic node: the drive's wiring entry, which
+# only the predictions of the drawn cells set
+proc ::ocodacsizer::size::Wiring {drive} {
+    return [expr {[dict exists $drive wiring] ? [dict get $drive wiring] : 0.0}]
+}
+
 # Input capacitance of an inverter {nmos pmos}
 proc ::ocodacsizer::size::InputCap {drive stage} {
     return [expr {([lindex $stage 0] + [lindex $stage 1]) * [dict get $drive cgate]}]
@@ -653,7 +660,7 @@ proc ::ocodacsizer::size::InputCap {drive stage} {
 # current over only part of the swing, which rampFactor takes up.
 proc ::ocodacsizer::size::StageDelay {drive stage load rampFactor} {
     lassign $stage nmos pmos
-    set node [expr {$load + $nmos * [dict get $drive cjn] + $pmos * [dict get $drive cjp]}]
+    set node [expr {$load + $nmos * [dict get $drive cjn] + $pmos * [dict get $drive cjp] + [Wiring $drive]}]
     set half [expr {[dict get $drive vdda] / 2}]
     set fall [expr {$node * $half / ($nmos * [dict get $drive nLogic])}]
     set rise [expr {$node * $half / ($pmos * [dict get $drive pLogic])}]
@@ -678,7 +685,8 @@ proc ::ocodacsizer::size::ChainDelay {drive stages load rampFactor} {
 proc ::ocodacsizer::size::ShifterDelay {drive shifter bufferInput rampFactor} {
     set pullDown [dict get $shifter pullDown width]
     set pullUp [dict get $shifter pullUp width]
-    set node [expr {$pullDown * [dict get $drive cjn] + $pullUp * ([dict get $drive cjp] + [dict get $drive cgate]) + $bufferInput}]
+    set node [expr {$pullDown * [dict get $drive cjn] + $pullUp * ([dict get $drive cjp] + [dict get $drive cgate]) + $bufferInput
+            + [Wiring $drive]}]
     set half [expr {[dict get $drive vdda] / 2}]
     set fall [expr {$node * $half / ($pullDown * [dict get $drive nShift] - $pullUp * [dict get $drive pLogic])}]
     set rise [expr {$node * $half / ($pullUp * [dict get $drive pLogic])}]
@@ -713,13 +721,16 @@ proc ::ocodacsizer::size::LatchInput {drive latch} {
 }
 
 # Pin to latch enable (LOAD) and pin to latch input (D) at every corner,
-# with the delay stage's own share of the D path, seconds
-proc ::ocodacsizer::size::CodePaths {spec char entries shifter latch delay} {
+# with the delay stage's own share of the D path, seconds. wiring is the
+# capacitance added to every node: 0 for the schematic, nodeWiring for
+# the drawn cells.
+proc ::ocodacsizer::size::CodePaths {spec char entries shifter latch delay {wiring 0.0}} {
     set ramp [dict get $entries rampFactor]
     set buffer [dict get $shifter buffer stages]
     set result [dict create]
     foreach corner [dict keys [dict get $spec corners]] {
         set drive [Drive $spec $char $corner]
+        dict set drive wiring $wiring
         set shift [ShifterDelay $drive $shifter [InputCap $drive [lindex $buffer 0]] $ramp]
         set loadPath [expr {$shift + [ChainDelay $drive $buffer [dict get $shifter buffer load] $ramp]}]
         set first [lindex [DelayStages $delay] 0]
@@ -1015,6 +1026,13 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
         dict for {name value} [dict get $chosen paths $corner] {
             dict set figures $corner $name $value
         }
+    }
+
+    # code paths of the drawn cells, every node with nodeWiring added
+    set drawn [CodePaths $spec $char $entries $shifter $latch [dict get $chosen delay] [dict get $entries nodeWiring]]
+    dict for {corner paths} $drawn {
+        dict set figures $corner dPathDrawn [dict get $paths dPath]
+        dict set figures $corner loadPathDrawn [dict get $paths loadPath]
     }
     set tt [dict get $figures tt]
     set spread [unitSpread $char $width $length]

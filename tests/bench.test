@@ -338,9 +338,9 @@ test loadtiming-window {each LOAD fall is followed by a full window, and D holds
 } -result {1 1 1 1}
 
 test loadtiming-files {the load-timing deck writes finals of codes 127 and 128 and its probes after VREFH} -body {
-    set lines [deckLines [::ocodacsizer::bench::loadtimingDeck $spec "" {xdut.l xdut.ds7}]]
+    set lines [deckLines [::ocodacsizer::bench::loadtimingDeck $spec "" {xdut.l xdut.xb7.ds}]]
     list [lsearch -all -inline -glob $lines "dc vcode *"] [lsearch -all -inline -glob $lines "wrdata *"]
-} -result {{{dc vcode 127 127 1} {dc vcode 128 128 1}} {{wrdata loadtiming.txt v(vout) v(load) v(vbus) v(vrefh) v(xdut.l) v(xdut.ds7)}}}
+} -result {{{dc vcode 127 127 1} {dc vcode 128 128 1}} {{wrdata loadtiming.txt v(vout) v(load) v(vbus) v(vrefh) v(xdut.l) v(xdut.xb7.ds)}}}
 
 test loadtiming-bad-event {an event that expects neither code is refused} -body {
     ::ocodacsizer::bench::loadtimingDeck $spec {{odd 128 127 0.5e-9 2}}

@@ -241,7 +241,7 @@ test netlist-block-ports {the block has the ports of its specification} -body {
 
 test netlist-block-cells {one subcircuit for each cell} -body {
     lsort [dict keys $block]
-} -result {rdac8 rdac8_coldriver rdac8_core rdac8_decoder rdac8_delay rdac8_latch rdac8_leafdriver rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_string rdac8_switches rdac8_tree}
+} -result {rdac8 rdac8_bit rdac8_coldriver rdac8_core rdac8_decoder rdac8_delay rdac8_latch rdac8_leafdriver rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_string rdac8_switches rdac8_tree}
 
 test netlist-block-thin {no nfet_01v8 or pfet_01v8 lies outside the shifter's input inverter} -body {
     list [thinOutside $block] [llength [lsearch -all -index 2 [dict get $block rdac8_shifter instances] *01v8*]]
@@ -267,18 +267,18 @@ test netlist-block-kit-only {every element is a kit device or a cell of the bloc
     set wrong
 } -result {}
 
-test netlist-block-counts {30 tree switches, 16 rows, nine shifters, eight delay stages and latches, one core} -body {
+test netlist-block-counts {30 tree switches, 16 rows, the LOAD shifter, eight bit slices, one core} -body {
     set counts {}
     foreach cell {rdac8_tree rdac8_rowswitch} {
         lappend counts [llength [dict get $block $cell instances]]
     }
     foreach {cell model} {rdac8_switches rdac8_tree rdac8 rdac8_rowgate rdac8_switches rdac8_rowswitch
-            rdac8 rdac8_shifter rdac8 rdac8_delay rdac8 rdac8_latch rdac8 rdac8_core
+            rdac8 rdac8_shifter rdac8 rdac8_bit rdac8 rdac8_core
             rdac8_core rdac8_string rdac8_core rdac8_switches rdac8_core sky130_fd_pr__cap_mim_m3_1} {
         lappend counts [llength [lsearch -all -index 2 [dict get $block $cell instances] $model]]
     }
     set counts
-} -result {30 1 16 16 16 9 8 8 1 1 1 1}
+} -result {30 1 16 16 16 1 8 1 1 1 1}
 
 test netlist-block-core-ports {the core joins the top's nets by name} -body {
     set core [lsearch -inline -index 2 [dict get $block rdac8 instances] rdac8_core]
@@ -286,18 +286,57 @@ test netlist-block-core-ports {the core joins the top's nets by name} -body {
 } -result 1
 
 test netlist-block-delay-path {each D bit passes its shifter, then its delay stage, then its latch} -body {
-    set top [dict get $block rdac8 instances]
+    set slice [dict get $block rdac8_bit instances]
+    set shifter [lindex [lsearch -inline -index 0 $slice XS] 1]
+    set delay [lindex [lsearch -inline -index 0 $slice XD] 1]
+    set latch [lindex [lsearch -inline -index 0 $slice XL] 1]
     set wrong {}
+    if {[lindex $shifter 0] ne "D" || [lindex $shifter 1] ne [lindex $delay 0] || [lindex $delay 1] ne [lindex $latch 0]
+            || [lrange $latch 1 4] ne {L LB Q QB}} {
+        lappend wrong rdac8_bit
+    }
+    set top [dict get $block rdac8 instances]
     for {set bit 0} {$bit < 8} {incr bit} {
-        set shifter [lindex [lsearch -inline -index 0 $top XS$bit] 1]
-        set delay [lindex [lsearch -inline -index 0 $top XD$bit] 1]
-        set latch [lindex [lsearch -inline -index 0 $top XL$bit] 1]
-        if {[lindex $shifter 1] ne [lindex $delay 0] || [lindex $delay 1] ne [lindex $latch 0]} {
-            lappend wrong $bit
+        if {[lrange [lindex [lsearch -inline -index 0 $top XB$bit] 1] 0 4] ne [list D$bit L LB Q$bit QB$bit]} {
+            lappend wrong XB$bit
         }
     }
     set wrong
 } -result {}
+
+# ------------------------------------------------------------------------------
+# Bit slice
+# ------------------------------------------------------------------------------
+
+test netlist-bit-ports {the bit slice has its ports in order} -body {
+    package require ocodacsizer::netlist
+    list [dict get $block rdac8_bit ports] [::ocodacsizer::netlist::bitPorts [testSpec]]
+} -result {{D L LB Q QB VCCD VDDA VSS} {D L LB Q QB VCCD VDDA VSS}}
+
+test netlist-bit-contents {the bit slice holds one shifter, one delay stage and one latch} -body {
+    lmap instance [dict get $block rdac8_bit instances] {
+        lassign $instance name nodes model
+        list $name $model
+    }
+} -result {{XS rdac8_shifter} {XD rdac8_delay} {XL rdac8_latch}}
+
+test netlist-bit-top {the top holds one bit slice for each bit and no shifter, delay or latch of a bit} -body {
+    set top [dict get $block rdac8 instances]
+    set slices [lmap instance [lsearch -all -inline -index 2 $top rdac8_bit] {lindex $instance 0}]
+    set loose [lmap instance [lsearch -all -inline -regexp -index 0 $top {^X[SDL][0-9]+$}] {lindex $instance 0}]
+    list [lsort -dictionary $slices] $loose
+} -result {{XB0 XB1 XB2 XB3 XB4 XB5 XB6 XB7} {}}
+
+test netlist-bit-six {a 6-bit specification gives six bit slices} -body {
+    package require ocodacsizer::spec
+    package require ocodacsizer::netlist
+    set spec [::ocodacsizer::spec::load [file join $::projectRoot tests cases rdac6.tcl] $::projectRoot]
+    set sizing [::ocodacsizer::spec::loadSizing $::sizingUnit]
+    set spec [::ocodacsizer::spec::withUnit $spec [dict get $sizing unit] $::sizingUnit]
+    set six [subcircuits [::ocodacsizer::netlist::blockNetlist $spec $sizing $::sizingUnit]]
+    list [dict get $six rdac6_bit ports] [lsort -dictionary [lmap instance \
+            [lsearch -all -inline -index 2 [dict get $six rdac6 instances] rdac6_bit] {lindex $instance 0}]]
+} -result {{D L LB Q QB VCCD VDDA VSS} {XB0 XB1 XB2 XB3 XB4 XB5}}
 
 test netlist-block-delay-cell {the delay stage holds its sized inverters and load pairs, an even count} -body {
     set cell [dict get $block rdac8_delay instances]

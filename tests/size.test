@@ -480,6 +480,8 @@ foreach {name value message} {
     holdFactor       0.99        {*holdFactor = '0.99'*}
     setupLimit       1e-4        {*setupLimit = '1e-4'*}
     rampFactor       0.99        {*rampFactor = '0.99'*}
+    nodeWiring       -1e-16      {*nodeWiring = '-1e-16'*}
+    nodeWiring       1.1e-12     {*nodeWiring = '1.1e-12'*}
     outputCap        0           {*outputCap = '0'*}
     breakStages      3           {*breakStages = '3' must be an even whole number*}
     breakStages      10          {*breakStages = '10' must be a number from 2 to 8}
@@ -561,5 +563,17 @@ test size-cli-garbled-char {size with a garbled coefficient file fails} -body {
     file delete -force [file dirname $out]
     list $code [string match "*char_garbled.tcl:*" $errors]
 } -result {1 1}
+
+# Drawn code paths: the wiring allowance on every node lengthens both paths,
+# and a zero allowance gives the schematic's figures
+test size-paths-drawn {nodeWiring lengthens the D and LOAD paths of the drawn cells only} -body {
+    set sized [builtSizing]
+    set result {}
+    dict for {corner figures} [dict get $sized corners] {
+        lappend result [expr {[dict get $figures dPathDrawn] > [dict get $figures dPath]
+                && [dict get $figures loadPathDrawn] > [dict get $figures loadPath]}]
+    }
+    lsort -unique $result
+} -result 1
 
 cleanupTests

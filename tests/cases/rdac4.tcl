@@ -38,6 +38,7 @@ set spec {
         holdFactor        2
         setupLimit        100e-9
         rampFactor        1.3
+        nodeWiring        3.05e-15
 
         montecarlo        {seed 1 sets 200}
     }

@@ -103,7 +103,11 @@ unless VOUT lies within 0.5 LSB of that code. Every bench but refcurrent
 and transfer writes its voltages into its run folder, and
 `tclsh lib/measure.tcl MODE`, its post script, prints the figures from
 them. `layout` writes the Magic scripts of the string, the switch array
-and the core and runs them to GDS. `postlayout` reads the extracted analog core
+and the core, and of the code-input cells of one bit (level shifter, delay
+stage, latch and the bit slice that abuts them, doc/rdac8_bit.rst), and runs
+them to GDS. A device of the code-input cells under the kit's least width or
+length stops it with one line before anything is written. `postlayout`
+reads the extracted analog core
 (by default build/extracted/NAME_core.spice, which `signoff extract` writes)
 and recomputes the output node, the bounce share and the wiring limit of
 the feed-through on it, into build/NAME/postlayout.tcl.
@@ -134,6 +138,11 @@ runs a fixed count of transients, to 0.05 ns within 0 to 3.2 ns, and writes
 build/NAME/hold.tcl for the views. A margin outside that bracket, a missing
 netlist or prediction, or a run that fails stops it with one line and exit
 code 1.
+
+`make extract` runs `signoff extract` on rdac8_core, rdac8_shifter and
+rdac8_bit into build/extracted/, which tests/core.test and tests/cells.test
+read: the taps of the core, the thin-oxide devices of the shifter, and the
+write test and D-path delay of the bit slice at every corner.
 
 `make rules` runs `$PYTHON_EXE rules/rdac8_rules.py build/rdac8/rdac8_core.gds`,
 which checks that a closed p+ guard ring surrounds the deep n-well and that
@@ -166,12 +175,12 @@ The folders hold the following.
 | Path | Contents |
 |------|----------|
 | bin/ocodacsizer | command-line entry |
-| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, bench, measure, hold, output; lib/layout/ holds the layout generators, one file a cell (string.tcl) |
+| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, bench, measure, hold, postlayout, cellcheck, output; lib/layout/ holds the layout generators: string.tcl, switches.tcl and core.tcl, one file a cell, gates.tcl (rows of CMOS gates from the kit's device generators) and bit.tcl (the code-input cells of one bit) |
 | char/ | characterisation decks (SPICE with ngspice control scripts) |
 | rules/ | rdac8_rules.py, the own layout rules on the GDS of the analog core (KLayout Python, run with `$PYTHON_EXE`) |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | the reference budget, the characterisation, the sizing report, the datasheets of the string and the analog core, the design review table and the generators of their tables |
+| doc/ | the reference budget, the characterisation, the sizing report, the datasheets of the string, the analog core and the code-input cells, the design review table and the generators of their tables |
 | tests/ | tcltest suite, including schematic.test and predict.test on the built schematic in ngspice, cases/, faults/ |
 | build/ | everything generated; never committed |
 
