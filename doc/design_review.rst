@@ -7,9 +7,11 @@ design work began, R10 and R11 in a second reading, R12 against the landed
 string, R13 to R15 in a reading of the fixes made for R10 to R12, and R16 to
 R21 in a reading of the netlist, bench and layout steps against the landed
 sizing. R26 came from the measured cost of the linearity bench while it was
-built, and R32 from a 6-bit specification taken through the layout. R22 to
-R25 concern the next release and stand with r2r6 and trimr3 in
-signoff/pending. Each fault found is kept here with the case in which the
+built, R27 and R29 to R31 from a review of the strip and top plan, and R32
+from a 6-bit specification taken through the layout. R28, from the same
+review, concerns the extraction of the top cell and stands in
+signoff/pending until the top cell is built. R22 to R25 concern the next
+release and stand with r2r6 and trimr3 in signoff/pending. Each fault found is kept here with the case in which the
 plan fails, the change that removes it and the test or run that will show it
 removed. So far the characterisation, the sizing, the whole schematic of
 rdac8 with the delay stages of its code path and every bench of the
@@ -18,9 +20,10 @@ the switch array in its deep n-well and the output capacitor) is laid out,
 as are the code-input cells of one bit (level shifter, delay stage, latch
 and the bit slice rdac8_bit). These cells pass DRC, LVS and extraction in
 sign-off with the sizes that the sizing picks. The covering tests of R3 to
-R6, R12, R17 to R21, R26 and R32 exist. R1, R2, R10, R11 and R14 to R16 are met
-on the schematic and wait for the layout, whose extracted netlist their rows
-must also meet. Everything else that covers a finding stands as a row of
+R6, R12, R17 to R21, R26 and R32 exist, and those of R27 and R29 to R31
+exist for the analog core. R1, R2, R10, R11 and R14 to R16 are met on the
+schematic and wait for the layout, whose extracted netlist their rows must
+also meet. Everything else that covers a finding stands as a row of
 signoff/pending.
 
 1 Findings
@@ -313,6 +316,78 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - Own row path_error on the transfer bench at every corner. It read 0.016 LSB at sf_hot
        (code 0) and below 0.001 LSB at the other corners in signoff on the schematic of the
        working tree on 2026-12-20.
+   * - R27 The core's wiring doubles the supply bounce on VOUT
+     - The ff_cold feed-through bench with nothing on VOUT and the capacitance-only extraction
+       of rdac8_core in place of the schematic core gave 0.230 LSB against 0.112 LSB on the
+       schematic, and 0.0001 LSB with ideal supplies, so all of it was bounce (the decks of
+       tests/bounce.test, uncut, on the core of commit 9f9f172). The post-layout
+       step had predicted 0.123 LSB, because it counted only the 4.3 fF of closed gates, while
+       VOUT and the selected path carried 9.3 fF more to VDDA and to lines held high at code
+       128 (2.5 fF to C3B, 3.0 fF to LEAFB8, 1.7 fF to VDDA, 1.5 fF to C1B).
+     - Serious
+     - The bounce sums every capacitance from VOUT and the selected path to VDDA and to each
+       line that the held code keeps high, in the sizing (the closed gates) and in ``ocodacsizer
+       postlayout`` (the extraction), and names each net with its share. A charge coupled at a
+       place on the path divides between the string and the output node by the resistance on
+       each side, the string at the tap taken as its RC ladder over the pulse. The column, leaf
+       and select drivers run from an RC-filtered branch of VDDA (rdac8_filter: a res_high_po
+       of 0.35 by 15.08 um and a 24.13 um square cap_mim_m3_1, 14.3 ns at ff_cold), which the
+       specification turns on by its sizing entry filteredSupply with this figure as the
+       written reason, and whose recovery joins the settling figure. The core's output line is
+       shielded (R29), which takes its coupling to C3B from 2.2 fF to 0.14 fF.
+     - tests/bounce.test: the post-layout prediction on the capacitance-only extraction of
+       rdac8_core against the ff_cold feed-through bench with that extraction in place of the
+       schematic core, within 0.7 to 1.4, with the drivers on the branch and on VDDA
+       (doc/rdac8_core.rst, section 4, gives the figures). tcltests size-bounce-hand,
+       size-bounce-prediction and postlayout-bounce-hand hold the sums against hand sums.
+       The feedthrough row on the extracted top cell, with the strip's wiring, waits for the
+       top cell (project:review:R27).
+   * - R29 The rules script fails a legal top cell
+     - Rule 2 took every thick-oxide NMOS gate as a switch, so the 454 gates of the code
+       path, outside the deep n-well by design, would fail it. Rule 3 could not hold as
+       written, because inside the core VOUT was a 0.6 um metal 3 line 115 um long with no
+       shield, C3B 3.95 um away and 64 metal 2 pieces under it. Rule 4 gave no distance for
+       "beside": at 2.1 um, 21.7 aF/um of metal 2 sidewall over 50 um gives 1.04 fF, 15 times
+       the 0.070 fF limit.
+     - Serious
+     - Rule 2 holds the gates inside the switch array cell (the one cell named ``*_switches``).
+       The core's VOUT line gets metal 3 shields on VREFL on both sides from the core's
+       bottom edge past its top end, joined over it, and rule 3 runs on rdac8_core. Rule 4
+       asks for a shield wherever a code net runs within 10 um for more than 3 um, and the
+       post-layout step sums the extracted coupling into VOUT and the selected path against
+       the wiring limit; both come with the top cell.
+     - tests/rules.test: rule 2 passes thick-oxide gates outside the deep n-well and outside
+       the switch array cell and fails one switch of the array one grid step out; rule 3
+       fails a shield with a one-step gap, a shield on VSS, a shield on one side only and
+       another net between line and shield, and passes a closed VREFL shield. ``make rules``
+       on rdac8_core: "rule 3 output_shield: pass (2 edges of VOUT metal 3 over 237.5 um
+       shielded on VREFL)". Rule 4, rule 3 over the top cell's bus and the coupling sum wait
+       for the top cell (project:review:R29).
+   * - R30 Shields on VSS carry the code path's return current
+     - VOUT had 12.6 fF of wiring to VSS and 2.7 fF of row-switch junction to the VSS p-well,
+       7.1 % of the 214 fF node. A full toggle returns about 2.4 mA peak through VSS, so
+       6.1 ohm of VSS wiring shared by the strip and the core would use up what the row leaves
+       after R27, and about 1.8 ohm once the planned shields and plane (some 50 fF) sat on VSS.
+     - Serious
+     - The shields and the metal 1 plane are tied to VREFL, and the strip's VSS and VDDA reach
+       their pins on wires of their own.
+     - Rule 3 refuses a shield on any net but VREFL (rules-shield-vss). In the core the
+       shields join the output capacitor's bottom plate, and the extracted VOUT net now
+       carries 35.1 fF to VREFL and 7.1 fF to VSS (``make postlayout``, which names each net
+       of the bounce). The top cell's shields and plane and the strip's own supply wires wait
+       for their layouts (project:review:R30).
+   * - R31 The column lines leave the core behind the output bus
+     - The core took C1 to C3B as metal 3 stubs on its bottom edge (x 112.4 to 135.7 um),
+       beside the VOUT stub at x 140.16 um, so all six would run under the core and cross the
+       output bus, three of them at VDDA at code 128. The leaf and select pins come at a
+       6.85 um pitch, not 6.35 um.
+     - Moderate
+     - The column lines start at the first switch strip and take their ports at the core's
+       top edge; the output bus reaches the core's bottom edge between its shields. The strip
+       takes the 6.85 um pitch.
+     - LVS of rdac8_switches and rdac8_core in signoff, and tcltest layout-core-edges (column
+       ports on the top edge, the bus on the bottom edge). The strip's pitch waits for
+       rdac8_strip (project:review:R31).
    * - R32 Unit lengths between two 0.01 um grid points drawn longer than sized
      - The sizing searched unit lengths on a 0.005 um grid. Magic's res_high_po generator grows
        the body by half the length each way from its centre on its 0.005 um internal grid, so

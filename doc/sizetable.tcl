@@ -87,6 +87,20 @@ dict for {line driver} [dict get $sizing drivers] {
 lappend rows [list "output capacitor, cap_mim_m3_1" "[dict get $capacitor width] by [dict get $capacitor length]" \
     [format "%.1f fF at tt, target %.1f fF" [expr {1e15 * [dict get $capacitor value]}] [expr {1e15 * [dict get $capacitor target]}]]]
 
+# filtered gate supply
+if {[dict exists $sizing gateFilter] && [dict get $sizing gateFilter] ne ""} {
+    set filter [dict get $sizing gateFilter]
+    set resistor [dict get $filter resistor]
+    set filterCap [dict get $filter capacitor]
+    lappend rows [list "filter resistor, [string map {sky130_fd_pr__ {}} [dict get $resistor model]]" \
+        "[dict get $resistor width] by [dict get $resistor length]" \
+        [format "%.2f kohm at tt, VDDA to the line drivers" [expr {1e-3 * [dict get $resistor value]}]]]
+    lappend rows [list "filter capacitor, cap_mim_m3_1" "[dict get $filterCap width] by [dict get $filterCap length]" \
+        [format "%.0f fF at tt, %.1f fF switched, tau %.1f ns at %s" [expr {1e15 * [dict get $filterCap value]}] \
+            [expr {1e15 * [dict get $filter switched]}] [expr {1e9 * [dict get $filter corners \
+            [dict get $sizing predictions feedthrough_bounce corner] tau]}] [dict get $sizing predictions feedthrough_bounce corner]]]
+}
+
 table "34 26 40" {"Device" "W by L (um)" "Note"} $rows
 puts [format "PMOS are %s times the NMOS width in VDDA logic, from the typical drive currents." [dict get $sizing logicRatio]]
 puts ""

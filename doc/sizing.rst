@@ -117,19 +117,51 @@ path's wiring is larger once L and LB run through eight slices, and waits
 for the strip.
 
 The supply bounce of the feed-through is the dip of VDDA through the
-bench's ``supplyResistance`` when all eight D bits toggle at once, coupled
-from the gates of the five closed switches of the output path into the
-output node. Every node of a bit's code path draws from VDDA about half
-its capacitance times VDDA an edge, and a group of stages draws its charge
-over its own predicted delay. The shifter with its buffers switches as one
-group and the delay stages one after another, so the greatest current of a
-bit is the larger of the two groups' charge over time, and the dip is
-eight times that current through the supply resistance. Where the bounce
-exceeds ``feedthroughBounce`` the sizing sets ``filteredGateSupply``, which
-asks for the gate drivers of the trees and row switches on an RC-filtered
-branch of VDDA. The netlist does not build that branch and refuses a sizing
-that asks for it. The present sizing does not (0.146 LSB against 0.2 LSB),
-and the feed-through bench reads 0.112 LSB at ff_cold with nothing on VOUT.
+bench's ``supplyResistance`` when all eight D bits toggle at once. Every
+node of a bit's code path draws from VDDA about half its capacitance times
+VDDA an edge, and a group of stages draws its charge over its own predicted
+delay. The shifter with its buffers switches as one group and the delay
+stages one after another, so the greatest current of a bit is the larger of
+the two groups' charge over time, and the dip is eight times that current
+through the supply resistance.
+
+The dip reaches the output through every capacitance from VOUT and the
+selected path to VDDA and to the lines that the held code keeps high. In
+the schematic these are the gates of the five closed switches of the path;
+after layout the wiring joins them (``ocodacsizer postlayout``,
+doc/rdac8_core.rst, section 4). A charge coupled at place p of the path
+(the tap at 0, VOUT at 5, a gate halfway between its two nodes) divides
+between the string and the output node by the resistance on each side, so
+that w = (Z_tap + p R_on) / (Z_tap + 5 R_on) of it reaches VOUT. Z_tap is
+the string at the tap over the pulse: its Thevenin resistance in the
+schematic, whose taps hold no capacitance, and after layout the RC ladder
+of both halves of the string, sqrt(R_u t / C_u) / 2, with C_u the extracted
+capacitance of the tap. The glitch is sum(dip w C) / (C_node + sum(C)).
+
+The column drivers, the decoder and the row gates, whose outputs are the
+core's column, select and leaf lines, run from an RC-filtered branch of
+VDDA where the entry ``filteredSupply`` is 1. The sizing cannot see the
+layout, so specs/rdac8.tcl sets it with the post-layout figure of design
+review R27 as its written reason. The branch is a res_high_po of the least
+characterised width from VDDA and a square cap_mim_m3_1 to VSS, both kit
+devices, in the cell rdac8_filter of the netlist. The capacitor holds the
+charge that the line drivers switch on a code change (all column lines, a
+select line and a leaf line, with their driver chains) to ``filterDroop``
+of VDDA. The code path dips VDDA in pulses of Q / I_peak, 0.71 ns at
+ff_cold, and the branch passes the area of a pulse over its time constant,
+so tau is the pulse over ``filterRatio`` at the corner of the bounce. While
+the drooped branch recovers, the switch gates settle with it, so
+tau ln(2 units droop) joins the logic delay of every settling figure, 68 ns
+at ff_cold to 110 ns at ss_hot. At 100 kHz the branch passes the ripple
+almost whole, and the rejection prediction takes its pole. With
+``filteredSupply`` 0 and a bounce over ``feedthroughBounce`` the sizing
+stops and names the entry.
+
+In the sizing of section 2 the bounce at ff_cold is 0.111 LSB with the
+drivers on VDDA and 0.0055 LSB on the branch. tests/predict.test holds the
+second against the schematic's bench (predict-bounce-share), and
+tests/bounce.test holds the post-layout figure against the bench on the
+extracted core, both with and without the branch.
 
 2 Sizes
 -------
@@ -139,6 +171,11 @@ build/rdac8/sizing.tcl as ``make size`` wrote it on 2026-12-20 from the
 sources of commit 65965af. They were printed again once the unit lengths
 moved to the 0.01 um grid (R32 of doc/design_review.rst), and only the
 resistance window table changed: its lower bound and the area-optimal unit.
+They were printed a third time from the build of the working tree of
+2026-12-20 that put the line drivers on the filtered branch (R27): the
+filter's two devices joined the first table, the logic delay and the
+settling figures grew by the branch's recovery, and the bounce fell to
+0.0055 LSB.
 
 The chosen devices are listed below. A pair of widths gives the NMOS and
 the PMOS of a gate, and a driver lists its stages from the input.
@@ -213,6 +250,12 @@ the PMOS of a gate, and a driver lists its stages from the input.
    * - output capacitor, cap_mim_m3_1
      - 9.85 by 9.85
      - 200.0 fF at tt, target 200.0 fF
+   * - filter resistor, res_high_po_0p35
+     - 0.35 by 15.08
+     - 15.97 kohm at tt, VDDA to the line drivers
+   * - filter capacitor, cap_mim_m3_1
+     - 24.13 by 24.13
+     - 1179 fF at tt, 235.8 fF switched, tau 14.3 ns at ff_cold
 
 PMOS are 2.151 times the NMOS width in VDDA logic, from the typical drive currents.
 
@@ -278,22 +321,22 @@ The predictions of the run named in section 2 are listed below.
      - dB
      - ss_hot
    * - settling_rise
-     - 0.8614
+     - 0.9709
      - 2
      - us
      - ss_hot
    * - settling_fall
-     - 0.4598
+     - 0.5693
      - 2
      - us
      - ss_hot
    * - settling_mid
-     - 0.8312
+     - 0.9407
      - 2
      - us
      - ss_hot
    * - logic_delay
-     - 0.0009541
+     - 0.1105
      - 
      - us
      - ss_hot
@@ -313,7 +356,7 @@ The predictions of the run named in section 2 are listed below.
      - LSB
      - tt
    * - feedthrough_bounce
-     - 0.1464
+     - 0.005526
      - 0.2
      - LSB
      - ff_cold
@@ -427,10 +470,15 @@ bench on the schematic or by the extraction of the layout.
        nodes times VDDA. Against a transient of one bit's shifter, buffer,
        delay stage and latch at ff_cold it gives 216 fC against 220 fC and
        a peak current of 0.30 mA against 0.36 to 0.40 mA, so the dip is
-       predicted at 24.2 mV against the bench's 30.4 mV. The coupling from
-       the five path gates into the output node is taken whole, while the
-       bench passes only about 0.61 of it, so the bounce reads 0.146 LSB
-       against the bench's 0.112 LSB.
+       predicted at 24.2 mV against the bench's 30.4 mV. The dip's shape
+       is not modelled: the lines lag VDDA by some 0.1 ns through their
+       drivers, and the branch is taken to pass the whole area of a pulse
+       at once. The share of the coupled charge that reaches VOUT
+       stands for the path as resistors between the string and a node
+       that holds still over the pulse. With these the bounce reads
+       0.111 LSB with the drivers on VDDA against the schematic bench's
+       0.112 LSB at ff_cold (a run of the feed-through deck on the
+       schematic of commit 9f9f172).
    * - string wiring
      - Not in the unit resistance. The extracted string adds 2.8 % to
        3.8 % (doc/rdac8_string.rst).

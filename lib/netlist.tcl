@@ -8,7 +8,7 @@ package provide ocodacsizer::netlist 1.0
 
 namespace eval ::ocodacsizer::netlist {
     namespace export stringPorts stringNetlist blockPorts blockNetlist checkSizing cells \
-            rowTaps rowLines switchesPorts switchesNetlist bitPorts
+            rowTaps rowLines switchesPorts switchesNetlist bitPorts heldPath
 
     variable models {
         nfet   sky130_fd_pr__nfet_g5v0d10v5
@@ -202,9 +202,39 @@ proc ::ocodacsizer::netlist::checkSizing {sizing source} {
     if {[dict exists $sizing filteredGateSupply] && [dict get $sizing filteredGateSupply] ni {0 1}} {
         error "$source: filteredGateSupply '[dict get $sizing filteredGateSupply]' is not 0 or 1"
     }
-    if {[dict exists $sizing filteredGateSupply] && [dict get $sizing filteredGateSupply]} {
-        error "$source: the sizing asks for the gate drivers on a filtered branch of VDDA, which the netlist does not build"
+    if {[filtered $sizing]} {
+        foreach {part keys} {resistor {model width length} capacitor {model width length}} {
+            foreach key $keys {
+                if {[catch {dict get $sizing gateFilter $part $key} value]} {
+                    error "$source: the sizing puts the line drivers on the filtered branch but gives no filter $part $key"
+                }
+                if {$key ne "model" && (![string is double -strict $value] || $value <= 0)} {
+                    error "$source: filter $part $key '$value' is not a size above 0"
+                }
+            }
+        }
+        if {![string match sky130_fd_pr__res_high_po_* [dict get $sizing gateFilter resistor model]]} {
+            error "$source: filter resistor model '[dict get $sizing gateFilter resistor model]' is not a res_high_po"
+        }
+        if {[dict get $sizing gateFilter capacitor model] ne "sky130_fd_pr__cap_mim_m3_1"} {
+            error "$source: filter capacitor model '[dict get $sizing gateFilter capacitor model]' is not sky130_fd_pr__cap_mim_m3_1"
+        }
     }
+}
+
+# 1 where the column, leaf and select drivers run from the filtered branch
+proc ::ocodacsizer::netlist::filtered {sizing} {
+    return [expr {[dict exists $sizing filteredGateSupply] && [dict get $sizing filteredGateSupply]}]
+}
+
+# Filtered branch of VDDA for the line drivers: the kit resistor from VDDA
+# and the kit capacitor to VSS, top plate on the branch
+proc ::ocodacsizer::netlist::FilterCell {spec sizing} {
+    set resistor [dict get $sizing gateFilter resistor]
+    set capacitor [dict get $sizing gateFilter capacitor]
+    set body [list "XRF VDDA VDDF VSS [dict get $resistor model] l=[format %g [dict get $resistor length]]"]
+    lappend body "XCF VDDF VSS [dict get $capacitor model] [Size [dict get $capacitor width] [dict get $capacitor length]]"
+    return [Subckt "[dict get $spec name]_filter" {VDDA VDDF VSS} $body]
 }
 
 # ------------------------------------------------------------------------------
@@ -459,6 +489,34 @@ proc ::ocodacsizer::netlist::rowLines {spec row} {
     return $lines
 }
 
+# Nets of a held code inside the core: path holds the tap, the tree nodes
+# from the leaf up and the row's root, each as a list of instance and net
+# names from the core down, then VOUT; high holds the lines that the code
+# keeps high, the closed switches' gates from the leaf up and the row's
+# select line.
+proc ::ocodacsizer::netlist::heldPath {spec code} {
+    set columns [dict get $spec columns]
+    set units [dict get $spec units]
+    if {![string is integer -strict $code] || $code < 0 || $code >= $units} {
+        error "code '$code' is not one of 0 to [expr {$units - 1}]"
+    }
+    set levels [Levels $columns]
+    set row [expr {$code / $columns}]
+    set within [expr {$code % $columns}]
+    set position [expr {$row % 2 ? $columns - 1 - $within : $within}]
+    set lines [rowLines $spec $row]
+    set path [list [list [::ocodacsizer::strplan::tapNet $units $code]]]
+    set high {}
+    for {set level 1} {$level <= $levels} {incr level} {
+        set index [expr {$position >> ($level - 1)}]
+        lappend high [lindex $lines [expr {2 * ($level - 1) + ($index % 2 ? 0 : 1)}]]
+        lappend path [expr {$level == $levels ? [list XSW ROOT$row] : [list XSW XT$row N${level}_[expr {$index / 2}]]}]
+    }
+    lappend high SEL$row
+    lappend path [list VOUT]
+    return [dict create row $row path $path high $high]
+}
+
 # Tree and row switch of one row, as both the top cell and the switch
 # array instance them
 proc ::ocodacsizer::netlist::RowSwitching {spec row} {
@@ -482,20 +540,29 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
         lappend body "XB$bit D$bit L LB Q$bit QB$bit VCCD VDDA VSS ${name}_bit"
     }
 
+    # The cells that drive the core's column, leaf and select lines take
+    # their supply port from the filtered branch where the sizing builds it.
+    set lineSupply VDDA
+    if {[filtered $sizing]} {
+        lappend body "* filtered branch of VDDA for the line drivers"
+        lappend body "XF VDDA VDDF VSS ${name}_filter"
+        set lineSupply VDDF
+    }
+
     lappend body "* column and leaf address drivers"
     lappend body "XA0 Q0 QB0 A0 A0B VDDA VSS ${name}_leafdriver"
     for {set bit 1} {$bit < $levels} {incr bit} {
-        lappend body "XC$bit Q$bit QB$bit C$bit C${bit}B VDDA VSS ${name}_coldriver"
+        lappend body "XC$bit Q$bit QB$bit C$bit C${bit}B $lineSupply VSS ${name}_coldriver"
     }
 
     lappend body "* row decoder"
-    lappend body {*}[Card [concat XDEC [DecoderPorts $spec] ${name}_decoder]]
+    lappend body {*}[Card [concat XDEC [lreplace [DecoderPorts $spec] end-1 end-1 $lineSupply] ${name}_decoder]]
 
     lappend body "* row gating"
     for {set row 0} {$row < $rows} {incr row} {
         set reversed [expr {$row % 2}]
         lassign [expr {$reversed ? {LEAFB LEAF} : {LEAF LEAFB}}] leafTrue leafComplement
-        lappend body "XG$row SEL$row A0 A0B $leafTrue$row $leafComplement$row VDDA VSS ${name}_rowgate"
+        lappend body "XG$row SEL$row A0 A0B $leafTrue$row $leafComplement$row $lineSupply VSS ${name}_rowgate"
     }
 
     lappend body "* analog core: string, switch array and output capacitor"
@@ -536,6 +603,9 @@ proc ::ocodacsizer::netlist::BlockLines {spec sizing source} {
     lappend lines {*}[DelayCell $spec $sizing]
     lappend lines {*}[ShifterCell $spec $sizing]
     lappend lines {*}[BitCell $spec]
+    if {[filtered $sizing]} {
+        lappend lines {*}[FilterCell $spec $sizing]
+    }
     lappend lines {*}[SwitchesCell $spec]
     lappend lines {*}[CoreCell $spec $sizing]
     lappend lines {*}[TopCell $spec $sizing]

@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require ocodacsizer::size
+package require ocodacsizer::netlist
 package provide ocodacsizer::postlayout 1.0
 
 namespace eval ::ocodacsizer::postlayout {
@@ -114,18 +115,36 @@ proc ::ocodacsizer::postlayout::couplings {capacitors net} {
 # Limits on the extracted node
 # ------------------------------------------------------------------------------
 
+# Extracted net of a net of the core, named as the schematic names it from
+# the core down (x1/n becomes x1_n, in any case); fails where there is none
+proc ::ocodacsizer::postlayout::Extracted {capacitors names} {
+    set wanted [string tolower [join $names _]]
+    foreach capacitor $capacitors {
+        foreach end [lrange $capacitor 0 1] {
+            if {[string tolower [Net $end]] eq $wanted} {
+                return [Net $end]
+            }
+        }
+    }
+    error "extracted netlist has no net [join $names /] of the selected path"
+}
+
 # The output node at every corner is the sizing's node (the output
 # capacitor and the switch junctions, which the extraction keeps as
-# devices) plus the wiring capacitance of the extracted net. The bounce
-# and the wiring limit of the sizing follow from that node.
+# devices) plus the wiring capacitance of the extracted net, and the
+# wiring limit follows from that node. The bounce at the held code takes
+# every capacitance of the extraction from VOUT and the selected path to
+# VDDA and to each line that the code keeps high, with the closed gates of
+# the sizing, each at its place on the path, and the string at the tap as
+# the RC ladder of its extracted tap capacitance (size::bounce).
 proc ::ocodacsizer::postlayout::recompute {spec sizing capacitors net} {
     set entries [::ocodacsizer::size::entries $spec]
-    set lsb [expr {[dict get $spec vrefh] / [dict get $spec units]}]
+    set units [dict get $spec units]
+    set lsb [expr {[dict get $spec vrefh] / $units}]
     set wiring [netCapacitance $capacitors $net]
-    set bounce [dict get $sizing predictions feedthrough_bounce]
-    set dip [dict get $bounce inputs dip]
-    set pathGates [dict get $bounce inputs pathGates]
-    set supplyCorner [dict get $bounce corner]
+    set prediction [dict get $sizing predictions feedthrough_bounce]
+    set inputs [dict get $prediction inputs]
+    set supplyCorner [dict get $prediction corner]
 
     set corners [dict create]
     dict for {corner figures} [dict get $sizing corners] {
@@ -136,9 +155,48 @@ proc ::ocodacsizer::postlayout::recompute {spec sizing capacitors net} {
                 couplingLimit [expr {[dict get $entries feedthroughWiring] * $lsb * $node / $supply}]]
     }
     set node [dict get $corners $supplyCorner node]
-    return [dict create net $net wiring $wiring corner $supplyCorner \
-            bounce [expr {$dip * $pathGates / ($pathGates + $node) / $lsb}] \
-            bounceLimit [dict get $entries feedthroughBounce] \
+
+    # selected path of the held code and the lines that it keeps high
+    set code [expr {$units / 2}]
+    set held [::ocodacsizer::netlist::heldPath $spec $code]
+    set lineSupply [dict get $inputs lines]
+    set supplies [dict create VDDA VDDA]
+    foreach line [dict get $held high] {
+        dict set supplies [string tolower $line] $lineSupply
+    }
+    dict set supplies vdda VDDA
+    set pathNets [lmap names [dict get $held path] {Extracted $capacitors $names}]
+    set count [expr {[llength $pathNets] - 1}]
+    if {$count != [dict get $inputs switches]} {
+        error "the selected path holds $count switches, the sizing's bounce [dict get $inputs switches]"
+    }
+    set couplings [::ocodacsizer::size::gateCouplings $count [dict get $inputs gate] $lineSupply]
+    set lowered [lmap pathNet $pathNets {string tolower $pathNet}]
+    set position 0
+    foreach pathNet $pathNets {
+        dict for {other farads} [couplings $capacitors $pathNet] {
+            set key [string tolower $other]
+            if {$key in $lowered || ![dict exists $supplies $key]} {
+                continue
+            }
+            lappend couplings [list $other $farads $position [dict get $supplies $key]]
+        }
+        incr position
+    }
+
+    # string at the tap over the pulse, from its extracted capacitance
+    set unit [dict get $sizing corners $supplyCorner unit]
+    set tapFarads [netCapacitance $capacitors [lindex $pathNets 0]]
+    set tap [::ocodacsizer::size::tapImpedance $unit $tapFarads [dict get $inputs pulse] \
+            [::ocodacsizer::size::thevenin $unit $code $units]]
+    set path [dict create switches $count ron [dict get $inputs ron] tap $tap]
+    set dips [dict create VDDA [dict get $inputs dip] filtered [dict get $inputs filteredDip]]
+    set bounce [::ocodacsizer::size::bounce $couplings $node $path $dips $lsb]
+
+    return [dict create net $net wiring $wiring corner $supplyCorner code $code \
+            bounce [dict get $bounce value] bounceLimit [dict get $entries feedthroughBounce] \
+            shares [dict get $bounce shares] coupled [dict get $bounce farads] \
+            path $pathNets tapFarads $tapFarads tapOhms $tap lines $lineSupply \
             couplingLimit [dict get $corners $supplyCorner couplingLimit] \
             couplings [couplings $capacitors $net] corners $corners]
 }

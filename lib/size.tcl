@@ -44,6 +44,9 @@ namespace eval ::ocodacsizer::size {
         setupLimit        {1e-9 1e-5}
         rampFactor        {1 3}
         nodeWiring        {0 1e-12}
+        filteredSupply    {0 1}
+        filterRatio       {0.001 1}
+        filterDroop       {0.01 0.5}
     }
 
     variable Cache [dict create]
@@ -89,6 +92,9 @@ proc ::ocodacsizer::size::entries {spec} {
     set stages [dict get $result delayStages]
     if {![string is entier -strict $stages] || $stages % 2} {
         error "specification: sizing entry delayStages = '$stages' must be an even whole number, so the delayed bit keeps its sense"
+    }
+    if {[dict get $result filteredSupply] ni {0 1}} {
+        error "specification: sizing entry filteredSupply = '[dict get $result filteredSupply]' must be 0 or 1"
     }
     foreach name {rippleBand noiseBand} {
         if {![dict exists $given $name]} {
@@ -508,16 +514,21 @@ proc ::ocodacsizer::size::mimCap {char side corner} {
 # Square cap_mim_m3_1 from the output node to VREFL, the least on a
 # 0.01 um grid whose capacitance at tt is outputCap or more.
 proc ::ocodacsizer::size::outputCap {char entries} {
-    set target [dict get $entries outputCap]
+    return [MimSquare $char [dict get $entries outputCap] "an output capacitor" outputCap]
+}
+
+# Least square cap_mim_m3_1 on the grid whose capacitance at tt reaches
+# the target
+proc ::ocodacsizer::size::MimSquare {char target what entry} {
     set area [::ocodacsizer::char::value $char cmimArea cap_mim_m3_1 fit tt]
     set edge [::ocodacsizer::char::value $char cmimEdge cap_mim_m3_1 fit tt]
     set side [Grid [expr {sqrt($target / $area) - $edge}] 0.01]
     if {$side < 2.0 || $side > 30.0} {
-        error "an output capacitor of [format %.3g $target] F needs a side of $side um, outside the 2 um to 30 um of one cap_mim_m3_1"
+        error "$what of [format %.3g $target] F needs a side of $side um, outside the 2 um to 30 um of one cap_mim_m3_1"
     }
     return [dict create model sky130_fd_pr__cap_mim_m3_1 width $side length $side \
-            value [format %.6g [mimCap $char $side tt]] target $target \
-            equation "C = cmimArea (side + cmimEdge)^2, side the least on the grid with C(tt) >= outputCap"]
+            value [format %.6g [mimCap $char $side tt]] target [format %.6g $target] \
+            equation "C = cmimArea (side + cmimEdge)^2, side the least on the grid with C(tt) >= $entry"]
 }
 
 # ------------------------------------------------------------------------------
@@ -560,6 +571,13 @@ proc ::ocodacsizer::size::Corner {spec char entries design corner} {
     set midUp [settling $half [expr {[thevenin $unit $half $units] + $path * $ronHalf}] $farads $delay]
     set midDown [settling $half [expr {$path * $ronZero}] $farads $delay]
     lassign [rippleGain $unit $ronHalf $gate $half $rows $columns [lindex [dict get $entries rippleBand] 1]] gain psrr
+
+    # the filtered branch passes the ripple to the gates through its pole
+    if {[dict exists $design filter] && [dict get $design filter] ne ""} {
+        set omega [expr {2 * acos(-1) * [lindex [dict get $entries rippleBand] 1] * [dict get $design filter corners $corner tau]}]
+        set gain [expr {$gain / sqrt(1 + $omega ** 2)}]
+        set psrr [expr {-20 * log10($gain)}]
+    }
 
     lassign [dict get $entries noiseBand] low high
     set outputOhms [expr {[thevenin $unit $half $units] + $path * $ronHalf}]
@@ -859,6 +877,13 @@ proc ::ocodacsizer::size::size {spec char} {
     set decoderInput [expr {(4 + $beta) * $minimum * $cgate}]
     set gatingInput [expr {(2 + $beta) * $minimum * $cgate}]
 
+    # code path's dip at the highest VDDA, in pulses of Q / I_peak
+    set bounceCorner [lindex [pick greatest [lmap corner [dict keys [dict get $spec corners]] {
+        list $corner [dict get $spec corners $corner vdd]
+    }]] 0]
+    lassign [SupplyPeak $spec $char $entries $shifter $delay $bounceCorner] peak charge
+    set pulse [expr {$charge / $peak}]
+
     # switch widths, smallest first
     set switchWidths [lsort -real [lmap size [dict keys [dict get $char coefficients ron nfet_g5v0d10v5]] {
         lindex [split $size x] 0
@@ -866,6 +891,7 @@ proc ::ocodacsizer::size::size {spec char} {
     set widths [lsort -real [lmap key [dict keys [dict get $char coefficients rbody res_high_po]] {set key}]]
     set tried {}
     set chosen {}
+    set filterFaults {}
     foreach switchWidth $switchWidths {
         set loads [dict create \
             leaf [expr {$columns / 2 * $switchWidth * $cgate}] \
@@ -875,10 +901,20 @@ proc ::ocodacsizer::size::size {spec char} {
             leafAddress [expr {$rows * $gatingInput}]]
         set chainStages [chain [dict get $loads column] $inputCap [dict get $entries fanout]]
         set delays [LogicDelay $spec $char $entries $shifter $bufferStages $clockLoad $chainStages]
+        set filter ""
+        if {[dict get $entries filteredSupply]} {
+            if {[catch {gateFilter $spec $char $entries [switchedLines $loads $levels [dict get $entries fanout]] $pulse $bounceCorner} filter]} {
+                lappend filterFaults "$filter at $switchWidth um"
+                continue
+            }
+            dict for {corner logic} $delays {
+                dict set delays $corner [expr {$logic + [dict get $filter corners $corner delay]}]
+            }
+        }
 
         set candidates {}
         foreach width $widths {
-            set design [dict create width $width length 1 switchWidth $switchWidth capSide $capSide logicDelay $delays]
+            set design [dict create width $width length 1 switchWidth $switchWidth capSide $capSide logicDelay $delays filter $filter]
             set spreadTest [list apply {{char width limit length} {
                 expr {[::ocodacsizer::size::unitSpread $char $width $length] <= $limit}
             }} $char $width $spreadLimit]
@@ -917,7 +953,7 @@ proc ::ocodacsizer::size::size {spec char} {
         if {[llength $candidates]} {
             lassign [pick least $candidates] width
             set length [dict get $tried $switchWidth $width length]
-            set design [dict create width $width length $length switchWidth $switchWidth capSide $capSide logicDelay $delays]
+            set design [dict create width $width length $length switchWidth $switchWidth capSide $capSide logicDelay $delays filter $filter]
             set falls [lmap corner [dict keys [dict get $spec corners]] {
                 dict get [Corner $spec $char $entries $design $corner] fall
             }]
@@ -930,7 +966,11 @@ proc ::ocodacsizer::size::size {spec char} {
         }
     }
     if {$chosen eq ""} {
-        error "no switch width of [join $switchWidths {, }] um and no unit meets the spread limit of [format %.4f $spreadLimit] inside the resistance window at every corner"
+        set reason ""
+        if {[llength $filterFaults]} {
+            set reason "; [join $filterFaults {; }]"
+        }
+        error "no switch width of [join $switchWidths {, }] um and no unit meets the spread limit of [format %.4f $spreadLimit] inside the resistance window at every corner$reason"
     }
     dict set chosen beta $beta
     dict set chosen gates $gates
@@ -983,6 +1023,117 @@ proc ::ocodacsizer::size::SupplyPeak {spec char entries shifter delay corner} {
         return [list $shiftCurrent $charge shifter]
     }
     return [list $stageCurrent $charge delay]
+}
+
+# Capacitance that the line drivers switch on a code change: every column
+# line pair, the select line and the leaf line of the new row, each with
+# its driver chain tapered by the fan-out
+proc ::ocodacsizer::size::switchedLines {loads levels fanout} {
+    set lines [expr {($levels - 1) * [dict get $loads column] + [dict get $loads row] + [dict get $loads leaf]}]
+    return [expr {$lines * $fanout / ($fanout - 1)}]
+}
+
+# Filtered branch of VDDA for the column, leaf and select drivers: a
+# res_high_po of the least characterised width from VDDA and a square
+# cap_mim_m3_1 to VSS. The capacitor holds the charge of a code change to
+# filterDroop of VDDA. The code path dips VDDA in pulses of t = Q / I_peak,
+# and the branch passes the area of a pulse over its time constant, so
+# tau = t / filterRatio at the corner of the bounce. While the drooped
+# branch recovers the gates settle with it: tau ln(2 units droop) joins
+# the logic delay of every corner.
+proc ::ocodacsizer::size::gateFilter {spec char entries switched pulse bounceCorner} {
+    set width [lindex [lsort -real [dict keys [dict get $char coefficients rbody res_high_po]]] 0]
+    set target [expr {$switched / [dict get $entries filterDroop]}]
+    set capacitor [MimSquare $char $target "a filter capacitor" "switched / filterDroop"]
+    set side [dict get $capacitor width]
+    set tau [expr {$pulse / [dict get $entries filterRatio]}]
+
+    # length at the corner of the bounce, on the unit grid
+    set farads [mimCap $char $side $bounceCorner]
+    set body [::ocodacsizer::char::value $char rbody res_high_po $width $bounceCorner]
+    set head [::ocodacsizer::char::value $char rhead res_high_po $width $bounceCorner]
+    set grid $::ocodacsizer::spec::lengthGrid
+    lassign $::ocodacsizer::spec::lengthRange least greatest
+    set length [expr {max($least, $grid * ceil((($tau / $farads - $head) / $body) / $grid - 1e-9))}]
+    if {$length > $greatest} {
+        error "the filter resistor needs [format %.2f $length] um of res_high_po at $width um, more than the $greatest um of one segment"
+    }
+    set length [format %.2f $length]
+    set model sky130_fd_pr__res_high_po_[string map {. p} $width]
+
+    set units [dict get $spec units]
+    set figures [dict create]
+    foreach corner [dict keys [dict get $spec corners]] {
+        set ohms [unitResistance $char $width $length $corner]
+        set cornerTau [expr {$ohms * [mimCap $char $side $corner]}]
+        set droop [expr {$switched / [mimCap $char $side $corner]}]
+        dict set figures $corner [dict create tau $cornerTau droop $droop \
+                delay [expr {$cornerTau * max(0.0, log(2 * $units * $droop))}]]
+    }
+    return [dict create \
+        resistor [dict create model $model width $width length $length value [format %.6g [unitResistance $char $width $length tt]]] \
+        capacitor $capacitor switched [format %.6g $switched] pulse [format %.6g $pulse] tau [format %.6g $tau] \
+        corners $figures \
+        equation "C_f = switched / filterDroop; tau = (Q / I_peak) / filterRatio at $bounceCorner; t_settle += tau ln(2 units droop)"]
+}
+
+# String at a tap over a pulse of t: the Thevenin resistance, or where each
+# tap holds a capacitance C_u, the RC ladder of both halves of the string,
+# sqrt(R_u t / C_u) / 2, whichever is less
+proc ::ocodacsizer::size::tapImpedance {unit tapFarads pulse thevenin} {
+    if {$tapFarads <= 0} {
+        return $thevenin
+    }
+    return [expr {min($thevenin, sqrt($unit * $pulse / $tapFarads) / 2)}]
+}
+
+# Supply bounce on the held output. Each coupling is {net farads position
+# supply}: a capacitance from the selected path to VDDA or to a line held
+# high, at its place on the path (the tap at 0, VOUT at the switch count,
+# a closed gate halfway between its nodes). Charge coupled at position p
+# divides between the string and the output node by the resistance on
+# each side, so w = (Z_tap + p R_on) / (Z_tap + n R_on) of it reaches VOUT.
+#   glitch = sum(dip_supply w C) / (C_node + sum(C))
+# Returns the glitch in LSB and the share of each net.
+proc ::ocodacsizer::size::bounce {couplings node path dips lsb} {
+    set count [dict get $path switches]
+    set ron [dict get $path ron]
+    set tap [dict get $path tap]
+    set total 0.0
+    foreach coupling $couplings {
+        lassign $coupling net farads position supply
+        if {![dict exists $dips $supply]} {
+            error "coupling of $net names supply '$supply', which has no dip"
+        }
+        if {$position < 0 || $position > $count} {
+            error "coupling of $net sits at $position, off the path of $count switches"
+        }
+        set total [expr {$total + $farads}]
+    }
+    set value 0.0
+    set shares [dict create]
+    foreach coupling $couplings {
+        lassign $coupling net farads position supply
+        set weight [expr {($tap + $position * double($ron)) / ($tap + $count * double($ron))}]
+        set glitch [expr {[dict get $dips $supply] * $weight * $farads / ($node + $total) / $lsb}]
+        set value [expr {$value + $glitch}]
+        set share [expr {[dict exists $shares $net] ? [dict get $shares $net]
+                : [dict create farads 0.0 reaching 0.0 lsb 0.0 supply $supply]}]
+        dict set share farads [expr {[dict get $share farads] + $farads}]
+        dict set share reaching [expr {[dict get $share reaching] + $weight * $farads}]
+        dict set share lsb [expr {[dict get $share lsb] + $glitch}]
+        dict set shares $net $share
+    }
+    return [dict create value $value farads $total shares $shares]
+}
+
+# Couplings of the closed gates of the selected path, one a switch
+proc ::ocodacsizer::size::gateCouplings {count gate supply} {
+    set couplings {}
+    for {set switch 1} {$switch <= $count} {incr switch} {
+        lappend couplings [list gates $gate [expr {$switch - 0.5}] $supply]
+    }
+    return $couplings
 }
 
 # ------------------------------------------------------------------------------
@@ -1084,15 +1235,31 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
     set lsb [expr {[dict get $spec vrefh] / $units}]
     set node [dict get $figures $supplyCorner bus]
     set coupling [expr {[dict get $entries feedthroughWiring] * $lsb * $node / $supply}]
-    set pathGates [expr {($levels + 1) * [dict get $figures $supplyCorner gate]}]
+    set gate [dict get $figures $supplyCorner gate]
+    set pathGates [expr {($levels + 1) * $gate}]
     lassign [SupplyPeak $spec $char $entries $shifter [dict get $chosen delay] $supplyCorner] peak charge group
     set dip [expr {[dict get $entries supplyResistance] * [dict get $spec bits] * $peak}]
-    set bounce [expr {$dip * $pathGates / ($pathGates + $node) / $lsb}]
-    dict set predictions feedthrough_bounce [dict create value [format %.6g $bounce] unit LSB corner $supplyCorner \
+    set pulse [expr {$charge / $peak}]
+    set filter [dict get $chosen filter]
+    set filtered [expr {$filter ne ""}]
+    set filteredDip [expr {$filtered ? $dip * min(1.0, $pulse / [dict get $filter corners $supplyCorner tau]) : $dip}]
+    set dips [dict create VDDA $dip filtered $filteredDip]
+    set path [dict create switches [expr {$levels + 1}] ron [dict get $figures $supplyCorner ronHalf] \
+            tap [thevenin [dict get $figures $supplyCorner unit] [expr {$units / 2}] $units]]
+    set direct [bounce [gateCouplings [expr {$levels + 1}] $gate VDDA] $node $path $dips $lsb]
+    set held [bounce [gateCouplings [expr {$levels + 1}] $gate [expr {$filtered ? "filtered" : "VDDA"}]] $node $path $dips $lsb]
+    if {!$filtered && [dict get $direct value] > [dict get $entries feedthroughBounce]} {
+        error [format "the supply bounce of %.3g LSB at %s exceeds the feedthroughBounce share of %g LSB; set filteredSupply to 1" \
+                [dict get $direct value] $supplyCorner [dict get $entries feedthroughBounce]]
+    }
+    dict set predictions feedthrough_bounce [dict create value [format %.6g [dict get $held value]] unit LSB corner $supplyCorner \
             limit [dict get $entries feedthroughBounce] \
-            equation "glitch = R_supply bits max(Q_group / t_group) C_path / (C_path + C_node)" \
-            inputs [dict create peak [format %.6g $peak] charge [format %.6g $charge] group $group dip [format %.6g $dip] \
-                    pathGates $pathGates node $node]]
+            equation "glitch = sum(dip w C) / (C_node + sum(C)), dip = R_supply bits I_peak on VDDA and R_supply bits Q / tau on the filtered branch, w = (Z_tap + p R_on) / (Z_tap + n R_on)" \
+            inputs [dict create peak [format %.6g $peak] charge [format %.6g $charge] group $group pulse [format %.6g $pulse] \
+                    dip [format %.6g $dip] filteredDip [format %.6g $filteredDip] lines [expr {$filtered ? "filtered" : "VDDA"}] \
+                    gate $gate pathGates $pathGates node $node switches [dict get $path switches] \
+                    ron [format %.6g [dict get $path ron]] tap [format %.6g [dict get $path tap]] \
+                    unfiltered [format %.6g [dict get $direct value]]]]
     dict set predictions feedthrough_coupling [dict create value [format %.6g [expr {$coupling * 1e15}]] unit fF corner $supplyCorner \
             limit "" equation "C_c <= feedthroughWiring LSB C_node / VDDA" \
             inputs [dict create share [dict get $entries feedthroughWiring] node $node supply $supply]]
@@ -1146,7 +1313,7 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
         shifter $shifter latch $latch delay [dict get $chosen delay] drivers $drivers gates $gates \
         outputCap [dict get $chosen capacitor] \
         logicRatio [format %.4g [dict get $chosen beta]] \
-        filteredGateSupply [expr {$bounce > [dict get $entries feedthroughBounce]}] \
+        filteredGateSupply $filtered gateFilter $filter \
         predictions $predictions \
         corners $figures]
 }

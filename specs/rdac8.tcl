@@ -2,6 +2,12 @@
 # rdac8.tcl     specification of the 8-bit resistor-string DAC
 # ------------------------------------------------------------------------------
 
+# filteredSupply: on the extracted core VOUT and the selected path couple
+# 13.6 fF to VDDA and to the lines held high, against 4.3 fF of closed gates
+# in the schematic, and the ff_cold feed-through bench gives 0.230 LSB of
+# bounce with the line drivers on VDDA (doc/design_review.rst, R27), over
+# the 0.2 LSB share: the drivers take the filtered branch.
+
 set spec {
     name     rdac8
     kit      sky130A
@@ -39,6 +45,10 @@ set spec {
         setupLimit        100e-9
         rampFactor        1.3
         nodeWiring        3.05e-15
+
+        filteredSupply    1
+        filterRatio       0.05
+        filterDroop       0.2
 
         montecarlo        {seed 1 sets 200}
     }

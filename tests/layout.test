@@ -485,7 +485,41 @@ test layout-core-taps {every tap is wired once, from its place in the string to 
     }
     set others [lsort [lmap net [dict keys $::coreWires] {expr {[regexp {^TAP\d+$} $net] ? [continue] : $net}}]]
     list $wrong $others
-} -result {{} {VOUT VREFH VREFL VSS}}
+} -result {{} {C1 C1B C2 C2B C3 C3B VOUT VREFH VREFL VSS}}
+
+test layout-core-edges {the column lines end at the core's top edge and the output bus at its bottom edge (R31)} -body {
+    set g [::ocodacsizer::layout::coreGeometry $::layoutSpec $::switchSizing]
+    lassign [dict get $g outline] - bottom - top
+    set wrong {}
+    foreach pin $::corePins {
+        lassign $pin layer name - low - high
+        if {[regexp {^C[0-9]B?$} $name] && ($layer ne "metal3" || $high != $top)} {
+            lappend wrong $name
+        }
+        if {$name eq "VOUT" && ($layer ne "metal3" || $low != $bottom)} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
+
+test layout-core-shields {VREFL metal 3 runs on both sides of the output bus from the bottom edge past its top end, joined over it} -body {
+    set g [::ocodacsizer::layout::coreGeometry $::layoutSpec $::switchSizing]
+    set x [dict get $g voutX]
+    set busHalf [expr {[dict get $g busWidth] / 2}]
+    set space [dict get $g metal3Space]
+    lassign [dict get [::ocodacsizer::layout::switchesGeometry $::layoutSpec $::switchSizing] busSpan] - busTop
+    set shields [lmap rect [dict get $::coreWires VREFL] {expr {[lindex $rect 0] eq "metal3" ? [lrange $rect 1 end] : [continue]}}]
+    set left [lsearch -inline -exact $shields [list [expr {$x - $busHalf - $space - [dict get $g shieldWidth]}] \
+            [dict get $g busBottom] [expr {$x - $busHalf - $space}] [expr {$busTop + $space + [dict get $g shieldWidth]}]]]
+    set right [lsearch -inline -exact $shields [list [expr {$x + $busHalf + $space}] [dict get $g busBottom] \
+            [expr {$x + $busHalf + $space + [dict get $g shieldWidth]}] [expr {$busTop + $space + [dict get $g shieldWidth]}]]]
+    set over [llength [lmap rect $shields {
+        lassign $rect l b r t
+        expr {$l <= $x - $busHalf - $space && $r >= $x + $busHalf + $space && $b == $busTop + $space ? 1 : [continue]}
+    }]]
+    list [llength $left] [llength $right] $over
+} -result {4 4 1}
 
 test layout-core-ports {every port of the core is labelled once on metal, in port order} -body {
     set names [lmap pin $::corePins {lindex $pin 1}]

@@ -477,13 +477,65 @@ test netlist-block-delay-odd {an odd count of delay stages fails with one line a
     list $code [llength [split [string trim $errors] \n]] [string match "*delay stage count '3' is not an even*" $errors] $written
 } -result {1 1 1 0}
 
-test netlist-block-filtered-supply {a sizing that asks for the filtered gate supply fails with one line and writes nothing} -body {
+test netlist-block-filtered-supply {a sizing that asks for the filtered gate supply but sizes no filter fails with one line and writes nothing} -body {
     set folder [file join [scratchDir] out]
     lassign [runTool netlist -sizing [file join $::projectRoot tests cases sizing_filtered.tcl] -out $folder] code output errors
     set written [file exists $folder]
     file delete -force [file dirname $folder]
-    list $code [llength [split [string trim $errors] \n]] [string match "*filtered branch of VDDA, which the netlist does not build" [string trim $errors]] $written
+    list $code [llength [split [string trim $errors] \n]] [string match "*puts the line drivers on the filtered branch but gives no filter resistor model" [string trim $errors]] $written
 } -result {1 1 1 0}
+
+# ------------------------------------------------------------------------------
+# Filtered gate supply
+# ------------------------------------------------------------------------------
+
+# Block of the filtered test sizing
+proc filteredBlock {{change {}}} {
+    package require ocodacsizer::spec
+    package require ocodacsizer::netlist
+    set path [file join $::projectRoot tests cases sizing_filter.tcl]
+    set sizing [::ocodacsizer::spec::loadSizing $path]
+    foreach {key value} $change {
+        dict set sizing {*}$key $value
+    }
+    set spec [::ocodacsizer::spec::withUnit [testSpec] [dict get $sizing unit] $path]
+    return [subcircuits [::ocodacsizer::netlist::blockNetlist $spec $sizing $path]]
+}
+
+test netlist-filter-cell {the filter is the kit resistor from VDDA and the MIM from the branch to VSS, at the sizing's sizes} -body {
+    set filter [filteredBlock]
+    list [dict get $filter rdac8_filter ports] [dict get $filter rdac8_filter instances] \
+         [lsearch -inline -index 0 [dict get $filter rdac8 instances] XF]
+} -result {{VDDA VDDF VSS} {{XRF {VDDA VDDF VSS} sky130_fd_pr__res_high_po_0p35 l=15.08} {XCF {VDDF VSS} sky130_fd_pr__cap_mim_m3_1 {w=24.13 l=24.13}}} {XF {VDDA VDDF VSS} rdac8_filter {}}}
+
+test netlist-filter-drivers {the column drivers, the decoder and the row gates take the branch; the rest keeps VDDA} -body {
+    set top [dict get [filteredBlock] rdac8 instances]
+    set onBranch {}
+    set onSupply {}
+    foreach instance $top {
+        lassign $instance name nodes model
+        if {"VDDF" in $nodes} {
+            lappend onBranch $model
+        }
+        if {"VDDA" in $nodes} {
+            lappend onSupply $model
+        }
+    }
+    list [lsort -unique $onBranch] [lsort -unique $onSupply]
+} -result {{rdac8_coldriver rdac8_decoder rdac8_filter rdac8_rowgate} {rdac8_bit rdac8_core rdac8_filter rdac8_leafdriver rdac8_shifter}}
+
+test netlist-filter-unfiltered {the test sizing without the branch has no filter and no VDDF} -body {
+    set block [filteredBlock {filteredGateSupply 0}]
+    list [dict exists $block rdac8_filter] [lsearch -all [concat {*}[lmap instance [dict get $block rdac8 instances] {lindex $instance 1}]] VDDF]
+} -result {0 {}}
+
+test netlist-filter-model {a filter capacitor that is no cap_mim_m3_1 fails} -body {
+    filteredBlock {{gateFilter capacitor model} sky130_fd_pr__cap_mim_m3_2}
+} -returnCodes error -match glob -result {*filter capacitor model 'sky130_fd_pr__cap_mim_m3_2' is not sky130_fd_pr__cap_mim_m3_1}
+
+test netlist-filter-length {a filter resistor length of 0 fails} -body {
+    filteredBlock {{gateFilter resistor length} 0}
+} -returnCodes error -match glob -result {*filter resistor length '0' is not a size above 0}
 
 test netlist-block-garbled-width {a garbled width in the sizing file fails with one line and writes nothing} -body {
     set folder [file join [scratchDir] out]

@@ -41,9 +41,16 @@ proc runRules {args} {
     return $result
 }
 
-set ringPass  "rule 1 guard_ring: pass (1 ring around 1 deep n-well region)"
-set ringFail  "rule 1 guard_ring: FAIL (deep n-well at 0,0 um not inside a closed p+ ring)"
-set coverPass "rule 2 dnwell_cover: pass (1 switch gate inside deep n-well)"
+set ringPass   "rule 1 guard_ring: pass (1 ring around 1 deep n-well region)"
+set ringFail   "rule 1 guard_ring: FAIL (deep n-well at 0,0 um not inside a closed p+ ring)"
+set coverPass  "rule 2 dnwell_cover: pass (1 switch gate inside deep n-well)"
+set shieldPass "rule 3 output_shield: pass (2 edges of VOUT metal 3 over 40 um shielded on VREFL)"
+
+# Expected result of a case that fails rule 3 only
+proc shieldFail {detail} {
+    return [list 1 [list $::ringPass $::coverPass \
+            "rule 3 output_shield: FAIL ($detail)" "rules: FAIL (1 of 3)"] {}]
+}
 
 # ------------------------------------------------------------------------------
 # Passing layouts
@@ -51,19 +58,31 @@ set coverPass "rule 2 dnwell_cover: pass (1 switch gate inside deep n-well)"
 
 test rules-pass {a closed ring around the deep n-well with its switch inside passes} -body {
     runRules [caseGds pass]
-} -result [list 0 [list $ringPass $coverPass "rules: pass"] {}]
+} -result [list 0 [list $ringPass $coverPass $shieldPass "rules: pass"] {}]
 
 test rules-gate-edge {a switch gate on the deep n-well edge passes} -body {
     runRules [caseGds gate_edge]
-} -result [list 0 [list $ringPass $coverPass "rules: pass"] {}]
+} -result [list 0 [list $ringPass $coverPass $shieldPass "rules: pass"] {}]
 
 test rules-other-devices {thin-oxide NMOS and thick-oxide PMOS outside are no switches} -body {
     runRules [caseGds other_devices]
-} -result [list 0 [list $ringPass $coverPass "rules: pass"] {}]
+} -result [list 0 [list $ringPass $coverPass $shieldPass "rules: pass"] {}]
+
+test rules-logic-outside {thick-oxide NMOS outside the switch array may lie outside the deep n-well} -body {
+    runRules [caseGds logic_outside]
+} -result [list 0 [list $ringPass $coverPass $shieldPass "rules: pass"] {}]
 
 test rules-two-tops-named {the named one of two top cells is checked} -body {
     runRules [caseGds two_tops] rdac8_core
-} -result [list 0 [list $ringPass $coverPass "rules: pass"] {}]
+} -result [list 0 [list $ringPass $coverPass $shieldPass "rules: pass"] {}]
+
+test rules-shield-met2 {a shield labelled VREFL through via2 and met2 passes} -body {
+    runRules [caseGds shield_met2]
+} -result [list 0 [list $ringPass $coverPass $shieldPass "rules: pass"] {}]
+
+test rules-shield-mim {via3 over capm keeps VOUT apart from the VREFL bottom plate} -body {
+    runRules [caseGds shield_mim]
+} -result [list 0 [list $ringPass $coverPass $shieldPass "rules: pass"] {}]
 
 # ------------------------------------------------------------------------------
 # Failing layouts
@@ -71,27 +90,67 @@ test rules-two-tops-named {the named one of two top cells is checked} -body {
 
 test rules-ring-gap {a tap gap of one grid step opens the ring} -body {
     runRules [caseGds ring_gap]
-} -result [list 1 [list $ringFail $coverPass "rules: FAIL (1 of 2)"] {}]
+} -result [list 1 [list $ringFail $coverPass $shieldPass "rules: FAIL (1 of 3)"] {}]
 
 test rules-psdm-gap {a psdm gap of one grid step opens the ring} -body {
     runRules [caseGds psdm_gap]
-} -result [list 1 [list $ringFail $coverPass "rules: FAIL (1 of 2)"] {}]
+} -result [list 1 [list $ringFail $coverPass $shieldPass "rules: FAIL (1 of 3)"] {}]
 
 test rules-ring-corner {ring pieces that meet only at a corner leave it open} -body {
     runRules [caseGds ring_corner]
-} -result [list 1 [list $ringFail $coverPass "rules: FAIL (1 of 2)"] {}]
+} -result [list 1 [list $ringFail $coverPass $shieldPass "rules: FAIL (1 of 3)"] {}]
 
 test rules-gate-outside {a switch gate one grid step past the deep n-well fails} -body {
     runRules [caseGds gate_outside]
 } -result [list 1 [list $ringPass \
         "rule 2 dnwell_cover: FAIL (switch gate at 19.505,9.75 um not inside deep n-well)" \
-        "rules: FAIL (1 of 2)"] {}]
+        $shieldPass "rules: FAIL (1 of 3)"] {}]
 
 test rules-gates-outside {two of three switch gates outside are counted} -body {
     runRules [caseGds gates_outside]
 } -result [list 1 [list $ringPass \
         "rule 2 dnwell_cover: FAIL (2 of 3 switch gates not inside deep n-well, first at -0.005,9.75 um)" \
-        "rules: FAIL (1 of 2)"] {}]
+        $shieldPass "rules: FAIL (1 of 3)"] {}]
+
+test rules-row-outside {one switch of a row of four one grid step out fails} -body {
+    runRules [caseGds row_outside]
+} -result [list 1 [list $ringPass \
+        "rule 2 dnwell_cover: FAIL (switch gate at 12.75,19.505 um not inside deep n-well)" \
+        $shieldPass "rules: FAIL (1 of 3)"] {}]
+
+test rules-array-twice {every placement of the switch array is checked} -body {
+    runRules [caseGds array_twice]
+} -result [list 1 [list $ringPass \
+        "rule 2 dnwell_cover: FAIL (switch gate at 29.75,9.75 um not inside deep n-well)" \
+        $shieldPass "rules: FAIL (1 of 3)"] {}]
+
+test rules-shield-gap {a shield gap of one grid step fails} -body {
+    runRules [caseGds shield_gap]
+} -result [shieldFail "VOUT metal 3 edge at 10,30.6 um unshielded over 0.005 of 20 um"]
+
+test rules-shield-apart {a shield piece cut off from VREFL fails} -body {
+    runRules [caseGds shield_apart]
+} -result [shieldFail "unlabelled metal 3 beside VOUT metal 3 at 0,30.9 um"]
+
+test rules-shield-vss {a shield on VSS fails} -body {
+    runRules [caseGds shield_vss]
+} -result [shieldFail "net VSS beside VOUT metal 3 at 0,29.2 um"]
+
+test rules-shield-one-side {a shield on one side only fails} -body {
+    runRules [caseGds shield_one_side]
+} -result [shieldFail "VOUT metal 3 edge at 0,30.6 um unshielded over 20 of 20 um"]
+
+test rules-shield-stranger {another net between the line and its shield fails} -body {
+    runRules [caseGds shield_stranger]
+} -result [shieldFail "net C1 beside VOUT metal 3 at 8,30.9 um"]
+
+test rules-no-vrefl {a line without shields and no net VREFL fails} -body {
+    runRules [caseGds no_vrefl]
+} -result [shieldFail "no net VREFL in rdac8_core"]
+
+test rules-output-short {VOUT joined to its shield fails} -body {
+    runRules [caseGds output_short]
+} -result [shieldFail "net VOUT joined to VREFL"]
 
 # ------------------------------------------------------------------------------
 # Errors
@@ -107,7 +166,27 @@ test rules-no-dnwell {a layout without deep n-well is an error} -body {
 
 test rules-no-switch {a layout without switch gates is an error} -body {
     runRules [caseGds no_switch]
-} -result {2 {} {{rules: error: no switch gates (thick-oxide NMOS) in rdac8_core}}}
+} -result {2 {} {{rules: error: no switch gates (thick-oxide NMOS) in rdac8_switches}}}
+
+test rules-array-empty {thick-oxide NMOS only outside the switch array is an error} -body {
+    runRules [caseGds array_empty]
+} -result {2 {} {{rules: error: no switch gates (thick-oxide NMOS) in rdac8_switches}}}
+
+test rules-no-array {a layout without a _switches cell is an error} -body {
+    runRules [caseGds no_array]
+} -result {2 {} {{rules: error: no_array.gds has no switch array cell (*_switches)}}}
+
+test rules-two-arrays {two _switches cells are an error} -body {
+    runRules [caseGds two_arrays]
+} -result {2 {} {{rules: error: two_arrays.gds has 2 switch array cells (rdac8_switches spare_switches)}}}
+
+test rules-array-apart {a switch array outside the top cell is an error} -body {
+    runRules [caseGds array_apart] rdac8_core
+} -result {2 {} {{rules: error: switch array rdac8_switches not placed in rdac8_core}}}
+
+test rules-no-vout {a layout without VOUT metal 3 is an error} -body {
+    runRules [caseGds no_vout]
+} -result {2 {} {{rules: error: no VOUT metal 3 (70/20) in rdac8_core}}}
 
 test rules-two-tops {two top cells without a name is an error} -body {
     runRules [caseGds two_tops]

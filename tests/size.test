@@ -412,7 +412,8 @@ proc chosenDesign {sized} {
         dict set delays $corner [dict get $figures delay]
     }
     return [dict create width [dict get $sized unit width] length [dict get $sized unit length] \
-            switchWidth [dict get $sized switch width] capSide [dict get $sized outputCap width] logicDelay $delays]
+            switchWidth [dict get $sized switch width] capSide [dict get $sized outputCap width] logicDelay $delays \
+            filter [dict get $sized gateFilter]]
 }
 
 # Worst of a figure of the chosen design over the corners
@@ -575,5 +576,116 @@ test size-paths-drawn {nodeWiring lengthens the D and LOAD paths of the drawn ce
     }
     lsort -unique $result
 } -result 1
+
+# ------------------------------------------------------------------------------
+# Filtered gate supply and supply bounce (R27)
+# ------------------------------------------------------------------------------
+
+test size-filter-entry {a filteredSupply other than 0 or 1 fails} -body {
+    size entries [withEntry filteredSupply 0.5]
+} -returnCodes error -result {specification: sizing entry filteredSupply = '0.5' must be 0 or 1}
+
+test size-filter-ratio-range {a filterRatio of 0 fails} -body {
+    size entries [withEntry filterRatio 0]
+} -returnCodes error -result {specification: sizing entry filterRatio = '0' must be a number from 0.001 to 1}
+
+# 0.2 pF switched at a droop of 0.2 asks for 1 pF; a 1 ns pulse at a ratio
+# of 0.05 asks for 20 ns at ff_cold
+test size-filter-hand {the filter's capacitor, resistor and settling term, by hand} -body {
+    set entries [size entries $spec]
+    set filter [size gateFilter $spec $char $entries 0.2e-12 1e-9 ff_cold]
+    set side [dict get $filter capacitor width]
+    set length [dict get $filter resistor length]
+    set width [dict get $filter resistor width]
+    proc tauAt {length corner} {
+        upvar 1 side side width width
+        expr {[size unitResistance $::char $width $length $corner] * [size mimCap $::char $side $corner]}
+    }
+    set tt [dict get $filter corners tt]
+    list [within [dict get $filter capacitor target] 1e-12 1e-9] \
+         [expr {[size mimCap $char $side tt] >= 1e-12 && [size mimCap $char [expr {$side - 0.01}] tt] < 1e-12}] \
+         [within [dict get $filter tau] 20e-9 1e-9] \
+         [expr {[tauAt $length ff_cold] >= 20e-9 && [tauAt [expr {$length - 0.01}] ff_cold] < 20e-9}] \
+         $width [dict get $filter resistor model] \
+         [within [dict get $tt droop] [expr {0.2e-12 / [size mimCap $char $side tt]}] 1e-9] \
+         [within [dict get $tt delay] [expr {[tauAt $length tt] * log(2 * 256 * [dict get $tt droop])}] 1e-9]
+} -result {1 1 1 1 0.35 sky130_fd_pr__res_high_po_0p35 1 1}
+
+test size-filter-long {a time constant beyond one resistor segment fails} -body {
+    set entries [size entries [withEntry filterRatio 0.001]]
+    size gateFilter $spec $char $entries 0.2e-12 1e-9 ff_cold
+} -returnCodes error -match glob -result {the filter resistor needs * um of res_high_po at 0.35 um, more than the 100.0 um of one segment}
+
+test size-tap-impedance {the string at a tap: Thevenin where it holds no capacitance, else the RC ladder, the less} -body {
+    list [size tapImpedance 284 0 7.1e-10 18200] \
+         [within [size tapImpedance 284 24e-15 7.1e-10 18200] [expr {0.5 * sqrt(284 * 7.1e-10 / 24e-15)}] 1e-9] \
+         [size tapImpedance 284 1e-18 7.1e-10 18200]
+} -result {18200 1 18200}
+
+# Two couplings by hand: a at position 1 of 5 switches on VDDA, with
+# w = (2000 + 1000) / (2000 + 5000) = 3/7, and b on VOUT itself (w = 1) on
+# the filtered branch; (0.02 3/7 2 fF + 0.002 1 fF) / 103 fF / (1/256)
+set bounceCase [list {a 2e-15 1 VDDA} {b 1e-15 5 filtered}]
+set bouncePath {switches 5 ron 1000 tap 2000}
+set bounceDips {VDDA 0.02 filtered 0.002}
+
+test size-bounce-hand {a bounce of two couplings against a hand sum, in both orders} -body {
+    set hand [expr {(0.02 * 3.0 / 7 * 2e-15 + 0.002 * 1e-15) / 103e-15 * 256}]
+    set forward [size bounce $bounceCase 100e-15 $bouncePath $bounceDips [expr {1.0 / 256}]]
+    set backward [size bounce [lreverse $bounceCase] 100e-15 $bouncePath $bounceDips [expr {1.0 / 256}]]
+    list [within [dict get $forward value] $hand 1e-9] [within [dict get $backward value] $hand 1e-9] \
+         [within [dict get $forward shares a lsb] [expr {0.02 * 3.0 / 7 * 2e-15 / 103e-15 * 256}] 1e-9] \
+         [within [dict get $forward shares a reaching] [expr {3.0 / 7 * 2e-15}] 1e-9] \
+         [dict get $forward shares b supply] [within [dict get $forward farads] 3e-15 1e-9]
+} -result {1 1 1 1 filtered 1}
+
+test size-bounce-supply {a coupling to a supply with no dip fails} -body {
+    size bounce {{a 2e-15 1 VCCD}} 100e-15 $bouncePath $bounceDips 0.004
+} -returnCodes error -result {coupling of a names supply 'VCCD', which has no dip}
+
+test size-bounce-position {a coupling off the path fails} -body {
+    size bounce {{a 2e-15 6 VDDA}} 100e-15 $bouncePath $bounceDips 0.004
+} -returnCodes error -result {coupling of a sits at 6, off the path of 5 switches}
+
+test size-bounce-prediction {the sizing's bounce is its closed gates on the filtered branch, summed again by hand} -body {
+    set prediction [dict get [sized] predictions feedthrough_bounce]
+    set inputs [dict get $prediction inputs]
+    set tap [dict get $inputs tap]
+    set ron [dict get $inputs ron]
+    set reaching 0.0
+    foreach position {0.5 1.5 2.5 3.5 4.5} {
+        set reaching [expr {$reaching + ($tap + $position * $ron) / ($tap + 5 * $ron) * [dict get $inputs gate]}]
+    }
+    set filter [dict get [sized] gateFilter]
+    set dip [expr {[dict get $inputs dip] * [dict get $inputs pulse] / [dict get $filter corners ff_cold tau]}]
+    list [dict get $prediction corner] [dict get $inputs lines] [within [dict get $inputs filteredDip] $dip 1e-5] \
+         [within [dict get $prediction value] [expr {$dip * $reaching / ([dict get $inputs node] + 5 * [dict get $inputs gate]) * 256}] 1e-5]
+} -result {ff_cold filtered 1 1}
+
+test size-bounce-direct {with the drivers on VDDA the sizing writes no filter and a bounce under the share} -body {
+    set direct [size size [withEntry filteredSupply 0] $char]
+    set prediction [dict get $direct predictions feedthrough_bounce]
+    list [dict get $direct filteredGateSupply] [dict get $direct gateFilter] [dict get $prediction inputs lines] \
+         [within [dict get $prediction value] [dict get $prediction inputs unfiltered] 1e-9] \
+         [expr {[dict get $prediction value] < 0.2}]
+} -result {0 {} VDDA 1 1}
+
+test size-bounce-over {drivers on VDDA with a bounce over the share stop the sizing} -body {
+    set copy [withEntry filteredSupply 0]
+    dict set copy sizing supplyResistance 25
+    size size $copy $char
+} -returnCodes error -match glob -result {the supply bounce of * LSB at ff_cold exceeds the feedthroughBounce share of 0.2 LSB; set filteredSupply to 1}
+
+test size-filter-settling {the filter's settling term joins the logic delay at every corner} -body {
+    set direct [size size [withEntry filteredSupply 0] $char]
+    set wrong {}
+    dict for {corner figures} [dict get [sized] corners] {
+        set added [expr {[dict get $figures delay] - [dict get $direct corners $corner delay]}]
+        if {abs($added - [dict get [sized] gateFilter corners $corner delay]) > 1e-15} {
+            lappend wrong $corner
+        }
+    }
+    set wrong
+} -result {}
 
 cleanupTests

@@ -224,8 +224,10 @@ test sizes-rules {the own layout rules hold on the 6-bit and 4-bit cores} -body 
     }
 } -result {{rule 1 guard_ring: pass (1 ring around 1 deep n-well region)
 rule 2 dnwell_cover: pass (120 switch gates inside deep n-well)
+rule 3 output_shield: pass (2 edges of VOUT metal 3 over 142.48 um shielded on VREFL)
 rules: pass} {rule 1 guard_ring: pass (1 ring around 1 deep n-well region)
 rule 2 dnwell_cover: pass (28 switch gates inside deep n-well)
+rule 3 output_shield: pass (2 edges of VOUT metal 3 over 90.2 um shielded on VREFL)
 rules: pass}}
 
 test sizes-chain-units {the 6-bit and 4-bit units are on the 0.01 um grid} -body {

@@ -39,6 +39,7 @@ namespace eval ::ocodacsizer::layout {
         outWidth        1.00
         outGap          0.50
         outDepth        0.80
+        shieldWidth     0.40
         pinLength       0.50
     }
 }
@@ -235,6 +236,45 @@ proc ::ocodacsizer::layout::coreGeometry {spec sizing} {
         error "the capacitor's link to VREFL runs into the first row of the channel"
     }
     dict set g linkY $linkY
+
+    # Output bus shields on VREFL: metal 3 on both sides of the bus from the
+    # core's bottom edge to past the bus's top end, joined over it, and
+    # a strap on the line of the bottom plate's link, across the plate to
+    # the left shield, under the first strip and below the column lines.
+    set busHalf [expr {[dict get $w busWidth] / 2}]
+    set space [dict get $g metal3Space]
+    set shieldWidth [dict get $g shieldWidth]
+    set voutX [dict get $g voutX]
+    set inner [expr {$busHalf + $space}]
+    set outer [expr {$inner + $shieldWidth}]
+    lassign [dict get $w busSpan] - busTop
+    lassign [dict get $w columnSpan] columnBottom
+    set coreBottom [lindex [dict get $g outline] 1]
+    set shieldTop [expr {$busTop + $space + $shieldWidth}]
+    dict set g shields [list \
+        [list [expr {$voutX - $outer}] $coreBottom [expr {$voutX - $inner}] $shieldTop] \
+        [list [expr {$voutX + $inner}] $coreBottom [expr {$voutX + $outer}] $shieldTop] \
+        [list [expr {$voutX - $outer}] [expr {$busTop + $space}] [expr {$voutX + $outer}] $shieldTop]]
+    set linkHalf [expr {[dict get $g linkWidth] / 2}]
+    set strap [list $capLeft [expr {$linkY - $linkHalf}] \
+            [expr {$voutX - $inner}] [expr {$linkY + $linkHalf}]]
+    if {[lindex $strap 3] + $space > $columnBottom} {
+        error "the shield strap to the capacitor runs into the column lines"
+    }
+    dict set g strap $strap
+    set nearest [expr {$voutX - [tcl::mathfunc::max {*}[lmap {net x} [dict get $w lines] {
+        expr {$net eq "VOUT" ? -1e9 : $x + $switchX}
+    }]]}]
+    if {$nearest - [dict get $w lineWidth] / 2 < $outer + $space} {
+        error "the output bus shields leave no room to the nearest column line"
+    }
+    if {$shieldTop + $space > [lindex $switchOutline 3]} {
+        error "the output bus shields run past the switch array's top"
+    }
+    dict set g busBottom $coreBottom
+    dict set g busWidth [dict get $w busWidth]
+    dict set g lineWidth [dict get $w lineWidth]
+    dict set g lines [dict get $w lines]
     return $g
 }
 
@@ -429,6 +469,38 @@ proc ::ocodacsizer::layout::coreScript {spec sizing} {
     lappend out [Wire VOUT via3 $voutX [expr {($runBottom + $runTop) / 2}] [dict get $g via3Size] [dict get $g via3Size]]
     lappend out ""
 
+    # output bus to the bottom edge, between its shields
+    lappend out "# output bus to the bottom edge and its shields on VREFL"
+    set busHalf [expr {[dict get $g busWidth] / 2}]
+    set switchBottom [lindex [dict get $g switchOutline] 1]
+    lappend out [Span VOUT metal3 [expr {$voutX - $busHalf}] [dict get $g busBottom] [expr {$voutX + $busHalf}] \
+            [expr {$switchBottom + [dict get $g pinLength]}]]
+    foreach shield [dict get $g shields] {
+        lappend out [Span VREFL metal3 {*}$shield]
+    }
+    lappend out [Span VREFL metal3 {*}[dict get $g strap]]
+    lappend out ""
+
+    # column lines to the top edge
+    lappend out "# column lines to the top edge"
+    set coreTop [lindex [dict get $g outline] 3]
+    set lineHalf [expr {[dict get $g lineWidth] / 2}]
+    set pins [dict create]
+    dict for {net x} [dict get $g lines] {
+        if {$net eq "VOUT"} {
+            continue
+        }
+        set x [expr {$x + [dict get $g switchX]}]
+        set switchTop [lindex [dict get $g switchOutline] 3]
+        if {$coreTop > $switchTop} {
+            lappend out [Span $net metal3 [expr {$x - $lineHalf}] [expr {$switchTop - [dict get $g pinLength]}] [expr {$x + $lineHalf}] $coreTop]
+        }
+        dict set pins $net [list metal3 [expr {$x - $lineHalf}] [expr {$coreTop - [dict get $g pinLength]}] [expr {$x + $lineHalf}] $coreTop]
+    }
+    dict set pins VOUT [list metal3 [expr {$voutX - $busHalf}] [dict get $g busBottom] [expr {$voutX + $busHalf}] \
+            [expr {[dict get $g busBottom] + [dict get $g pinLength]}]]
+    lappend out ""
+
     # substrate rails between the string's ring and the guard ring
     lappend out "# VSS rails"
     set guardWidth [dict get $g guardWidth]
@@ -443,7 +515,6 @@ proc ::ocodacsizer::layout::coreScript {spec sizing} {
     lappend out "# VREFH and VREFL to the left edge"
     set edge [lindex [dict get $g stringBox] 0]
     set referenceHalf [expr {[dict get $g referenceWidth] / 2}]
-    set pins [dict create]
     foreach net {VREFH VREFL} {
         lassign [Centre [dict get $g stringPins $net]] x y
         if {$net eq "VREFH"} {

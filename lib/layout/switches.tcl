@@ -238,6 +238,13 @@ proc ::ocodacsizer::layout::switchesGeometry {spec sizing} {
     }
     dict set g lines $lines
 
+    # The column lines start at the first strip and leave at the top edge,
+    # so none runs beside the output bus below the strips; the bus leaves
+    # at the bottom edge.
+    set linesTop [expr {($rows + 1) * $pitch}]
+    dict set g columnSpan [list $pitch [lindex [dict get $g outline] 3]]
+    dict set g busSpan [list [lindex [dict get $g outline] 1] $linesTop]
+
     StripBands g
     return $g
 }
@@ -523,14 +530,22 @@ proc ::ocodacsizer::layout::switchesScript {spec sizing} {
     lappend out "rect metal1 $barLeft [expr {$barTop - $barHeight}] $barRight $barTop"
     lappend out ""
 
-    # vertical lines
+    # vertical lines: the column lines from the first strip to the top
+    # edge, the output bus from the bottom edge to the last strip
     lappend out "# column lines and output bus"
     set pins [dict create]
-    set linesTop [expr {($rows + 1) * $pitch}]
+    lassign [dict get $g columnSpan] linesBottom cellTop
+    lassign [dict get $g busSpan] - linesTop
     dict for {net x} [dict get $g lines] {
-        set half [expr {[dict get $g [expr {$net eq "VOUT" ? "busWidth" : "lineWidth"}]] / 2}]
-        lappend out "rect metal3 [expr {$x - $half}] $cellBottom [expr {$x + $half}] $linesTop"
-        dict set pins $net [list metal3 [expr {$x - $half}] $cellBottom [expr {$x + $half}] [expr {$cellBottom + [dict get $g pinLength]}]]
+        if {$net eq "VOUT"} {
+            set half [expr {[dict get $g busWidth] / 2}]
+            lappend out "rect metal3 [expr {$x - $half}] $cellBottom [expr {$x + $half}] $linesTop"
+            dict set pins $net [list metal3 [expr {$x - $half}] $cellBottom [expr {$x + $half}] [expr {$cellBottom + [dict get $g pinLength]}]]
+        } else {
+            set half [expr {[dict get $g lineWidth] / 2}]
+            lappend out "rect metal3 [expr {$x - $half}] $linesBottom [expr {$x + $half}] $cellTop"
+            dict set pins $net [list metal3 [expr {$x - $half}] [expr {$cellTop - [dict get $g pinLength]}] [expr {$x + $half}] $cellTop]
+        }
     }
     lappend out ""
 

@@ -39,6 +39,9 @@ set spec {
         setupLimit        100e-9
         rampFactor        1.3
         nodeWiring        3.05e-15
+        filteredSupply    1
+        filterRatio       0.05
+        filterDroop       0.2
 
         montecarlo        {seed 1 sets 200}
     }

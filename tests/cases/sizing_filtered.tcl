@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# sizing_filtered.tcl  test sizing that asks for a filtered gate supply
+# sizing_filtered.tcl  filtered gate supply asked for, no filter sized
 # ------------------------------------------------------------------------------
 
 set sizing {

@@ -110,7 +110,13 @@ length stops it with one line before anything is written. `postlayout`
 reads the extracted analog core
 (by default build/extracted/NAME_core.spice, which `signoff extract` writes)
 and recomputes the output node, the bounce share and the wiring limit of
-the feed-through on it, into build/NAME/postlayout.tcl.
+the feed-through on it, into build/NAME/postlayout.tcl. The bounce sums
+every extracted capacitance from VOUT and the selected path of mid-scale
+to VDDA and to the lines that the code keeps high, with the closed gates,
+and prints each net with its share. Where the sizing entry
+`filteredSupply` is 1, the column drivers, the decoder and the row gates
+run from an RC-filtered branch of VDDA (the cell NAME_filter of the
+netlist, doc/sizing.rst).
 
 A specification may ask for any even bit count from 4 to 10. Every code
 that a bench or the hold search uses (mid-scale, the code below it, full
@@ -140,13 +146,17 @@ netlist or prediction, or a run that fails stops it with one line and exit
 code 1.
 
 `make extract` runs `signoff extract` on rdac8_core, rdac8_shifter and
-rdac8_bit into build/extracted/, which tests/core.test and tests/cells.test
-read: the taps of the core, the thin-oxide devices of the shifter, and the
-write test and D-path delay of the bit slice at every corner.
+rdac8_bit into build/extracted/, which tests/core.test, tests/cells.test and
+tests/bounce.test read: the taps of the core, the thin-oxide devices of the
+shifter, the write test and D-path delay of the bit slice at every corner,
+and the feed-through bench at ff_cold with the core's extraction
+(capacitance only) in place of its schematic.
 
 `make rules` runs `$PYTHON_EXE rules/rdac8_rules.py build/rdac8/rdac8_core.gds`,
-which checks that a closed p+ guard ring surrounds the deep n-well and that
-the deep n-well covers every switch. It prints each rule with its verdict
+which checks that a closed p+ guard ring surrounds the deep n-well, that
+the deep n-well covers every gate of the switch array cell, and that the
+output line VOUT on metal 3 has metal 3 shields on VREFL on both sides over
+its whole length. It prints each rule with its verdict
 and exits non-zero on a failure, and with a one-line reason on a missing or
 unreadable file or a layout without the layers it checks. `make test` runs
 it, and the no_guard_ring fault must fail it.
