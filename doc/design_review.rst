@@ -7,8 +7,9 @@ design work began, R10 and R11 in a second reading, R12 against the landed
 string, R13 to R15 in a reading of the fixes made for R10 to R12, and R16 to
 R21 in a reading of the netlist, bench and layout steps against the landed
 sizing. R26 came from the measured cost of the linearity bench while it was
-built, R27 and R29 to R31 from a review of the strip and top plan, and R32
-from a 6-bit specification taken through the layout. R28, from the same
+built, R27 and R29 to R31 from a review of the strip and top plan, R32
+from a 6-bit specification taken through the layout, and R33 from the
+break-before-make test of the drawn decoder. R28, from the same
 review, concerns the extraction of the top cell and stands in
 signoff/pending until the top cell is built. R22 to R25 concern the next
 release and stand with r2r6 and trimr3 in signoff/pending. Each fault found is kept here with the case in which the
@@ -400,6 +401,20 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - tcltest sizes-unit-box: the box that the string generator expects against the one
        that Magic draws for every drawn width at 0.5, 2.49 and 100 um; spec.test
        sizing-length-halfgrid refuses 2.495 um.
+   * - R33 The select lines make before they break at 0.5 V
+     - The decoder's break-before-make chain of 4 least inverters delays a row's select
+       only a little longer than its NOR2 takes to pull the old select down. A rising select
+       crosses 0.5 V early in its swing and a falling one late, so at ff_cold the new select
+       rose through 0.5 V 0.06 ns before the old one fell through it on the schematic's
+       decoder and 0.22 ns before on the capacitance-only extraction of the drawn decoder
+       (tests/decoder.test, steps from row 0 to 1 and from 7 to 8 and back).
+     - Serious
+     - specs/rdac8.tcl sets breakStages to 8. The sizing holds no prediction of the margin;
+       the entry is set from the decoder's bench.
+     - tests/decoder.test on the schematic and on signoff's extraction of rdac8_decoder at
+       ff_cold and ss_hot: no two select lines above 0.5 V at one instant, and the least
+       margin of the steps (doc/rdac8_drivers.rst, section 3). A prediction of the margin in
+       the sizing is not built (project:review:R33).
 
 2 Closing a row
 ---------------

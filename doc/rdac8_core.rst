@@ -260,10 +260,11 @@ is each coupling times its share of the path.
      - 0.0001
 
 tests/bounce.test runs the ff_cold feed-through bench with nothing on VOUT
-and this extraction in place of the schematic core, cut 0.15 us after the
+and this extraction in place of the schematic core, cut 0.05 us after the
 first fall from 0xFF to 0x00, and holds the post-layout bounce against the
 bench's glitch less that of a run with ideal supplies. Its figures in the
-run of ``tclsh tests/all.tcl`` on the same build are given below.
+run of ``tclsh tests/all.tcl`` on the build of the working tree that also
+drew the decoder (the core's extraction unchanged) are given below.
 
 .. list-table::
    :header-rows: 1
@@ -275,11 +276,11 @@ run of ``tclsh tests/all.tcl`` on the same build are given below.
      - Ratio
    * - on the filtered branch
      - 0.0219
-     - 0.0213
+     - 0.0212
      - 1.03
    * - on VDDA
      - 0.1418
-     - 0.1435
+     - 0.1434
      - 0.99
    * - ideal supplies
      -

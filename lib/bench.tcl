@@ -216,6 +216,13 @@ proc ::ocodacsizer::bench::blockHeader {spec bench title loadLevel} {
     }
     lappend out {*}[::ocodacsizer::netlist::Card [concat XDUT $ports $name]]
     lappend out "CLOAD vout 0 $outputLoad"
+
+    # The line drivers' filtered branch hangs on its resistor, so an
+    # operating point solved from nothing needs gmin stepping to find it;
+    # it starts at the supply.
+    if {[dict exists $spec filteredSupply] && [dict get $spec filteredSupply]} {
+        lappend out ".nodeset v(xdut.vddf)={vdd}"
+    }
     lappend out ""
     return $out
 }

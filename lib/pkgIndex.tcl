@@ -12,6 +12,8 @@ foreach {name file} {
     ocodacsizer::layout::core layout/core.tcl
     ocodacsizer::layout::gates layout/gates.tcl
     ocodacsizer::layout::bit layout/bit.tcl
+    ocodacsizer::layout::drivers layout/drivers.tcl
+    ocodacsizer::layout::filter layout/filter.tcl
     ocodacsizer::output    output.tcl
     ocodacsizer::bench     bench.tcl
     ocodacsizer::budget    budget.tcl

@@ -7,6 +7,11 @@
 # in the schematic, and the ff_cold feed-through bench gives 0.230 LSB of
 # bounce with the line drivers on VDDA (doc/design_review.rst, R27), over
 # the 0.2 LSB share: the drivers take the filtered branch.
+#
+# breakStages: with 4 stages a select line rose through 0.5 V before the
+# old one fell through it, by 0.06 ns on the schematic's decoder and by
+# 0.22 ns on its capacitance-only extraction at ff_cold; 8 stages leave
+# 0.12 ns and 0.09 ns (doc/design_review.rst, R33).
 
 set spec {
     name     rdac8
@@ -31,7 +36,7 @@ set spec {
         inlWiring         0.1
 
         shifterRatio      2
-        breakStages       4
+        breakStages       8
         fanout            4
         pullUpWidth       0.5
         minimumWidth      0.42

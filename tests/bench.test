@@ -363,4 +363,33 @@ test bench-transients-limited {every transient bench stops at its step limit} -b
     }
 } -result {1 1 1}
 
+# ------------------------------------------------------------------------------
+# Filtered branch
+# ------------------------------------------------------------------------------
+
+test bench-nodeset-filtered {with the drivers on the filtered branch every block deck starts the branch at the supply} -body {
+    set filtered $spec
+    dict set filtered filteredSupply 1
+    set decks [::ocodacsizer::bench::benches $filtered]
+    set without {}
+    dict for {name text} $decks {
+        if {$name ne "string_dc" && ".nodeset v(xdut.vddf)={vdd}" ni [split $text \n]} {
+            lappend without $name
+        }
+    }
+    set without
+} -result {}
+
+test bench-nodeset-direct {with the drivers on VDDA no deck names the branch} -body {
+    set direct $spec
+    dict set direct filteredSupply 0
+    set named {}
+    dict for {name text} [::ocodacsizer::bench::benches $direct] {
+        if {[string match -nocase *vddf* $text]} {
+            lappend named $name
+        }
+    }
+    list $named [string match -nocase *vddf* [::ocodacsizer::bench::transferDeck $spec]]
+} -result {{} 0}
+
 cleanupTests

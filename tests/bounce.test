@@ -8,8 +8,9 @@
 # and once on VDDA (a netlist of the same sizing with the branch taken
 # out). The bounce that the post-layout step predicts on the same
 # extraction must lie within 0.7 to 1.4 of the bench's glitch, less the
-# glitch of a run with ideal supplies, which is the part of the glitch
-# that is no bounce (design review R27).
+# glitch of a run with ideal supplies (each supply resistor replaced by a
+# source of 0 V), which is the part of the glitch that is no bounce
+# (design review R27).
 
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require ocodacsizer::spec
@@ -25,8 +26,8 @@ set extractedCore [file join $::projectRoot build extracted rdac8_core.spice]
 set corner ff_cold
 
 # The glitch is greatest at the first fall from 0xFF to 0x00, 0.9 us into
-# the bench; the run ends 0.15 us after it, with three toggles behind it.
-set tranEnd 1.05e-6
+# the bench; the run ends 0.05 us after it, with three toggles behind it.
+set tranEnd 0.95e-6
 
 proc ratio {predicted simulated} {
     set value [expr {$predicted / double($simulated)}]
@@ -56,8 +57,8 @@ proc feedDeck {includes output ideal} {
         error "the feed-through deck has no transient line to cut"
     }
     if {$ideal} {
-        set deck [string map {"RVDDA vdda_source vdda 10" "RVDDA vdda_source vdda 1e-6"
-                               "RVCCD vccd_source vccd 10" "RVCCD vccd_source vccd 1e-6"} $deck]
+        set deck [string map {"RVDDA vdda_source vdda 10" "VRVDDA vdda_source vdda 0"
+                               "RVCCD vccd_source vccd 10" "VRVCCD vccd_source vccd 0"} $deck]
     }
     set lines [lrange [split [string trimright [string map [list feedthrough.txt $output] $deck] \n] \n] 1 end-1]
     return [cornerDeck $::corner "feed-through bench on the extracted core" \
@@ -108,10 +109,11 @@ if {[catch {
     if {![file isfile $extractedCore]} {
         error "$extractedCore not found (make extract writes it)"
     }
+    # the run with ideal supplies takes longest, so it starts first
     set jobs [dict create]
+    dict set jobs ideal [feedDeck [list [dict get $paths direct] $extractedCore $kitCells] ideal.txt 1]
     dict set jobs filtered [feedDeck [list [dict get $paths filtered] $extractedCore $kitCells] filtered.txt 0]
     dict set jobs direct [feedDeck [list [dict get $paths direct] $extractedCore $kitCells] direct.txt 0]
-    dict set jobs ideal [feedDeck [list [dict get $paths direct] $extractedCore $kitCells] ideal.txt 1]
     runDecksIn $runFolder $jobs
 } message]} {
     puts "bounce.test: $message"

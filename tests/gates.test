@@ -6,6 +6,10 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require ocodacsizer::spec
 package require ocodacsizer::layout::gates
 package require ocodacsizer::layout::bit
+package require ocodacsizer::layout::drivers
+package require ocodacsizer::layout::filter
+package require ocodacsizer::layout::switches
+package require ocodacsizer::netlist
 package require ocodacsizer::output
 
 set layoutSpec [testSpec]
@@ -158,5 +162,125 @@ test gates-bit-data-track {the data crosses from cell to cell on one track} -bod
         }
     }]]
 } -result 0
+
+# ------------------------------------------------------------------------------
+# Line drivers
+# ------------------------------------------------------------------------------
+
+# Ports of the block's subcircuits
+proc subcircuitPorts {text} {
+    set ports [dict create]
+    set card ""
+    foreach line [concat [split $text \n] [list ""]] {
+        if {[string index $line 0] eq "+"} {
+            append card " [string range $line 1 end]"
+            continue
+        }
+        if {[string match ".subckt *" $card]} {
+            dict set ports [lindex $card 1] [lrange $card 2 end]
+        }
+        set card $line
+    }
+    return $ports
+}
+
+test gates-driver-ports {each line-driver cell names its ports in the netlist's order} -body {
+    set ports [subcircuitPorts [::ocodacsizer::netlist::blockNetlist $layoutSpec $unitSizing $::sizingUnit]]
+    set wrong {}
+    dict for {cell entry} [gates driverCells $layoutSpec $unitSizing] {
+        if {[dict get $entry ports] ne [dict get $ports $cell]} {
+            lappend wrong $cell
+        }
+    }
+    list [lsort [dict keys [gates driverCells $layoutSpec $unitSizing]]] $wrong
+} -result {{rdac8_coldriver rdac8_leafdriver rdac8_rowgate} {}}
+
+test gates-line-parity {a chain of odd length feeds the true line from QB, one of even length from Q} -body {
+    set odd [gates LineColumns {{0.42 0.91} {1.2 2.59} {3.52 7.58}}]
+    set even [gates LineColumns {{0.42 0.91} {1.2 2.59}}]
+    list [lindex [dict get [lindex $odd 0] n] 3] [lindex [dict get [lindex $odd 3] n] 3] \
+         [lindex [dict get [lindex $even 0] n] 3] [lindex [dict get [lindex $even 2] n] 3]
+} -result {QB Q Q QB}
+
+test gates-rowgate-even {a row gate whose leaf chain keeps the sense fails} -body {
+    set sizing $unitSizing
+    dict set sizing drivers leaf stages {{0.42 0.91} {1.2 2.59}}
+    gates RowgateColumns $sizing
+} -returnCodes error -result {the leaf driver must invert, so it needs an odd number of stages, not 2}
+
+test gates-rowgate-pitch {the built row gate is no taller than the switch strip pitch, so each faces its row} -body {
+    set sizing [builtSizing]
+    set spec [::ocodacsizer::spec::withUnit [testSpec] [dict get $sizing unit] built]
+    set pitch [expr {[dict get [gates switchesGeometry $spec $sizing] pitch] * 0.005}]
+    set height [lindex [dict get [gates driverSizes $spec $sizing] rdac8_rowgate] 1]
+    expr {$height <= $pitch + 1e-9 ? "fits" : "$height um against $pitch um"}
+} -result fits
+
+# ------------------------------------------------------------------------------
+# Decoder and filter
+# ------------------------------------------------------------------------------
+
+test gates-decoder-rows {the decoder's rows bottom up, and the address lines each pair row taps} -body {
+    lmap entry [gates decoderRows $layoutSpec $unitSizing] {
+        list [dict get $entry cell] [dict get $entry lines]
+    }
+} -result {{rdac8_decaddr0 {A4 A4B A5 A5B}} {rdac8_decaddr1 {A6 A6B A7 A7B}} {rdac8_decrow0 {A4 A4B A5B A6B A7B}} {rdac8_decrow1 {A4 A4B A5 A6B A7B}} {rdac8_decrow2 {A4 A4B A5B A6 A7B}} {rdac8_decrow3 {A4 A4B A5 A6 A7B}} {rdac8_decrow4 {A4 A4B A5B A6B A7}} {rdac8_decrow5 {A4 A4B A5 A6B A7}} {rdac8_decrow6 {A4 A4B A5B A6 A7}} {rdac8_decrow7 {A4 A4B A5 A6 A7}}}
+
+test gates-decoder-nand {row 5's NAND4 takes A4, A5B, A6 and A7B, the bits of 5} -body {
+    set pair [lindex [gates decoderRows $layoutSpec $unitSizing] 4]
+    lmap column [dict get $pair columns] {
+        set left [lindex [dict get $column n] 4]
+        expr {$left eq "NR5" || [string match R5_* $left] ? [lindex [dict get $column n] 3] : [continue]}
+    }
+} -result {A4 A5B A6 A7B}
+
+test gates-decoder-lines {every address line lies at one x in each row, right of every row's gates} -body {
+    set places [gates DecoderPlaces $layoutSpec $unitSizing]
+    set wrong {}
+    foreach entry [dict get $places rows] {
+        foreach {net side} [dict get $entry pins] {
+            if {[lindex $side 0] eq "line" && [lindex $side 1] != [dict get $places lines $net]} {
+                lappend wrong "[dict get $entry cell] $net"
+            }
+        }
+        if {[tcl::mathfunc::min {*}[dict values [dict get $places lines]]] < [dict get $entry bare]} {
+            lappend wrong "[dict get $entry cell] gates"
+        }
+    }
+    list [dict size [dict get $places lines]] $wrong
+} -result {8 {}}
+
+test gates-decoder-odd {a decoder of one row fails} -body {
+    set spec $layoutSpec
+    dict set spec rows 1
+    gates decoderRows $spec $unitSizing
+} -returnCodes error -result {the decoder pairs its rows, so it needs an even row count, not 1}
+
+test gates-decoder-pins {the decoder labels every port of its subcircuit, in order} -body {
+    set pins {}
+    foreach line [split [gates decoderScript $layoutSpec $unitSizing] \n] {
+        if {[regexp {^pinOn \S+ (\S+) } $line -> port]} {
+            lappend pins $port
+        }
+    }
+    expr {$pins eq [::ocodacsizer::netlist::DecoderPorts $layoutSpec] ? "same" : $pins}
+} -result same
+
+test gates-filter-direct {a sizing without the filter, or with the line drivers on VDDA, has no filter cell} -body {
+    set path [file join $::projectRoot tests cases sizing_filter.tcl]
+    set sizing [::ocodacsizer::spec::loadSizing $path]
+    dict set sizing filteredGateSupply 0
+    list [catch {gates filterScript $layoutSpec $unitSizing} message] $message \
+         [catch {gates filterScript $layoutSpec $sizing} message] $message
+} -result {1 {the sizing has no gateFilter entry} 1 {the sizing keeps the line drivers on VDDA (filteredGateSupply 0), so there is no filter cell}}
+
+test gates-filter-pins {the filter cell labels VDDA, VDDF and VSS in the netlist's order} -body {
+    set path [file join $::projectRoot tests cases sizing_filter.tcl]
+    set sizing [::ocodacsizer::spec::loadSizing $path]
+    set spec [::ocodacsizer::spec::withUnit $layoutSpec [dict get $sizing unit] $path]
+    lmap line [lsearch -all -inline -glob [split [gates filterScript $spec $sizing] \n] "pinOn *"] {
+        expr {[regexp {^pinOn \S+ (\S+) } $line -> port] ? $port : $line}
+    }
+} -result {VDDA VDDF VSS}
 
 cleanupTests

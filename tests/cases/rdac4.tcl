@@ -25,7 +25,7 @@ set spec {
         inlWiring         0.1
 
         shifterRatio      2
-        breakStages       4
+        breakStages       8
         fanout            4
         pullUpWidth       0.5
         minimumWidth      0.42

@@ -99,15 +99,21 @@ the form of its decks. They are listed below.
 | loadtiming | transient, D from 0x80 to 0x7F and back 0.5 ns and 100 ns before LOAD falls | hold_error_lsb, setup_error_lsb |
 
 Every bench of the block holds LOAD high on a known code first and is void
-unless VOUT lies within 0.5 LSB of that code. Every bench but refcurrent
+unless VOUT lies within 0.5 LSB of that code. Where the line drivers run
+from the filtered branch, every block bench starts that branch at the
+supply with a `.nodeset`: solved from nothing, 28 of the 32 operating
+points of the transfer sweep at fs_cold needed gmin stepping and the sweep
+took 5.5 minutes on one core, against 2.7 minutes with it. Every bench but refcurrent
 and transfer writes its voltages into its run folder, and
 `tclsh lib/measure.tcl MODE`, its post script, prints the figures from
 them. `layout` writes the Magic scripts of the string, the switch array
-and the core, and of the code-input cells of one bit (level shifter, delay
-stage, latch and the bit slice that abuts them, doc/rdac8_bit.rst), and runs
-them to GDS. A device of the code-input cells under the kit's least width or
-length stops it with one line before anything is written. `postlayout`
-reads the extracted analog core
+and the core, of the code-input cells of one bit (level shifter, delay
+stage, latch and the bit slice that abuts them, doc/rdac8_bit.rst) and of
+the line drivers (column and leaf drivers, the row gate, the row decoder
+and the filtered branch's resistor and capacitor, doc/rdac8_drivers.rst),
+and runs them to GDS. A device of the code-input
+cells under the kit's least width or length stops it with one line before
+anything is written. `postlayout` reads the extracted analog core
 (by default build/extracted/NAME_core.spice, which `signoff extract` writes)
 and recomputes the output node, the bounce share and the wiring limit of
 the feed-through on it, into build/NAME/postlayout.tcl. The bounce sums
@@ -145,12 +151,13 @@ build/NAME/hold.tcl for the views. A margin outside that bracket, a missing
 netlist or prediction, or a run that fails stops it with one line and exit
 code 1.
 
-`make extract` runs `signoff extract` on rdac8_core, rdac8_shifter and
-rdac8_bit into build/extracted/, which tests/core.test, tests/cells.test and
-tests/bounce.test read: the taps of the core, the thin-oxide devices of the
-shifter, the write test and D-path delay of the bit slice at every corner,
-and the feed-through bench at ff_cold with the core's extraction
-(capacitance only) in place of its schematic.
+`make extract` runs `signoff extract` on rdac8_core, rdac8_shifter,
+rdac8_bit and rdac8_decoder into build/extracted/, which tests/core.test,
+tests/cells.test, tests/bounce.test and tests/decoder.test read: the taps
+of the core, the thin-oxide devices of the shifter, the write test and
+D-path delay of the bit slice at every corner, the feed-through bench at
+ff_cold with the core's extraction (capacitance only) in place of its
+schematic, and the decoder's break before make at ff_cold and ss_hot.
 
 `make rules` runs `$PYTHON_EXE rules/rdac8_rules.py build/rdac8/rdac8_core.gds`,
 which checks that a closed p+ guard ring surrounds the deep n-well, that
@@ -185,12 +192,12 @@ The folders hold the following.
 | Path | Contents |
 |------|----------|
 | bin/ocodacsizer | command-line entry |
-| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, bench, measure, hold, postlayout, cellcheck, output; lib/layout/ holds the layout generators: string.tcl, switches.tcl and core.tcl, one file a cell, gates.tcl (rows of CMOS gates from the kit's device generators) and bit.tcl (the code-input cells of one bit) |
+| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, bench, measure, hold, postlayout, cellcheck, output; lib/layout/ holds the layout generators: string.tcl, switches.tcl and core.tcl, one file a cell, gates.tcl (rows of CMOS gates from the kit's device generators), bit.tcl (the code-input cells of one bit) and drivers.tcl (the line drivers) |
 | char/ | characterisation decks (SPICE with ngspice control scripts) |
 | rules/ | rdac8_rules.py, the own layout rules on the GDS of the analog core (KLayout Python, run with `$PYTHON_EXE`) |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | the reference budget, the characterisation, the sizing report, the datasheets of the string, the analog core and the code-input cells, the design review table and the generators of their tables |
+| doc/ | the reference budget, the characterisation, the sizing report, the datasheets of the string, the analog core, the code-input cells and the line drivers and decoder, the design review table and the generators of their tables |
 | tests/ | tcltest suite, including schematic.test and predict.test on the built schematic in ngspice, cases/, faults/ |
 | build/ | everything generated; never committed |
 
