@@ -35,7 +35,7 @@ $(BUILD)/sizing.tcl: $(SOURCES) build/char/$(KIT).tcl
 
 netlist: $(BUILD)/$(NAME).spice $(BUILD)/$(NAME)_switches.spice $(BUILD)/$(NAME)_core.spice
 hold:    $(BUILD)/hold.tcl
-LAYOUTS := $(foreach part,string switches core shifter delay latch bit coldriver leafdriver rowgate decoder filter,$(BUILD)/$(NAME)_$(part).gds)
+LAYOUTS := $(foreach part,string switches core shifter delay latch bit coldriver leafdriver rowgate decoder filter strip,$(BUILD)/$(NAME)_$(part).gds)
 layout:  $(LAYOUTS)
 benches: $(BUILD)/bench/refcurrent.sp
 
@@ -50,7 +50,8 @@ $(BUILD)/hold.tcl: $(SOURCES) $(BUILD)/sizing.tcl $(BUILD)/$(NAME).spice
 
 # One run draws the string, the switch array and the core that joins them,
 # and the cells of the code path: those of one bit, the line drivers, the
-# row decoder with its rows and the filtered branch.
+# row decoder with its rows, the filtered branch and the strip that holds
+# them all beside the core.
 $(LAYOUTS) &: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) layout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
@@ -61,11 +62,11 @@ $(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# Signoff's extraction of the core, the level shifter, the bit slice and
-# the decoder, which tests/core.test, tests/cells.test, tests/bounce.test
-# and tests/decoder.test read. The extraction, rules
-# and sign-off targets are rdac8's, whatever NAME is.
-EXTRACTED := $(foreach cell,core shifter bit decoder,build/extracted/rdac8_$(cell).spice)
+# Signoff's extraction of the core, the level shifter, the bit slice, the
+# decoder and the strip, which tests/core.test, tests/cells.test,
+# tests/bounce.test, tests/decoder.test and tests/strip.test read. The
+# extraction, rules and sign-off targets are rdac8's, whatever NAME is.
+EXTRACTED := $(foreach cell,core shifter bit decoder strip,build/extracted/rdac8_$(cell).spice)
 extract: $(EXTRACTED)
 
 build/extracted/rdac8_%.spice: build/rdac8/rdac8_%.gds build/rdac8/rdac8.spice

@@ -9,7 +9,8 @@ R21 in a reading of the netlist, bench and layout steps against the landed
 sizing. R26 came from the measured cost of the linearity bench while it was
 built, R27 and R29 to R31 from a review of the strip and top plan, R32
 from a 6-bit specification taken through the layout, and R33 from the
-break-before-make test of the drawn decoder. R28, from the same
+break-before-make test of the drawn decoder, and R34 from the selection
+bench of the drawn strip. R28, from the same
 review, concerns the extraction of the top cell and stands in
 signoff/pending until the top cell is built. R22 to R25 concern the next
 release and stand with r2r6 and trimr3 in signoff/pending. Each fault found is kept here with the case in which the
@@ -19,8 +20,10 @@ rdac8 with the delay stages of its code path and every bench of the
 specification have been built, and the analog core rdac8_core (the string,
 the switch array in its deep n-well and the output capacitor) is laid out,
 as are the code-input cells of one bit (level shifter, delay stage, latch
-and the bit slice rdac8_bit). These cells pass DRC, LVS and extraction in
-sign-off with the sizes that the sizing picks. The covering tests of R3 to
+and the bit slice rdac8_bit), the line drivers, the row decoder, the
+filtered branch and the strip rdac8_strip that holds all of the code path
+beside the core. These cells pass DRC, LVS and extraction in sign-off with
+the sizes that the sizing picks. The covering tests of R3 to
 R6, R12, R17 to R21, R26 and R32 exist, and those of R27 and R29 to R31
 exist for the analog core. R1, R2, R10, R11 and R14 to R16 are met on the
 schematic and wait for the layout, whose extracted netlist their rows must
@@ -282,7 +285,13 @@ delay stages comes from the loadtiming bench on the schematic of commit
        the loadtiming bench. D path ratios 1.023 (tt) and 1.008 (ff_cold), LOAD path 0.780
        and 0.781. The margin is held only by the hold_error row. On the extracted bit
        slice the D path is held against the sizing's path with the nodeWiring allowance at
-       tt and ss_hot (tcltests cells-slice-dpath, doc/rdac8_bit.rst, section 4).
+       tt and ss_hot (tcltests cells-slice-dpath, doc/rdac8_bit.rst, section 4). On the
+       capacitance-only extraction of rdac8_strip, pin LOAD to the latch enables against the
+       sizing's drawn LOAD path (tcltests strip-loadpath-tt and strip-loadpath-ff_cold): the
+       prediction was 0.49 (tt) and 0.48 (ff_cold) of the bench, since L and LB carry
+       54.9 fF and 51.3 fF of wiring through the slices. The sizing entry clockWiring
+       (6.86 fF a slice) now adds it, and the ratios are 0.84 and 0.81
+       (doc/rdac8_strip.rst, section 5).
    * - R20 Hold-margin bisection at every corner
      - A bisection at every corner brings back the search that the review of R15 removed, 60
        transients of the whole block against 20.
@@ -387,8 +396,10 @@ delay stages comes from the loadtiming bench on the schematic of commit
        top edge; the output bus reaches the core's bottom edge between its shields. The strip
        takes the 6.85 um pitch.
      - LVS of rdac8_switches and rdac8_core in signoff, and tcltest layout-core-edges (column
-       ports on the top edge, the bus on the bottom edge). The strip's pitch waits for
-       rdac8_strip (project:review:R31).
+       ports on the top edge, the bus on the bottom edge). rdac8_strip takes every select and
+       leaf line at the height of the core's pin (tcltest strip-pins-rows) and the column
+       lines at its top edge (strip-pins-edges); the top cell's wires between them wait for
+       the top cell (project:rdac8:top_cell).
    * - R32 Unit lengths between two 0.01 um grid points drawn longer than sized
      - The sizing searched unit lengths on a 0.005 um grid. Magic's res_high_po generator grows
        the body by half the length each way from its centre on its 0.005 um internal grid, so
@@ -415,6 +426,22 @@ delay stages comes from the loadtiming bench on the schematic of commit
        ff_cold and ss_hot: no two select lines above 0.5 V at one instant, and the least
        margin of the steps (doc/rdac8_drivers.rst, section 3). A prediction of the margin in
        the sizing is not built (project:review:R33).
+
+   * - R34 The filtered branch droops past its sized share after a code change
+     - The sizing takes the filter's capacitor so that the charge of one code change pulls
+       the branch down by filterDroop (0.2) of VDDA. In the strip's selection bench at tt
+       (tests/strip.test, each code held 20 ns), the branch falls to 2.489 V, 0.75 of VDDA,
+       3.2 ns after the change from 0x78 to 0x87 on the schematic, and reads 2.216 V, 0.67
+       of VDDA, 19 ns after a change on signoff's capacitance-only extraction of rdac8_strip,
+       without the core's gates on the lines. The drawn wiring of the cells on the branch
+       (1.13 pF in the decoder alone) switches charge that the sizing does not count.
+     - Moderate
+     - Not made yet. The selection check reads every line against the branch's voltage at
+       the same instant. The filter's charge estimate should take the drawn wiring of the
+       cells on the branch, and the top cell's benches must show the rows met with it.
+     - tcltest strip-selection-extracted prints the least branch voltage at a read; the
+       settling, feedthrough and hold rows on the extracted top cell wait for the top cell
+       (project:review:R34).
 
 2 Closing a row
 ---------------

@@ -123,10 +123,12 @@ table "50 25 25" {"Resistance window at tt" "String (kohm)" "Set by"} [list \
 
 set rows {}
 foreach name {iref psrr settling_rise settling_fall settling_mid logic_delay noise dnl inl feedthrough_bounce feedthrough_coupling
-        hold_margin setup_added d_path load_path} {
+        hold_margin setup_added d_path load_path area} {
     set entry [dict get $sizing predictions $name]
     set limit [dict get $entry limit]
-    lappend rows [list $name [format %.4g [dict get $entry value]] [expr {$limit eq "" ? "" : [format %.4g $limit]}] \
+    set value [dict get $entry value]
+    lappend rows [list [expr {[dict exists $entry stretch] ? "$name (stretch)" : $name}] \
+            [expr {$value eq "" ? "none" : [format %.4g $value]}] [expr {$limit eq "" ? "" : [format %.4g $limit]}] \
             [dict get $entry unit] [dict get $entry corner]]
 }
 table "28 18 18 14 22" {"Prediction" "Value" "Limit" "Unit" "Worst corner"} $rows
@@ -134,9 +136,11 @@ table "28 18 18 14 22" {"Prediction" "Value" "Limit" "Unit" "Worst corner"} $row
 set rows {}
 dict for {corner figures} [dict get $sizing corners] {
     lappend rows [list $corner [format %.3f [expr {1e9 * [dict get $figures dPath]}]] [format %.3f [expr {1e9 * [dict get $figures loadPath]}]] \
-            [format %.3f [expr {1e9 * [dict get $figures margin]}]] [format %.3f [expr {1e9 * [dict get $figures setup]}]]]
+            [format %.3f [expr {1e9 * [dict get $figures margin]}]] [format %.3f [expr {1e9 * [dict get $figures setup]}]] \
+            [format %.3f [expr {1e9 * [dict get $figures dPathDrawn]}]] [format %.3f [expr {1e9 * [dict get $figures loadPathDrawn]}]]]
 }
-table "20 20 20 20 20" {"Corner" "D path (ns)" "LOAD path (ns)" "Hold margin (ns)" "Delay stage (ns)"} $rows
+table "16 14 14 14 14 14 14" {"Corner" "D path (ns)" "LOAD path (ns)" "Hold margin (ns)" "Delay stage (ns)"
+        "Drawn D path (ns)" "Drawn LOAD path (ns)"} $rows
 
 set montecarlo [dict get $sizing montecarlo]
 puts [format "Monte Carlo factors: DNL %.3f, INL %.3f (median %.3f) from %d sets of %d strings, seed %d." \

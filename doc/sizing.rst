@@ -113,8 +113,18 @@ sizing file also gives, at every corner, the D and LOAD paths with
 is the mean wiring capacitance of the D path's nodes in signoff's R-C
 extraction of rdac8_bit (doc/rdac8_bit.rst, section 4), and
 tests/cells.test holds dPathDrawn against the extracted slice. The LOAD
-path's wiring is larger once L and LB run through eight slices, and waits
-for the strip.
+path's buffer also drives the wiring of L and LB through the slices:
+``clockWiring`` a slice, 6.86 fF, the greater of the 54.9 fF on L and
+51.3 fF on LB in signoff's capacitance-only extraction of rdac8_strip over
+its eight slices. Without it the drawn LOAD path was 0.49 of the extracted
+strip's at tt; with it the ratio is 0.84 at tt and 0.81 at ff_cold
+(tests/strip.test, design review R19).
+
+The block's area is predicted as the bounding box of rdac8_core and
+rdac8_strip as their generators draw them from the sizing, side by side on
+the core's y frame with a 2 um gap for the top cell's wires. The figure
+leaves out the top cell's output bus, shields and pins. It is a stretch row,
+so the sizing reports it against the 30000 um2 row and picks nothing by it.
 
 The supply bounce of the feed-through is the dip of VDDA through the
 bench's ``supplyResistance`` when all eight D bits toggle at once. Every
@@ -175,7 +185,10 @@ They were printed a third time from the build of the working tree of
 2026-12-20 that put the line drivers on the filtered branch (R27): the
 filter's two devices joined the first table, the logic delay and the
 settling figures grew by the branch's recovery, and the bounce fell to
-0.0055 LSB.
+0.0055 LSB. They were printed a fourth time from the build of the working
+tree of 2026-12-20 that drew rdac8_strip: the select delay shows the 8
+stages of R33, the predictions gained the area, and the path table the
+drawn D and LOAD paths with clockWiring.
 
 The chosen devices are listed below. A pair of widths gives the NMOS and
 the PMOS of a gate, and a driver lists its stages from the input.
@@ -231,7 +244,7 @@ the PMOS of a gate, and a driver lists its stages from the input.
      - 
    * - select delay, NMOS and PMOS per stage
      - 0.42/0.91 by 0.5
-     - 4 stages
+     - 8 stages
    * - row select NOR2, NMOS and PMOS
      - 0.42/1.82 by 0.5
      - 6.8 fF load
@@ -385,6 +398,11 @@ The predictions of the run named in section 2 are listed below.
      - 
      - ns
      - ss_hot
+   * - area (stretch)
+     - 48260.0
+     - 30000.0
+     - um2
+     - 
 
 The delays of the code path at every corner are given below. The hold
 margin is the D path less the LOAD path, and the delay stage alone is the
@@ -392,38 +410,50 @@ setup time that it adds.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - D path (ns)
      - LOAD path (ns)
      - Hold margin (ns)
      - Delay stage (ns)
+     - Drawn D path (ns)
+     - Drawn LOAD path (ns)
    * - tt
      - 1.680
      - 0.307
      - 1.373
      - 1.463
+     - 2.005
+     - 0.744
    * - ss_hot
      - 2.056
      - 0.399
      - 1.657
      - 1.767
+     - 2.475
+     - 0.957
    * - ff_cold
      - 1.230
      - 0.227
      - 1.003
      - 1.066
+     - 1.465
+     - 0.543
    * - fs_cold
      - 1.378
      - 0.306
      - 1.071
      - 1.141
+     - 1.677
+     - 0.694
    * - sf_hot
      - 1.876
      - 0.343
      - 1.533
      - 1.633
+     - 2.239
+     - 0.832
 
 The factors of the Monte Carlo of the string are given below.
 

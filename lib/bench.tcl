@@ -48,22 +48,26 @@ namespace eval ::ocodacsizer::bench {
 
     # feed-through: settling after each LOAD edge and after D returns,
     # spacing of the bus toggles, count of 0x00/0xFF cycles, LOAD pulse
-    # width, time step and greatest step, all in seconds but the count
+    # width, time step and greatest step, all in seconds but the count.
+    # ngspice's error control already takes sub-nanosecond steps through
+    # every edge, so the greatest step only bounds the quiet stretches
+    # between them.
     variable feedthroughSettle   0.6e-6
     variable feedthroughPeriod   100e-9
     variable feedthroughCycles   4
     variable feedthroughPulse    50e-9
     variable feedthroughStep     1e-9
-    variable feedthroughMaxStep  4e-9
+    variable feedthroughMaxStep  20e-9
 
     # load timing: LOAD high at the old code before D moves, window from
     # LOAD's fall to the measurement, gap to the next LOAD rise, time step
-    # and greatest step, all in seconds
+    # and greatest step, all in seconds. The greatest step is that of the
+    # feed-through bench, for the same reason.
     variable loadtimingSettle   0.5e-6
     variable loadtimingWindow   0.6e-6
     variable loadtimingGap      50e-9
     variable loadtimingStep     1e-9
-    variable loadtimingMaxStep  4e-9
+    variable loadtimingMaxStep  20e-9
 
     # load-timing events, {name from to lead expect}: expect 0 when the old
     # code must stay, 1 when the new code must be taken; codes as named by
@@ -221,7 +225,7 @@ proc ::ocodacsizer::bench::blockHeader {spec bench title loadLevel} {
     # operating point solved from nothing needs gmin stepping to find it;
     # it starts at the supply.
     if {[dict exists $spec filteredSupply] && [dict get $spec filteredSupply]} {
-        lappend out ".nodeset v(xdut.vddf)={vdd}"
+        lappend out ".nodeset v(xdut.xstrip.vddf)={vdd}"
     }
     lappend out ""
     return $out

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# hold.tcl     hold margin of the code path by bisection
+# hold.tcl     hold margin of the code path by parallel bisection
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
@@ -11,7 +11,7 @@ package require ocodacsizer::output
 package provide ocodacsizer::hold 1.0
 
 namespace eval ::ocodacsizer::hold {
-    namespace export bisect steps deck keeps leadTest corner kitCells measure write
+    namespace export bisect search rounds cores steps deck keeps leadTest leadTests corner kitCells measure write
 
     # leads of D before the LOAD fall that bracket the margin, and the
     # resolution of the bisection, ns
@@ -121,6 +121,136 @@ proc ::ocodacsizer::hold::bisect {test low high resolution} {
 }
 
 # ------------------------------------------------------------------------------
+# Search in rounds
+# ------------------------------------------------------------------------------
+
+proc ::ocodacsizer::hold::CheckWorkers {workers} {
+    if {![string is entier -strict $workers] || $workers < 1} {
+        error "worker count '$workers' must be a whole number of 1 or more"
+    }
+}
+
+# Cores this process may run on, as nproc counts them under taskset. nproc
+# also obeys the OpenMP limits, which the runs set to 1, so they are taken
+# out of its environment.
+proc ::ocodacsizer::hold::cores {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is entier -strict $count] || $count < 1} {
+        error "cannot read the number of cores from nproc ($count)"
+    }
+    return $count
+}
+
+# Grid points, counted from the low end, that cut a part of size grid
+# steps into workers + 1 parts of at most ceil(size / (workers + 1)) steps
+proc ::ocodacsizer::hold::Cuts {size workers} {
+    if {$workers >= $size - 1} {
+        set parts $size
+    } else {
+        set parts [expr {$workers + 1}]
+    }
+    set cuts {}
+    for {set part 1} {$part < $parts} {incr part} {
+        lappend cuts [expr {$part * $size / $parts}]
+    }
+    return $cuts
+}
+
+# Rounds that search takes at most: the bracket ends, then one round for
+# each cut of the remaining part
+proc ::ocodacsizer::hold::rounds {low high resolution workers} {
+    CheckWorkers $workers
+    set size [expr {1 << [steps $low $high $resolution]}]
+    set count [expr {$workers == 1 ? 2 : 1}]
+    while {$size > 1} {
+        set parts [expr {[llength [Cuts $size $workers]] + 1}]
+        set size [expr {($size + $parts - 1) / $parts}]
+        incr count
+    }
+    return $count
+}
+
+# Lead of grid point index of the bracket cut into size steps
+proc ::ocodacsizer::hold::GridLead {low high size index} {
+    return [Clean [expr {$low + ($high - $low) * $index / double($size)}]]
+}
+
+proc ::ocodacsizer::hold::TryRound {test leads} {
+    if {[llength $leads] == 1} {
+        set name "hold test at lead [lindex $leads 0] ns"
+    } else {
+        set name "hold tests at leads [join $leads {, }] ns"
+    }
+    if {[catch {{*}$test $leads} results options]} {
+        return -code error -errorcode [dict get $options -errorcode] "$name: $results"
+    }
+    if {[llength $results] != [llength $leads]} {
+        error "$name returned [llength $results] results, not [llength $leads]"
+    }
+    foreach lead $leads result $results {
+        if {$result ni {0 1}} {
+            error "hold test at lead $lead ns returned '$result', not 0 or 1"
+        }
+    }
+    return $results
+}
+
+# Finds the margin that bisect finds, on the same grid of leads, with up to
+# workers leads a round. test is a command prefix that takes a list of
+# leads, runs them side by side and returns a list of 1 (the old code
+# stays) and 0 (it is lost), one for each lead.
+proc ::ocodacsizer::hold::search {test low high resolution workers} {
+    CheckWorkers $workers
+    set count [steps $low $high $resolution]
+    set size [expr {1 << $count}]
+    set low [Clean $low]
+    set high [Clean $high]
+    set runs 0
+    set rounds 0
+
+    # bracket, the low end first where a round holds one lead
+    set ends [list $low $high]
+    set kept {}
+    while {[llength $kept] < 2} {
+        set leads [lrange $ends [llength $kept] [expr {[llength $kept] + $workers - 1}]]
+        lappend kept {*}[TryRound $test $leads]
+        incr runs [llength $leads]
+        incr rounds
+        if {![lindex $kept 0]} {
+            error "hold margin outside the bracket $low to $high ns: the old code is lost already at the low end ($low ns)"
+        }
+    }
+    if {[lindex $kept 1]} {
+        error "hold margin outside the bracket $low to $high ns: the old code stays at the high end ($high ns)"
+    }
+
+    # rounds of cuts, as grid indices
+    set keptIndex 0
+    set lostIndex $size
+    while {$lostIndex - $keptIndex > 1} {
+        set indices [lmap cut [Cuts [expr {$lostIndex - $keptIndex}] $workers] {expr {$keptIndex + $cut}}]
+        set leads [lmap index $indices {GridLead $low $high $size $index}]
+        set results [TryRound $test $leads]
+        incr runs [llength $leads]
+        incr rounds
+
+        # A lead kept above a lost one is set aside, so the margin never
+        # passes a lead at which the code was lost.
+        set first [lsearch -exact $results 0]
+        if {$first >= 0} {
+            set lostIndex [lindex $indices $first]
+            if {$first > 0} {
+                set keptIndex [lindex $indices $first-1]
+            }
+        } else {
+            set keptIndex [lindex $indices end]
+        }
+    }
+    return [dict create margin [GridLead $low $high $size $keptIndex] lost [GridLead $low $high $size $lostIndex] \
+            steps $count runs $runs rounds $rounds workers $workers resolution $resolution]
+}
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
@@ -163,7 +293,7 @@ proc ::ocodacsizer::hold::ReadCode {bits name time} {
     set lines [list "meas tran vdda_$name find v(vdda) at=$at" "let $name = 0" "let undecided_$name = 0"]
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         set level q${bit}_$name
-        lappend lines "meas tran $level find v(xdut.q$bit) at=$at" \
+        lappend lines "meas tran $level find v(xdut.xstrip.q$bit) at=$at" \
                 "let $name = $name + [expr {1 << $bit}] * ($level gt (vdda_$name / 2))" \
                 "let undecided_$name = undecided_$name + ($level gt ($lower * vdda_$name)) * ($level lt ($upper * vdda_$name))"
     }
@@ -265,18 +395,40 @@ proc ::ocodacsizer::hold::keeps {spec figures} {
     return [expr {$code_down == $half && $code_up == $below && !$undecided_code_down && !$undecided_code_up}]
 }
 
-# Runs the deck of one lead in folder and returns 1 when the old code
-# stays at both falls. progress, when given, is called with the lead, the
-# result and the figures.
-proc ::ocodacsizer::hold::leadTest {spec corner netlist folder progress lead} {
-    set name [format "lead_%.4f" $lead]
-    set logs [::ocodacsizer::spicerun::run [dict create $name [deck $spec $corner $netlist $lead]] $folder 1]
-    set figures [::ocodacsizer::spicerun::parse $name [dict get $logs $name]]
-    set kept [keeps $spec $figures]
-    if {$progress ne ""} {
-        {*}$progress $lead $kept $figures
+# Runs the decks of leads side by side in folder, worker k's in folder/wk,
+# and returns 1 for each lead at which the old code stays at both falls, 0
+# where it is lost. progress, when given, is called with the lead, the
+# result and the figures of each.
+proc ::ocodacsizer::hold::leadTests {spec corner netlist folder workers progress leads} {
+    set jobs [dict create]
+    foreach lead $leads {
+        set name [format "lead_%.4f" $lead]
+        if {[dict exists $jobs $name]} {
+            error "leads of one round share the run name $name"
+        }
+        dict set jobs $name [deck $spec $corner $netlist $lead]
     }
-    return $kept
+    set logs [::ocodacsizer::spicerun::run $jobs $folder [expr {min($workers, [llength $leads])}]]
+
+    set results {}
+    foreach lead $leads name [dict keys $jobs] {
+        if {[catch {
+            set figures [::ocodacsizer::spicerun::parse $name [dict get $logs $name]]
+            set kept [keeps $spec $figures]
+        } message options]} {
+            return -code error -errorcode [dict get $options -errorcode] "deck $name: $message"
+        }
+        if {$progress ne ""} {
+            {*}$progress $lead $kept $figures
+        }
+        lappend results $kept
+    }
+    return $results
+}
+
+# The same for one lead
+proc ::ocodacsizer::hold::leadTest {spec corner netlist folder progress lead} {
+    return [lindex [leadTests $spec $corner $netlist $folder 1 $progress [list $lead]] 0]
 }
 
 # ------------------------------------------------------------------------------
@@ -291,9 +443,10 @@ proc ::ocodacsizer::hold::corner {sizing source} {
     return [dict get $sizing predictions hold_margin corner]
 }
 
-# Bisects the hold margin of the netlist at corner over the bracket, the
-# runs going to folder. Returns the bisection with the corner.
-proc ::ocodacsizer::hold::measure {spec corner netlist folder {progress ""}} {
+# Searches the hold margin of the netlist at corner over the bracket, up to
+# workers runs at a time, the runs going to folder. Returns the search with
+# the corner.
+proc ::ocodacsizer::hold::measure {spec corner netlist folder workers {progress ""}} {
     variable bracket
     variable resolution
     if {![file isfile $netlist]} {
@@ -311,8 +464,8 @@ proc ::ocodacsizer::hold::measure {spec corner netlist folder {progress ""}} {
     file copy -force $netlist $copy
 
     lassign $bracket low high
-    set result [bisect [list ::ocodacsizer::hold::leadTest $spec $corner $copy $folder $progress] \
-            $low $high $resolution]
+    set result [search [list ::ocodacsizer::hold::leadTests $spec $corner $copy $folder $workers $progress] \
+            $low $high $resolution $workers]
     return [dict merge [dict create corner $corner bracket $bracket] $result]
 }
 
@@ -330,6 +483,8 @@ proc ::ocodacsizer::hold::write {path result netlist sizing} {
             bracket_ns    [list [dict get $result bracket]] \
             steps         [dict get $result steps] \
             runs          [dict get $result runs] \
+            rounds        [dict get $result rounds] \
+            workers       [dict get $result workers] \
             netlist       [list $netlist] \
             sizing        [list $sizing]] {
         lappend lines [format "    %-14s %s" $key $value]

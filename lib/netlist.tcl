@@ -525,14 +525,33 @@ proc ::ocodacsizer::netlist::RowSwitching {spec row} {
     return [list {*}[Card $words] "XW$row ROOT$row VOUT SEL$row VSS ${name}_rowswitch"]
 }
 
-# Top cell. Odd rows run right to left, so their trees take the taps in
-# reverse and the complement of every select line.
-proc ::ocodacsizer::netlist::TopCell {spec sizing} {
+# Ports of the code-path strip: the code, LOAD and supplies on the side
+# away from the core, then the select, leaf and column lines
+proc ::ocodacsizer::netlist::stripPorts {spec} {
+    set ports {}
+    for {set bit [expr {[dict get $spec bits] - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend ports D$bit
+    }
+    lappend ports LOAD VCCD VDDA VSS
+    foreach line {SEL LEAF LEAFB} {
+        for {set row 0} {$row < [dict get $spec rows]} {incr row} {
+            lappend ports $line$row
+        }
+    }
+    for {set bit 1} {$bit < [Levels [dict get $spec columns]]} {incr bit} {
+        lappend ports C$bit C${bit}B
+    }
+    return $ports
+}
+
+# Code-path strip: LOAD shifter, bit slices, line drivers, decoder and row
+# gates. Odd rows run right to left, so their row gates take the
+# complement of the leaf line.
+proc ::ocodacsizer::netlist::StripCell {spec sizing} {
     set name [dict get $spec name]
     set bits [dict get $spec bits]
     set rows [dict get $spec rows]
-    set columns [dict get $spec columns]
-    set levels [Levels $columns]
+    set levels [Levels [dict get $spec columns]]
 
     set body [list "* LOAD shifter and bit slices"]
     lappend body "XSLOAD LOAD L LB VCCD VDDA VSS ${name}_shifter"
@@ -564,7 +583,14 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
         lassign [expr {$reversed ? {LEAFB LEAF} : {LEAF LEAFB}}] leafTrue leafComplement
         lappend body "XG$row SEL$row A0 A0B $leafTrue$row $leafComplement$row $lineSupply VSS ${name}_rowgate"
     }
+    return [Subckt ${name}_strip [stripPorts $spec] $body]
+}
 
+# Top cell: the code-path strip beside the analog core
+proc ::ocodacsizer::netlist::TopCell {spec sizing} {
+    set name [dict get $spec name]
+    set body [list "* code path: bit slices, drivers, decoder and row gates"]
+    lappend body {*}[Card [concat XSTRIP [stripPorts $spec] ${name}_strip]]
     lappend body "* analog core: string, switch array and output capacitor"
     lappend body {*}[Card [concat XCORE [corePorts $spec] ${name}_core]]
     return [Subckt $name [blockPorts $spec] $body]
@@ -573,7 +599,7 @@ proc ::ocodacsizer::netlist::TopCell {spec sizing} {
 # Names of the block's cells, leaves first
 proc ::ocodacsizer::netlist::cells {spec} {
     set name [dict get $spec name]
-    return [lmap cell {string tree rowgate rowswitch switches core coldriver leafdriver decoder latch delay shifter bit} {
+    return [lmap cell {string tree rowgate rowswitch switches core coldriver leafdriver decoder latch delay shifter bit strip} {
         set cell ${name}_$cell
     }]
 }
@@ -608,6 +634,7 @@ proc ::ocodacsizer::netlist::BlockLines {spec sizing source} {
     }
     lappend lines {*}[SwitchesCell $spec]
     lappend lines {*}[CoreCell $spec $sizing]
+    lappend lines {*}[StripCell $spec $sizing]
     lappend lines {*}[TopCell $spec $sizing]
     return $lines
 }

@@ -14,6 +14,7 @@ foreach {name file} {
     ocodacsizer::layout::bit layout/bit.tcl
     ocodacsizer::layout::drivers layout/drivers.tcl
     ocodacsizer::layout::filter layout/filter.tcl
+    ocodacsizer::layout::strip layout/strip.tcl
     ocodacsizer::output    output.tcl
     ocodacsizer::bench     bench.tcl
     ocodacsizer::budget    budget.tcl
@@ -24,6 +25,7 @@ foreach {name file} {
     ocodacsizer::hold      hold.tcl
     ocodacsizer::postlayout postlayout.tcl
     ocodacsizer::cellcheck cellcheck.tcl
+    ocodacsizer::stripcheck stripcheck.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

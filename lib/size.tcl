@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require ocodacsizer::char
 package require ocodacsizer::layout
+package require ocodacsizer::layout::strip
 package require ocodacsizer::spec
 package provide ocodacsizer::size 1.0
 
@@ -44,6 +45,7 @@ namespace eval ::ocodacsizer::size {
         setupLimit        {1e-9 1e-5}
         rampFactor        {1 3}
         nodeWiring        {0 1e-12}
+        clockWiring       {0 1e-12}
         filteredSupply    {0 1}
         filterRatio       {0.001 1}
         filterDroop       {0.01 0.5}
@@ -139,6 +141,7 @@ proc ::ocodacsizer::size::limits {spec entries} {
         iref         iref          max uA  1e-6
         noise        noise         max uV  1e-6
         feedthrough  feedthrough   max LSB 1
+        area         area          max um2 1
     } {
         if {![dict exists $rows $row $bound]} {
             error "specification: limits have no row $row with a $bound"
@@ -741,8 +744,9 @@ proc ::ocodacsizer::size::LatchInput {drive latch} {
 # Pin to latch enable (LOAD) and pin to latch input (D) at every corner,
 # with the delay stage's own share of the D path, seconds. wiring is the
 # capacitance added to every node: 0 for the schematic, nodeWiring for
-# the drawn cells.
-proc ::ocodacsizer::size::CodePaths {spec char entries shifter latch delay {wiring 0.0}} {
+# the drawn cells; lineWiring is the drawn wiring of the L and LB lines
+# through the slices, added to the buffer's load.
+proc ::ocodacsizer::size::CodePaths {spec char entries shifter latch delay {wiring 0.0} {lineWiring 0.0}} {
     set ramp [dict get $entries rampFactor]
     set buffer [dict get $shifter buffer stages]
     set result [dict create]
@@ -750,7 +754,7 @@ proc ::ocodacsizer::size::CodePaths {spec char entries shifter latch delay {wiri
         set drive [Drive $spec $char $corner]
         dict set drive wiring $wiring
         set shift [ShifterDelay $drive $shifter [InputCap $drive [lindex $buffer 0]] $ramp]
-        set loadPath [expr {$shift + [ChainDelay $drive $buffer [dict get $shifter buffer load] $ramp]}]
+        set loadPath [expr {$shift + [ChainDelay $drive $buffer [expr {[dict get $shifter buffer load] + $lineWiring}] $ramp]}]
         set first [lindex [DelayStages $delay] 0]
         set stages [DelayDelay $drive $delay [LatchInput $drive $latch] $ramp]
         set dPath [expr {$shift + [ChainDelay $drive $buffer [InputCap $drive $first] $ramp] + $stages}]
@@ -977,7 +981,24 @@ proc ::ocodacsizer::size::size {spec char} {
     dict set chosen capacitor $capacitor
     dict set chosen delay $delay
     dict set chosen paths $paths
-    return [Report $spec $char $entries $limits $montecarlo $spreadLimit $dnlSpread $inlSpread $shifter $latch $cgate $inputCap $chosen $tried]
+    set sizing [Report $spec $char $entries $limits $montecarlo $spreadLimit $dnlSpread $inlSpread $shifter $latch $cgate $inputCap $chosen $tried]
+    dict set sizing predictions area [BlockArea $spec $sizing [dict get $limits area]]
+    return $sizing
+}
+
+# Bounding box of the block: the core and the strip as their generators
+# draw them from this sizing, side by side on one y frame with the top
+# cell's gap between them. Where the strip cannot be drawn the prediction
+# has no value and says why.
+proc ::ocodacsizer::size::BlockArea {spec sizing limit} {
+    set spec [::ocodacsizer::spec::withUnit $spec [dict get $sizing unit] "the sizing"]
+    set equation "A = (W_core + gap + W_strip) (greatest top - least bottom)"
+    if {[catch {::ocodacsizer::layout::blockArea $spec $sizing} block]} {
+        return [dict create value "" unit um2 corner "" limit $limit stretch 1 equation $equation \
+                inputs [dict create reason $block]]
+    }
+    return [dict create value [format %.6g [dict get $block area]] unit um2 corner "" limit $limit stretch 1 \
+            equation $equation inputs [dict remove $block area]]
 }
 
 # Greatest VDDA current of one D bit's code path as it toggles, with the
@@ -1179,8 +1200,10 @@ proc ::ocodacsizer::size::Report {spec char entries limits montecarlo spreadLimi
         }
     }
 
-    # code paths of the drawn cells, every node with nodeWiring added
-    set drawn [CodePaths $spec $char $entries $shifter $latch [dict get $chosen delay] [dict get $entries nodeWiring]]
+    # code paths of the drawn cells, every node with nodeWiring added and
+    # the L and LB lines with clockWiring for each slice
+    set drawn [CodePaths $spec $char $entries $shifter $latch [dict get $chosen delay] [dict get $entries nodeWiring] \
+            [expr {[dict get $spec bits] * [dict get $entries clockWiring]}]]
     dict for {corner paths} $drawn {
         dict set figures $corner dPathDrawn [dict get $paths dPath]
         dict set figures $corner loadPathDrawn [dict get $paths loadPath]

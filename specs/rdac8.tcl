@@ -12,6 +12,12 @@
 # old one fell through it, by 0.06 ns on the schematic's decoder and by
 # 0.22 ns on its capacitance-only extraction at ff_cold; 8 stages leave
 # 0.12 ns and 0.09 ns (doc/design_review.rst, R33).
+#
+# clockWiring: signoff's capacitance-only extraction of rdac8_strip puts
+# 54.9 fF of wiring on L and 51.3 fF on LB, which run through the eight
+# slices on metal 3; the greater over eight slices is 6.86 fF a slice. The
+# LOAD path predicted without it was 0.49 of the extracted strip's at tt
+# (doc/design_review.rst, R19).
 
 set spec {
     name     rdac8
@@ -50,6 +56,7 @@ set spec {
         setupLimit        100e-9
         rampFactor        1.3
         nodeWiring        3.05e-15
+        clockWiring       6.86e-15
 
         filteredSupply    1
         filterRatio       0.05

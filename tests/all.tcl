@@ -10,17 +10,56 @@ package require Tcl 8.6
 package require tcltest 2.5
 
 set testDir [file dirname [file normalize [info script]]]
+set allScript [file normalize [info script]]
 
-# failed test names
-set failedNames {}
-rename ::tcltest::test ::tcltest::PlainTest
-proc ::tcltest::test {name args} {
-    set before $::tcltest::numTests(Failed)
-    uplevel 1 [list ::tcltest::PlainTest $name {*}$args]
-    if {$::tcltest::numTests(Failed) > $before} {
-        lappend ::failedNames $name
+# ------------------------------------------------------------------------------
+# One test file
+# ------------------------------------------------------------------------------
+
+# all.tcl -onefile FILE RESULT OPTIONS runs one test file in this process
+# and writes its counts, failed test names and file error to RESULT.
+if {[lindex $argv 0] eq "-onefile"} {
+    set options [lassign $argv - testFile resultFile]
+
+    # failed test names
+    set failedNames {}
+    rename ::tcltest::test ::tcltest::PlainTest
+    proc ::tcltest::test {name args} {
+        set before $::tcltest::numTests(Failed)
+        uplevel 1 [list ::tcltest::PlainTest $name {*}$args]
+        if {$::tcltest::numTests(Failed) > $before} {
+            lappend ::failedNames $name
+        }
     }
+
+    # counts before cleanupTests clears them
+    set counts {}
+    proc ::tcltest::cleanupTestsHook {} {
+        set ::counts [array get ::tcltest::numTests]
+    }
+
+    ::tcltest::configure -testdir $testDir -singleproc 1 -verbose {body error} {*}$options
+    puts [file tail $testFile]
+    set fileError ""
+    if {[catch {uplevel #0 [list source -encoding utf-8 $testFile]} message]} {
+        set fileError $message
+        puts "Test file error: $message"
+    }
+    if {$counts eq ""} {
+        set counts [array get ::tcltest::numTests]
+    }
+    flush stdout
+
+    set channel [open $resultFile.part w]
+    puts $channel [list counts $counts failed $failedNames error $fileError]
+    close $channel
+    file rename -force $resultFile.part $resultFile
+    exit 0
 }
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
 
 # listed misses
 set misses [dict create]
@@ -38,23 +77,193 @@ if {[file isfile $missFile]} {
     close $channel
 }
 
-# test file errors
-set fileErrors 0
-rename ::source ::PlainSource
-proc ::source {args} {
-    set code [catch {uplevel 1 [list ::PlainSource {*}$args]} result options]
-    if {$code == 1 && [string match *.test [lindex $args end]]} {
-        incr ::fileErrors
-    }
-    return -options $options $result
-}
-
 set tempDir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ocodacsizer-tests-[pid]]
 file mkdir $tempDir
 ::tcltest::configure -testdir $testDir -tmpdir $tempDir -singleproc 1 \
         -verbose {body error} {*}$argv
-::tcltest::runAllTests
+set output [::tcltest::outputChannel]
+
+# The output files stay with this process, which prints every file's text.
+set childOptions {}
+foreach {option value} $argv {
+    if {$option ni {-outfile -errfile}} {
+        lappend childOptions $option $value
+    }
+}
+
+# nproc counts the cores of the taskset but also obeys the OpenMP limits,
+# which CI sets to 1 for the runs, so they are taken out of its environment.
+if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} workers]
+        || ![string is entier -strict $workers] || $workers < 1} {
+    puts "FAILED: cannot read the number of cores from nproc ($workers)"
+    file delete -force $tempDir
+    exit 1
+}
+
+set files [lsort [::tcltest::GetMatchingFiles]]
+if {![llength $files]} {
+    puts "FAILED: no test file to run"
+    file delete -force $tempDir
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Test files side by side
+# ------------------------------------------------------------------------------
+
+# Each file runs in its own tclsh, with its own temporary folder as tcltest's
+# -tmpdir and as TMPDIR, at most workers at a time. The text of each is
+# printed whole, in file-name order, as soon as the files before it are.
+#
+# The files with the longest runs start first, longest first, so that none
+# of them is left to run alone at the end. The others follow in name order.
+set longFirst {predict.test bounce.test schematic.test decoder.test layout.test bench.test sizes.test hold.test cells.test}
+set queue {}
+foreach name $longFirst {
+    lappend queue {*}[lsearch -all -inline -glob $files */$name]
+}
+foreach file $files {
+    if {$file ni $queue} {
+        lappend queue $file
+    }
+}
+set running [dict create]
+set finished [dict create]
+set printed 0
+set started [clock milliseconds]
+
+# An error of the runner itself ends the run rather than leave it waiting.
+interp bgerror {} {apply {{message options} {
+    puts "FAILED: test runner: $message"
+    exit 1
+}}}
+
+proc runFolder {file} {
+    return [file join [::tcltest::temporaryDirectory] [file rootname [file tail $file]]]
+}
+
+proc startFiles {} {
+    global queue running workers allScript childOptions
+    while {[llength $queue] && [dict size $running] < $workers} {
+        set queue [lassign $queue file]
+        set folder [runFolder $file]
+        file delete -force $folder $folder.result
+        file mkdir $folder
+        set command [list env TMPDIR=$folder [info nameofexecutable] $allScript -onefile $file $folder.result \
+                {*}$childOptions -tmpdir $folder]
+        set pipe [open "|$command </dev/null 2>@1" r]
+        fconfigure $pipe -blocking 0 -translation auto
+        dict set running $pipe [dict create file $file text "" start [clock milliseconds]]
+        fileevent $pipe readable [list readFile $pipe]
+    }
+}
+
+# A file that ends without a whole result stopped before its end, and
+# counts as a file that stopped with an error.
+proc readFile {pipe} {
+    global running finished
+    dict with running $pipe {
+        append text [read $pipe]
+    }
+    if {![eof $pipe]} {
+        return
+    }
+    set run [dict get $running $pipe]
+    dict unset running $pipe
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message options]
+    set file [dict get $run file]
+    set resultFile [runFolder $file].result
+    dict set run seconds [expr {([clock milliseconds] - [dict get $run start]) / 1000.0}]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        dict set run problem "exited with status [lindex [dict get $options -errorcode] 2]"
+    } elseif {$status} {
+        dict set run problem "stopped ([lindex [split $message \n] 0])"
+    } elseif {![file isfile $resultFile]} {
+        dict set run problem "left no result"
+    } elseif {[catch {
+        set channel [open $resultFile r]
+        set result [read $channel]
+        close $channel
+        foreach key {counts failed error} {
+            dict get $result $key
+        }
+    } message]} {
+        dict set run problem "left a result that cannot be read ($message)"
+    } else {
+        dict set run result $result
+    }
+    file delete -force [runFolder $file] $resultFile
+    dict set finished $file $run
+    printFiles
+    startFiles
+}
+
+proc printFiles {} {
+    global files finished printed output
+    while {$printed < [llength $files] && [dict exists $finished [lindex $files $printed]]} {
+        set file [lindex $files $printed]
+        set run [dict get $finished $file]
+        puts -nonewline $output [dict get $run text]
+        if {[dict exists $run problem]} {
+            puts $output "Test file error: [file tail $file] [dict get $run problem]"
+        }
+        puts $output [format "%s: wall time %.1f s" [file tail $file] [dict get $run seconds]]
+        flush $output
+        incr printed
+    }
+}
+
+startFiles
+while {[dict size $finished] < [llength $files]} {
+    vwait finished
+}
 file delete -force $tempDir
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+set failedNames {}
+set errorFiles {}
+set failFiles {}
+array set totals {Total 0 Passed 0 Skipped 0 Failed 0}
+foreach file $files {
+    set run [dict get $finished $file]
+    if {![dict exists $run result]} {
+        lappend errorFiles [file tail $file]
+        continue
+    }
+    set result [dict get $run result]
+    if {[dict get $result error] ne ""} {
+        lappend errorFiles [file tail $file]
+    }
+    foreach {index count} [dict get $result counts] {
+        if {[info exists totals($index)]} {
+            incr totals($index) $count
+        }
+    }
+    if {[llength [dict get $result failed]]} {
+        lappend failFiles [file tail $file]
+    }
+    lappend failedNames {*}[dict get $result failed]
+}
+
+puts -nonewline $output "all.tcl:"
+foreach index {Total Passed Skipped Failed} {
+    puts -nonewline $output "\t$index\t$totals($index)"
+}
+puts $output ""
+puts $output "Sourced [llength $files] Test Files."
+if {[llength $failFiles]} {
+    puts $output "Files with failing tests: $failFiles"
+}
+if {[llength $errorFiles]} {
+    puts $output "Test files exiting with errors: $errorFiles"
+}
+puts $output [format "tests: %d files in %.1f s, up to %d at a time" [llength $files] \
+        [expr {([clock milliseconds] - $started) / 1000.0}] $workers]
+flush $output
 
 # verdict
 set unexpected {}
@@ -71,8 +280,8 @@ dict for {name reason} $misses {
         lappend mended $name
     }
 }
-if {$fileErrors} {
-    puts "FAILED: $fileErrors test file(s) stopped with an error"
+if {[llength $errorFiles]} {
+    puts "FAILED: [llength $errorFiles] test file(s) stopped with an error"
     exit 1
 }
 if {[llength $unexpected]} {

@@ -373,7 +373,7 @@ test bench-nodeset-filtered {with the drivers on the filtered branch every block
     set decks [::ocodacsizer::bench::benches $filtered]
     set without {}
     dict for {name text} $decks {
-        if {$name ne "string_dc" && ".nodeset v(xdut.vddf)={vdd}" ni [split $text \n]} {
+        if {$name ne "string_dc" && ".nodeset v(xdut.xstrip.vddf)={vdd}" ni [split $text \n]} {
             lappend without $name
         }
     }

@@ -53,7 +53,7 @@ proc withoutCore {text} {
 proc feedDeck {includes output ideal} {
     set deck [string map {"wrdata feedthrough.txt v(vout) v(vrefh)" "wrdata feedthrough.txt v(vout) v(vrefh) v(vdda)"} \
             [::ocodacsizer::bench::feedthroughDeck $::spec]]
-    if {![regsub {tran 1e-09 \S+ 0 4e-09} $deck "tran 1e-09 $::tranEnd 0 4e-09" deck]} {
+    if {![regsub {tran 1e-09 \S+ 0 (\S+)} $deck "tran 1e-09 $::tranEnd 0 \\1" deck]} {
         error "the feed-through deck has no transient line to cut"
     }
     if {$ideal} {

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# hold.test     hold-margin bisection, its deck and its command
+# hold.test     hold-margin bisection, its rounds, deck and command
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -32,6 +32,25 @@ proc countedBisect {test {low 0} {high 3.2} {resolution 0.05}} {
     set ::calls 0
     set ::leads {}
     return [::ocodacsizer::hold::bisect $test $low $high $resolution]
+}
+
+# The same for a round of leads, each round kept in ::rounds
+proc roundStandIn {margin leads} {
+    lappend ::rounds $leads
+    return [lmap lead $leads {expr {$lead <= $margin}}]
+}
+
+proc raisingRoundStandIn {failAt leads} {
+    lappend ::rounds $leads
+    if {[llength $::rounds] == $failAt} {
+        error "run failed"
+    }
+    return [lmap lead $leads {expr {$lead <= 1.0}}]
+}
+
+proc countedSearch {test workers {low 0} {high 3.2} {resolution 0.05}} {
+    set ::rounds {}
+    return [::ocodacsizer::hold::search $test $low $high $resolution $workers]
 }
 
 # ------------------------------------------------------------------------------
@@ -93,6 +112,136 @@ test hold-bisect-result {a result other than 0 or 1 fails} -body {
 } -returnCodes error -result {hold test at lead 0 ns returned 'yes', not 0 or 1}
 
 # ------------------------------------------------------------------------------
+# Search in rounds
+# ------------------------------------------------------------------------------
+
+# Margins on the grid (0.05, 1.1, 3.15), off it, in the first part (0.01)
+# and in the last (3.17, 3.199)
+set searchMargins {0 0.01 0.05 0.5 1.0 1.1 1.12 1.234 1.6 2.9 3.149 3.15 3.17 3.199}
+
+test hold-search-serial {every worker count finds the margin of the serial bisection} -body {
+    set differences {}
+    foreach margin $::searchMargins {
+        set serial [countedBisect [list standIn $margin]]
+        foreach workers {1 2 3 7} {
+            set result [countedSearch [list roundStandIn $margin] $workers]
+            foreach key {margin lost resolution} {
+                if {[dict get $result $key] ne [dict get $serial $key]} {
+                    lappend differences "$margin ns on $workers workers: $key [dict get $result $key], not [dict get $serial $key]"
+                }
+            }
+        }
+    }
+    set differences
+} -result {}
+
+test hold-search-parts {margins on the grid and in the end parts} -body {
+    lmap margin {1.1 0.01 3.17} {
+        lmap workers {1 2 3 7} {
+            set result [countedSearch [list roundStandIn $margin] $workers]
+            list [dict get $result margin] [dict get $result lost]
+        }
+    }
+} -result {{{1.1 1.15} {1.1 1.15} {1.1 1.15} {1.1 1.15}} {{0 0.05} {0 0.05} {0 0.05} {0 0.05}} {{3.15 3.2} {3.15 3.2} {3.15 3.2} {3.15 3.2}}}
+
+test hold-search-one {one worker runs the leads of the bisection, one a round} -body {
+    countedBisect {standIn 1.0}
+    set result [countedSearch {roundStandIn 1.0} 1]
+    list [expr {[concat {*}$::rounds] eq $::leads}] [lsort -unique [lmap round $::rounds {llength $round}]] \
+            [dict get $result runs] [dict get $result rounds] $::rounds
+} -result {1 1 8 8 {0 3.2 1.6 0.8 1.2 1 1.1 1.05}}
+
+test hold-search-rounds {each worker count takes its own fixed count of rounds, never more leads a round than workers} -body {
+    lmap workers {1 2 3 7} {
+        set counts {}
+        set widest 0
+        foreach margin $::searchMargins {
+            set result [countedSearch [list roundStandIn $margin] $workers]
+            lappend counts [dict get $result rounds]
+            if {[llength $::rounds] != [dict get $result rounds]} {
+                error "[llength $::rounds] rounds run, [dict get $result rounds] reported"
+            }
+            if {[llength [concat {*}$::rounds]] != [dict get $result runs]} {
+                error "[llength [concat {*}$::rounds]] runs made, [dict get $result runs] reported"
+            }
+            set widest [expr {max($widest, [tcl::mathfunc::max {*}[lmap round $::rounds {llength $round}]])}]
+        }
+        list $workers [lsort -unique $counts] [::ocodacsizer::hold::rounds 0 3.2 0.05 $workers] $widest
+    }
+} -result {{1 8 8 1} {2 5 5 2} {3 4 4 3} {7 3 3 7}}
+
+test hold-search-first {two or more workers run both bracket ends in the first round} -body {
+    countedSearch {roundStandIn 1.0} 3
+    lrange $::rounds 0 1
+} -result {{0 3.2} {0.8 1.6 2.4}}
+
+# A lead kept above a lost one (2.4 ns) does not lift the margin
+test hold-search-island {the margin lies below the first lead at which the code is lost} -body {
+    set result [countedSearch {apply {{leads} {
+        lappend ::rounds $leads
+        lmap lead $leads {expr {$lead <= 1.0 || ($lead >= 2.3 && $lead <= 2.5)}}
+    }}} 3]
+    list [dict get $result margin] [dict get $result lost]
+} -result {1 1.05}
+
+test hold-search-above {a margin above the bracket fails at the high end} -body {
+    lmap workers {1 2} {
+        list [catch {countedSearch {roundStandIn 3.25} $workers} message] $message $::rounds
+    }
+} -result {{1 {hold margin outside the bracket 0 to 3.2 ns: the old code stays at the high end (3.2 ns)} {0 3.2}} {1 {hold margin outside the bracket 0 to 3.2 ns: the old code stays at the high end (3.2 ns)} {{0 3.2}}}}
+
+test hold-search-below {a code lost already at the low end fails} -body {
+    lmap workers {1 2} {
+        list [catch {countedSearch {roundStandIn -0.3} $workers} message] $message $::rounds
+    }
+} -result {{1 {hold margin outside the bracket 0 to 3.2 ns: the old code is lost already at the low end (0 ns)} 0} {1 {hold margin outside the bracket 0 to 3.2 ns: the old code is lost already at the low end (0 ns)} {{0 3.2}}}}
+
+test hold-search-raise {an error of a round stops the search and names its leads} -body {
+    list [catch {countedSearch {raisingRoundStandIn 2} 2} message] $message [llength $::rounds] \
+            [catch {countedSearch {raisingRoundStandIn 1} 1} message] $message [llength $::rounds]
+} -result {1 {hold tests at leads 1.05, 2.1 ns: run failed} 2 1 {hold test at lead 0 ns: run failed} 1}
+
+test hold-search-result {a round result other than one 0 or 1 for each lead fails} -body {
+    list [catch {countedSearch {apply {{leads} {lmap lead $leads {string cat yes}}}} 2} message] $message \
+            [catch {countedSearch {apply {{leads} {return 1}}} 2} message] $message
+} -result {1 {hold test at lead 0 ns returned 'yes', not 0 or 1} 1 {hold tests at leads 0, 3.2 ns returned 1 results, not 2}}
+
+test hold-search-workers {a worker count that is no whole number of 1 or more fails} -body {
+    lmap workers {0 -2 two 1.5 {}} {
+        list [catch {countedSearch {roundStandIn 1.0} $workers} message] $message [llength $::rounds] \
+                [catch {::ocodacsizer::hold::rounds 0 3.2 0.05 $workers} message] $message
+    }
+} -result {{1 {worker count '0' must be a whole number of 1 or more} 0 1 {worker count '0' must be a whole number of 1 or more}} {1 {worker count '-2' must be a whole number of 1 or more} 0 1 {worker count '-2' must be a whole number of 1 or more}} {1 {worker count 'two' must be a whole number of 1 or more} 0 1 {worker count 'two' must be a whole number of 1 or more}} {1 {worker count '1.5' must be a whole number of 1 or more} 0 1 {worker count '1.5' must be a whole number of 1 or more}} {1 {worker count '' must be a whole number of 1 or more} 0 1 {worker count '' must be a whole number of 1 or more}}}
+
+test hold-search-bracket {a bracket that is not a number fails before any round} -body {
+    list [catch {countedSearch {roundStandIn 1.0} 2 zero 3.2} message] $message [llength $::rounds]
+} -result {1 {bisection bound 'zero' is not a number} 0}
+
+# nproc obeys OMP_NUM_THREADS, which the runs set to 1
+test hold-cores {the core count is nproc's under taskset, whatever the thread limit} -setup {
+    set savedThreads [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    set ::env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[::ocodacsizer::hold::cores] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+} -cleanup {
+    if {$savedThreads eq ""} {
+        unset ::env(OMP_NUM_THREADS)
+    } else {
+        set ::env(OMP_NUM_THREADS) $savedThreads
+    }
+} -result 1
+
+test hold-cores-unread {a core count that cannot be read fails} -setup {
+    set savedPath $::env(PATH)
+    set ::env(PATH) [scratchDir]
+} -body {
+    ::ocodacsizer::hold::cores
+} -cleanup {
+    file delete -force $::env(PATH)
+    set ::env(PATH) $savedPath
+} -returnCodes error -match glob -result {cannot read the number of cores from nproc (*}
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
@@ -150,7 +299,7 @@ test hold-deck-probes {every latch output is read after each LOAD fall} -body {
     foreach name {code_down code_up} time {40n 110n} {
         set bits {}
         for {set bit 7} {$bit >= 0} {incr bit -1} {
-            if {"meas tran q${bit}_$name find v(xdut.q$bit) at=$time" in $lines} {
+            if {"meas tran q${bit}_$name find v(xdut.xstrip.q$bit) at=$time" in $lines} {
                 lappend bits $bit
             }
         }
@@ -270,11 +419,43 @@ test hold-cli-corner {an unknown corner fails with one line} -body {
     list $code [llength $lines] [string match "ocodacsizer: error: corner 'hot_and_wet' is not one of*" [lindex $lines 0]] $kept $stages
 } -result {1 1 1 1 {}}
 
+test hold-cli-workers {a worker count that is no whole number of 1 or more fails with one line} -body {
+    lmap workers {0 two} {
+        set folder [holdFolders "* stand-in\n"]
+        lassign [holdRun $folder -sizing [file join $folder sized sizing.tcl] -corner tt -j $workers] code lines kept stages
+        list $code $lines $kept $stages
+    }
+} -result {{1 {{ocodacsizer: error: -j '0' must be a whole number of 1 or more}} 1 {}} {1 {{ocodacsizer: error: -j 'two' must be a whole number of 1 or more}} 1 {}}}
+
+# The tool is run with a PATH that holds tclsh alone, so nproc is not found.
+test hold-cli-cores {an unread core count fails with one line when -j is not given} -setup {
+    set binFolder [scratchDir]
+    file link -symbolic [file join $binFolder tclsh] [auto_execok tclsh]
+    set savedPath $::env(PATH)
+    set ::env(PATH) $binFolder
+} -body {
+    set folder [holdFolders "* stand-in\n"]
+    lassign [holdRun $folder -sizing [file join $folder sized sizing.tcl] -corner tt] code lines kept stages
+    list $code [llength $lines] [string match "ocodacsizer: error: cannot read the number of cores from nproc*" [lindex $lines 0]] $kept $stages
+} -cleanup {
+    set ::env(PATH) $savedPath
+    file delete -force $binFolder
+} -result {1 1 1 1 {}}
+
 # ngspice stops on the netlist that lacks the block, at the first run
 test hold-cli-run {a failed run fails with one line and leaves the earlier hold.tcl} -body {
     set folder [holdFolders "* netlist without the block\n"]
-    lassign [holdRun $folder -sizing [file join $folder sized sizing.tcl] -corner tt] code lines kept stages
+    lassign [holdRun $folder -sizing [file join $folder sized sizing.tcl] -corner tt -j 1] code lines kept stages
     list $code [llength $lines] [string match "ocodacsizer: error: hold test at lead 0 ns: deck lead_0.0000: *" [lindex $lines 0]] $kept $stages
+} -result {1 1 1 1 {}}
+
+# Both ends run in the first round, and either can be the first to stop.
+test hold-cli-run-round {a failed round fails with one line naming its leads} -body {
+    set folder [holdFolders "* netlist without the block\n"]
+    lassign [holdRun $folder -sizing [file join $folder sized sizing.tcl] -corner tt -j 2] code lines kept stages
+    list $code [llength $lines] \
+            [regexp {^ocodacsizer: error: hold tests at leads 0, 3.2 ns: deck lead_(0.0000|3.2000): } [lindex $lines 0]] \
+            $kept $stages
 } -result {1 1 1 1 {}}
 
 # ------------------------------------------------------------------------------

@@ -241,7 +241,7 @@ test netlist-block-ports {the block has the ports of its specification} -body {
 
 test netlist-block-cells {one subcircuit for each cell} -body {
     lsort [dict keys $block]
-} -result {rdac8 rdac8_bit rdac8_coldriver rdac8_core rdac8_decoder rdac8_delay rdac8_latch rdac8_leafdriver rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_string rdac8_switches rdac8_tree}
+} -result {rdac8 rdac8_bit rdac8_coldriver rdac8_core rdac8_decoder rdac8_delay rdac8_latch rdac8_leafdriver rdac8_rowgate rdac8_rowswitch rdac8_shifter rdac8_string rdac8_strip rdac8_switches rdac8_tree}
 
 test netlist-block-thin {no nfet_01v8 or pfet_01v8 lies outside the shifter's input inverter} -body {
     list [thinOutside $block] [llength [lsearch -all -index 2 [dict get $block rdac8_shifter instances] *01v8*]]
@@ -267,18 +267,24 @@ test netlist-block-kit-only {every element is a kit device or a cell of the bloc
     set wrong
 } -result {}
 
-test netlist-block-counts {30 tree switches, 16 rows, the LOAD shifter, eight bit slices, one core} -body {
+test netlist-block-counts {30 tree switches, 16 rows, the LOAD shifter, eight bit slices, one strip and one core} -body {
     set counts {}
     foreach cell {rdac8_tree rdac8_rowswitch} {
         lappend counts [llength [dict get $block $cell instances]]
     }
-    foreach {cell model} {rdac8_switches rdac8_tree rdac8 rdac8_rowgate rdac8_switches rdac8_rowswitch
-            rdac8 rdac8_shifter rdac8 rdac8_bit rdac8 rdac8_core
+    foreach {cell model} {rdac8_switches rdac8_tree rdac8_strip rdac8_rowgate rdac8_switches rdac8_rowswitch
+            rdac8_strip rdac8_shifter rdac8_strip rdac8_bit rdac8 rdac8_strip rdac8 rdac8_core
             rdac8_core rdac8_string rdac8_core rdac8_switches rdac8_core sky130_fd_pr__cap_mim_m3_1} {
         lappend counts [llength [lsearch -all -index 2 [dict get $block $cell instances] $model]]
     }
     set counts
-} -result {30 1 16 16 16 1 8 1 1 1 1}
+} -result {30 1 16 16 16 1 8 1 1 1 1 1}
+
+test netlist-block-strip-ports {the top holds the strip and the core alone, the strip joined by its port names} -body {
+    set top [dict get $block rdac8 instances]
+    set strip [lsearch -inline -index 2 $top rdac8_strip]
+    list [lsort [lmap instance $top {lindex $instance 2}]] [expr {[lindex $strip 1] eq [dict get $block rdac8_strip ports]}]
+} -result {{rdac8_core rdac8_strip} 1}
 
 test netlist-block-core-ports {the core joins the top's nets by name} -body {
     set core [lsearch -inline -index 2 [dict get $block rdac8 instances] rdac8_core]
@@ -295,7 +301,7 @@ test netlist-block-delay-path {each D bit passes its shifter, then its delay sta
             || [lrange $latch 1 4] ne {L LB Q QB}} {
         lappend wrong rdac8_bit
     }
-    set top [dict get $block rdac8 instances]
+    set top [dict get $block rdac8_strip instances]
     for {set bit 0} {$bit < 8} {incr bit} {
         if {[lrange [lindex [lsearch -inline -index 0 $top XB$bit] 1] 0 4] ne [list D$bit L LB Q$bit QB$bit]} {
             lappend wrong XB$bit
@@ -320,8 +326,8 @@ test netlist-bit-contents {the bit slice holds one shifter, one delay stage and 
     }
 } -result {{XS rdac8_shifter} {XD rdac8_delay} {XL rdac8_latch}}
 
-test netlist-bit-top {the top holds one bit slice for each bit and no shifter, delay or latch of a bit} -body {
-    set top [dict get $block rdac8 instances]
+test netlist-bit-top {the strip holds one bit slice for each bit and no shifter, delay or latch of a bit} -body {
+    set top [dict get $block rdac8_strip instances]
     set slices [lmap instance [lsearch -all -inline -index 2 $top rdac8_bit] {lindex $instance 0}]
     set loose [lmap instance [lsearch -all -inline -regexp -index 0 $top {^X[SDL][0-9]+$}] {lindex $instance 0}]
     list [lsort -dictionary $slices] $loose
@@ -335,7 +341,7 @@ test netlist-bit-six {a 6-bit specification gives six bit slices} -body {
     set spec [::ocodacsizer::spec::withUnit $spec [dict get $sizing unit] $::sizingUnit]
     set six [subcircuits [::ocodacsizer::netlist::blockNetlist $spec $sizing $::sizingUnit]]
     list [dict get $six rdac6_bit ports] [lsort -dictionary [lmap instance \
-            [lsearch -all -inline -index 2 [dict get $six rdac6 instances] rdac6_bit] {lindex $instance 0}]]
+            [lsearch -all -inline -index 2 [dict get $six rdac6_strip instances] rdac6_bit] {lindex $instance 0}]]
 } -result {{D L LB Q QB VCCD VDDA VSS} {XB0 XB1 XB2 XB3 XB4 XB5}}
 
 test netlist-block-delay-cell {the delay stage holds its sized inverters and load pairs, an even count} -body {
@@ -367,7 +373,7 @@ proc reachedTaps {block code} {
         dict set values C$bit $level
         dict set values C${bit}B [expr {!$level}]
     }
-    foreach instance [dict get $block rdac8 instances] {
+    foreach instance [dict get $block rdac8_strip instances] {
         lassign $instance name nodes model
         if {$model eq "rdac8_rowgate"} {
             lassign $nodes select address addressComplement leaf leafComplement
@@ -505,11 +511,11 @@ proc filteredBlock {{change {}}} {
 test netlist-filter-cell {the filter is the kit resistor from VDDA and the MIM from the branch to VSS, at the sizing's sizes} -body {
     set filter [filteredBlock]
     list [dict get $filter rdac8_filter ports] [dict get $filter rdac8_filter instances] \
-         [lsearch -inline -index 0 [dict get $filter rdac8 instances] XF]
+         [lsearch -inline -index 0 [dict get $filter rdac8_strip instances] XF]
 } -result {{VDDA VDDF VSS} {{XRF {VDDA VDDF VSS} sky130_fd_pr__res_high_po_0p35 l=15.08} {XCF {VDDF VSS} sky130_fd_pr__cap_mim_m3_1 {w=24.13 l=24.13}}} {XF {VDDA VDDF VSS} rdac8_filter {}}}
 
 test netlist-filter-drivers {the column drivers, the decoder and the row gates take the branch; the rest keeps VDDA} -body {
-    set top [dict get [filteredBlock] rdac8 instances]
+    set top [dict get [filteredBlock] rdac8_strip instances]
     set onBranch {}
     set onSupply {}
     foreach instance $top {
@@ -522,11 +528,11 @@ test netlist-filter-drivers {the column drivers, the decoder and the row gates t
         }
     }
     list [lsort -unique $onBranch] [lsort -unique $onSupply]
-} -result {{rdac8_coldriver rdac8_decoder rdac8_filter rdac8_rowgate} {rdac8_bit rdac8_core rdac8_filter rdac8_leafdriver rdac8_shifter}}
+} -result {{rdac8_coldriver rdac8_decoder rdac8_filter rdac8_rowgate} {rdac8_bit rdac8_filter rdac8_leafdriver rdac8_shifter}}
 
 test netlist-filter-unfiltered {the test sizing without the branch has no filter and no VDDF} -body {
     set block [filteredBlock {filteredGateSupply 0}]
-    list [dict exists $block rdac8_filter] [lsearch -all [concat {*}[lmap instance [dict get $block rdac8 instances] {lindex $instance 1}]] VDDF]
+    list [dict exists $block rdac8_filter] [lsearch -all [concat {*}[lmap instance [dict get $block rdac8_strip instances] {lindex $instance 1}]] VDDF]
 } -result {0 {}}
 
 test netlist-filter-model {a filter capacitor that is no cap_mim_m3_1 fails} -body {

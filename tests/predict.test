@@ -84,7 +84,7 @@ if {![catch {builtNetlist} netlist]} {
 
     # code paths through the first load-timing event, probed at the pins,
     # the latch inputs and the latch enables
-    set probes {d7 d0 xdut.xb7.dd xdut.xb0.dd xdut.l xdut.lb}
+    set probes {d7 d0 xdut.xstrip.xb7.dd xdut.xstrip.xb0.dd xdut.xstrip.l xdut.xstrip.lb}
     foreach corner {tt ff_cold} {
         dict set jobs paths_$corner [cornerDeck $corner "load-timing bench, first event" \
                 [benchBody [::ocodacsizer::bench::loadtimingDeck $spec [list {hold_down 128 127 0.5e-9 0}] $probes] \

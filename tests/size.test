@@ -389,7 +389,7 @@ test size-predictions-meet {every binding prediction meets its limit with margin
     dict for {name entry} [dict get $sized predictions] {
         set value [dict get $entry value]
         set limit [dict get $entry limit]
-        if {$limit eq ""} {
+        if {$limit eq "" || [dict exists $entry stretch]} {
             continue
         }
         set ok [expr {$name in {psrr hold_margin} ? $value >= $limit : $value <= $limit}]

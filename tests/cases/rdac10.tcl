@@ -39,6 +39,7 @@ set spec {
         setupLimit        100e-9
         rampFactor        1.3
         nodeWiring        3.05e-15
+        clockWiring       6.86e-15
         filteredSupply    1
         filterRatio       0.05
         filterDroop       0.2

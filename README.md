@@ -111,7 +111,8 @@ and the core, of the code-input cells of one bit (level shifter, delay
 stage, latch and the bit slice that abuts them, doc/rdac8_bit.rst) and of
 the line drivers (column and leaf drivers, the row gate, the row decoder
 and the filtered branch's resistor and capacitor, doc/rdac8_drivers.rst),
-and runs them to GDS. A device of the code-input
+and of the strip that joins all of the code path beside the core
+(rdac8_strip, doc/rdac8_strip.rst), and runs them to GDS. A device of the code-input
 cells under the kit's least width or length stops it with one line before
 anything is written. `postlayout` reads the extracted analog core
 (by default build/extracted/NAME_core.spice, which `signoff extract` writes)
@@ -152,12 +153,17 @@ netlist or prediction, or a run that fails stops it with one line and exit
 code 1.
 
 `make extract` runs `signoff extract` on rdac8_core, rdac8_shifter,
-rdac8_bit and rdac8_decoder into build/extracted/, which tests/core.test,
-tests/cells.test, tests/bounce.test and tests/decoder.test read: the taps
-of the core, the thin-oxide devices of the shifter, the write test and
-D-path delay of the bit slice at every corner, the feed-through bench at
-ff_cold with the core's extraction (capacitance only) in place of its
-schematic, and the decoder's break before make at ff_cold and ss_hot.
+rdac8_bit, rdac8_decoder and rdac8_strip into build/extracted/, which
+tests/core.test, tests/cells.test, tests/bounce.test, tests/decoder.test
+and tests/strip.test read: the taps of the core, the thin-oxide devices of
+the shifter, the write test and D-path delay of the bit slice at every
+corner, the feed-through bench at ff_cold with the core's extraction
+(capacitance only) in place of its schematic, the decoder's break before
+make at ff_cold and ss_hot, and the strip's selection of 32 codes at tt and
+its LOAD path at tt and ff_cold. tests/probe_cost.tcl, which make and CI
+do not run, times
+one linearity operating point and the ff_cold feed-through run on the top
+schematic with the extracted strip and core against the schematic.
 
 `make rules` runs `$PYTHON_EXE rules/rdac8_rules.py build/rdac8/rdac8_core.gds`,
 which checks that a closed p+ guard ring surrounds the deep n-well, that
@@ -197,7 +203,7 @@ The folders hold the following.
 | rules/ | rdac8_rules.py, the own layout rules on the GDS of the analog core (KLayout Python, run with `$PYTHON_EXE`) |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | the reference budget, the characterisation, the sizing report, the datasheets of the string, the analog core, the code-input cells and the line drivers and decoder, the design review table and the generators of their tables |
+| doc/ | the reference budget, the characterisation, the sizing report, the datasheets of the string, the analog core, the code-input cells, the line drivers and decoder and the code-path strip, the design review table and the generators of their tables |
 | tests/ | tcltest suite, including schematic.test and predict.test on the built schematic in ngspice, cases/, faults/ |
 | build/ | everything generated; never committed |
 
