@@ -93,9 +93,30 @@ foreach {option value} $argv {
 
 # nproc counts the cores of the taskset but also obeys the OpenMP limits,
 # which CI sets to 1 for the runs, so they are taken out of its environment.
+# taskset names the cores themselves (0-3,6 say).
 if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} workers]
         || ![string is entier -strict $workers] || $workers < 1} {
     puts "FAILED: cannot read the number of cores from nproc ($workers)"
+    file delete -force $tempDir
+    exit 1
+}
+set cores {}
+if {[catch {exec taskset -pc [pid]} text] || ![regexp {:\s*([0-9,-]+)\s*$} $text -> coreList]} {
+    puts "FAILED: cannot read the cores of this process from taskset ($text)"
+    file delete -force $tempDir
+    exit 1
+}
+foreach range [split $coreList ,] {
+    if {[regexp {^(\d+)-(\d+)$} $range -> first last]} {
+        for {set core $first} {$core <= $last} {incr core} {
+            lappend cores $core
+        }
+    } else {
+        lappend cores $range
+    }
+}
+if {[llength $cores] != $workers} {
+    puts "FAILED: taskset lists [llength $cores] cores ($coreList), nproc counts $workers"
     file delete -force $tempDir
     exit 1
 }
@@ -112,12 +133,18 @@ if {![llength $files]} {
 # ------------------------------------------------------------------------------
 
 # Each file runs in its own tclsh, with its own temporary folder as tcltest's
-# -tmpdir and as TMPDIR, at most workers at a time. The text of each is
-# printed whole, in file-name order, as soon as the files before it are.
+# -tmpdir and as TMPDIR, as many at a time as there are cores. The text of
+# each is printed whole, in file-name order, as soon as the files before it
+# are.
+#
+# Each file is held to its own cores with taskset: one core while as many
+# files wait as cores are free, the free cores shared among the last ones.
+# A file takes its count of simulations at once from nproc, so no two files
+# simulate on one core. Shared cores cost about 15 % more processor time.
 #
 # The files with the longest runs start first, longest first, so that none
 # of them is left to run alone at the end. The others follow in name order.
-set longFirst {predict.test bounce.test schematic.test decoder.test layout.test bench.test sizes.test hold.test cells.test}
+set longFirst {predict.test bounce.test strip.test schematic.test decoder.test layout.test bench.test sizes.test hold.test cells.test}
 set queue {}
 foreach name $longFirst {
     lappend queue {*}[lsearch -all -inline -glob $files */$name]
@@ -127,6 +154,7 @@ foreach file $files {
         lappend queue $file
     }
 }
+set idle $cores
 set running [dict create]
 set finished [dict create]
 set printed 0
@@ -143,17 +171,20 @@ proc runFolder {file} {
 }
 
 proc startFiles {} {
-    global queue running workers allScript childOptions
-    while {[llength $queue] && [dict size $running] < $workers} {
+    global queue idle running allScript childOptions
+    while {[llength $queue] && [llength $idle]} {
+        set share [expr {max(1, [llength $idle] / min([llength $idle], [llength $queue]))}]
+        set taken [lrange $idle 0 $share-1]
+        set idle [lrange $idle $share end]
         set queue [lassign $queue file]
         set folder [runFolder $file]
         file delete -force $folder $folder.result
         file mkdir $folder
-        set command [list env TMPDIR=$folder [info nameofexecutable] $allScript -onefile $file $folder.result \
-                {*}$childOptions -tmpdir $folder]
+        set command [list taskset -c [join $taken ,] env TMPDIR=$folder [info nameofexecutable] $allScript \
+                -onefile $file $folder.result {*}$childOptions -tmpdir $folder]
         set pipe [open "|$command </dev/null 2>@1" r]
         fconfigure $pipe -blocking 0 -translation auto
-        dict set running $pipe [dict create file $file text "" start [clock milliseconds]]
+        dict set running $pipe [dict create file $file text "" start [clock milliseconds] cores $taken]
         fileevent $pipe readable [list readFile $pipe]
     }
 }
@@ -161,7 +192,7 @@ proc startFiles {} {
 # A file that ends without a whole result stopped before its end, and
 # counts as a file that stopped with an error.
 proc readFile {pipe} {
-    global running finished
+    global idle running finished
     dict with running $pipe {
         append text [read $pipe]
     }
@@ -194,6 +225,7 @@ proc readFile {pipe} {
         dict set run result $result
     }
     file delete -force [runFolder $file] $resultFile
+    lappend idle {*}[dict get $run cores]
     dict set finished $file $run
     printFiles
     startFiles
@@ -208,7 +240,9 @@ proc printFiles {} {
         if {[dict exists $run problem]} {
             puts $output "Test file error: [file tail $file] [dict get $run problem]"
         }
-        puts $output [format "%s: wall time %.1f s" [file tail $file] [dict get $run seconds]]
+        set count [llength [dict get $run cores]]
+        puts $output [format "%s: wall time %.1f s on %d %s" [file tail $file] [dict get $run seconds] \
+                $count [expr {$count == 1 ? "core" : "cores"}]]
         flush $output
         incr printed
     }
@@ -261,8 +295,8 @@ if {[llength $failFiles]} {
 if {[llength $errorFiles]} {
     puts $output "Test files exiting with errors: $errorFiles"
 }
-puts $output [format "tests: %d files in %.1f s, up to %d at a time" [llength $files] \
-        [expr {([clock milliseconds] - $started) / 1000.0}] $workers]
+puts $output [format "tests: %d files in %.1f s on %d %s (%s)" [llength $files] \
+        [expr {([clock milliseconds] - $started) / 1000.0}] $workers [expr {$workers == 1 ? "core" : "cores"}] $coreList]
 flush $output
 
 # verdict

@@ -72,9 +72,15 @@ if {![catch {builtNetlist} netlist]} {
 
     # feed-through at the corner of the bounce prediction, with nothing on
     # VOUT, once with the supply resistors and once without them
+    # The glitch and the dip are greatest at the first fall from 0xFF to
+    # 0x00, 0.9 us into the bench, so the runs end 0.05 us after it, as in
+    # tests/bounce.test.
     set bounceCorner [dict get [builtSizing] predictions feedthrough_bounce corner]
     set feedthrough [string map {"wrdata feedthrough.txt v(vout) v(vrefh)" "wrdata feedthrough.txt v(vout) v(vrefh) v(vdda)"} \
             [::ocodacsizer::bench::feedthroughDeck $spec]]
+    if {![regsub {tran 1e-09 \S+ 0 (\S+)} $feedthrough {tran 1e-09 0.95e-6 0 \1} feedthrough]} {
+        error "the feed-through deck has no transient line to cut"
+    }
     set ideal [string map {"RVDDA vdda_source vdda 10" "RVDDA vdda_source vdda 1e-6"
                            "RVCCD vccd_source vccd 10" "RVCCD vccd_source vccd 1e-6"} $feedthrough]
     dict set jobs bounce_with [cornerDeck $bounceCorner "feed-through bench with its supply resistors" \

@@ -73,7 +73,7 @@ The tool takes a command and its options:
                                   [-sizing build/rdac8/sizing.tcl]
     tclsh bin/ocodacsizer benches [-spec specs/rdac8.tcl] [-out build/rdac8]
                                   [-sizing build/rdac8/sizing.tcl]
-    tclsh bin/ocodacsizer hold    [-spec specs/rdac8.tcl] [-out build/rdac8]
+    tclsh bin/ocodacsizer hold    [-spec specs/rdac8.tcl] [-out build/rdac8] [-j N]
                                   [-sizing build/rdac8/sizing.tcl] [-netlist FILE] [-corner NAME]
 
 `size` reads the specification and the coefficient file and writes
@@ -147,10 +147,12 @@ build/NAME/sizing.tcl for the specification named NAME, independent of
 `hold` bisects, on the schematic at the corner of least predicted hold
 margin, the greatest time by which D[7:0] may move from 0x80 to 0x7F and
 back before LOAD falls and still leave the old code in the latches. It
-runs a fixed count of transients, to 0.05 ns within 0 to 3.2 ns, and writes
-build/NAME/hold.tcl for the views. A margin outside that bracket, a missing
-netlist or prediction, or a run that fails stops it with one line and exit
-code 1.
+searches 0 to 3.2 ns to 0.05 ns: the two ends first, then rounds that cut
+the bracket into as many parts as it runs transients at once (`-j N`, by
+default the cores that nproc counts), so it reaches the margin of the
+serial bisection in fewer rounds, and writes build/NAME/hold.tcl for the
+views. A margin outside that bracket, a missing netlist or prediction, or
+a run that fails stops it with one line and exit code 1.
 
 `make extract` runs `signoff extract` on rdac8_core, rdac8_shifter,
 rdac8_bit, rdac8_decoder and rdac8_strip into build/extracted/, which
@@ -198,7 +200,7 @@ The folders hold the following.
 | Path | Contents |
 |------|----------|
 | bin/ocodacsizer | command-line entry |
-| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, bench, measure, hold, postlayout, cellcheck, output; lib/layout/ holds the layout generators: string.tcl, switches.tcl and core.tcl, one file a cell, gates.tcl (rows of CMOS gates from the kit's device generators), bit.tcl (the code-input cells of one bit) and drivers.tcl (the line drivers) |
+| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, bench, measure, hold, postlayout, cellcheck, stripcheck, output; lib/layout/ holds the layout generators: string.tcl, switches.tcl and core.tcl, one file a cell, gates.tcl (rows of CMOS gates from the kit's device generators), bit.tcl (the code-input cells of one bit), drivers.tcl (the line drivers), filter.tcl (the filtered branch) and strip.tcl (the code-path strip) |
 | char/ | characterisation decks (SPICE with ngspice control scripts) |
 | rules/ | rdac8_rules.py, the own layout rules on the GDS of the analog core (KLayout Python, run with `$PYTHON_EXE`) |
 | specs/ | DAC specifications as Tcl dictionaries |
