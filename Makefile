@@ -86,10 +86,14 @@ rules: build/rdac8/rdac8_core.gds
 postlayout: build/extracted/rdac8_core.spice
 	$(TOOL) postlayout -spec specs/rdac8.tcl -sizing build/rdac8/sizing.tcl -out build/rdac8
 
-signoff: all
+# What the tests and sign-off read. The hold margin feeds the views alone,
+# which nothing reads yet, so make all builds it and make test does not.
+CHECKED := char size netlist layout benches
+
+signoff: $(CHECKED)
 	signoff run signoff/rdac8.toml
 
-test: all
+test: $(CHECKED)
 	$(MAKE) extract
 	$(MAKE) postlayout
 	$(MAKE) check

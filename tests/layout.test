@@ -122,14 +122,21 @@ test layout-pin-order {pins follow the port order of the netlist} -body {
 # Magic run
 # ------------------------------------------------------------------------------
 
+# One run of the layout command on the test sizing, which the tests of its
+# outputs share: {folder code output errors}
+proc sharedLayout {} {
+    if {![info exists ::sharedLayout]} {
+        set folder [scratchDir]
+        set ::sharedLayout [concat [list $folder] [runTool layout -sizing $::sizingUnit -out $folder]]
+    }
+    return $::sharedLayout
+}
+
 test layout-gds {the layout command writes a GDS} -body {
-    set folder [scratchDir]
-    lassign [runTool layout -sizing $::sizingUnit -out $folder] code output errors
+    lassign [sharedLayout] folder code output errors
     set gds [file join $folder rdac8_string.gds]
     list $code $errors [file isfile $gds] [expr {[file isfile $gds] && [file size $gds] > 0}] \
             [lsort [glob -nocomplain -tails -directory [file dirname $folder] *.stage*]]
-} -cleanup {
-    file delete -force $folder
 } -result {0 {} 1 1 {}}
 
 test layout-magic-error {a script that stops with an error fails the run} -body {
@@ -359,13 +366,10 @@ test layout-switches-short-switch {a switch shorter than the kit allows fails th
 } 0 {}}
 
 test layout-switches-gds {the layout command writes the switch array's GDS and script} -body {
-    set folder [scratchDir]
-    lassign [runTool layout -sizing $::sizingUnit -out $folder] code output errors
+    lassign [sharedLayout] folder code output errors
     set gds [file join $folder rdac8_switches.gds]
     list $code $errors [expr {[file isfile $gds] && [file size $gds] > 0}] \
             [file isfile [file join $folder rdac8_switches.tcl]] [regexp {rdac8_switches.gds \(} $output]
-} -cleanup {
-    file delete -force $folder
 } -result {0 {} 1 1 1}
 
 # ------------------------------------------------------------------------------
@@ -542,13 +546,10 @@ test layout-core-short-pitch {rows too short for the core's metal 2 tracks fail 
 } -returnCodes error -match glob -result {the core channel needs * um of metal 2 below the staircase, the row has * um}
 
 test layout-core-gds {the layout command writes the core's GDS and script} -body {
-    set folder [scratchDir]
-    lassign [runTool layout -sizing $::sizingUnit -out $folder] code output errors
+    lassign [sharedLayout] folder code output errors
     set gds [file join $folder rdac8_core.gds]
     list $code $errors [expr {[file isfile $gds] && [file size $gds] > 0}] \
             [file isfile [file join $folder rdac8_core.tcl]] [regexp {rdac8_core.gds \(} $output]
-} -cleanup {
-    file delete -force $folder
 } -result {0 {} 1 1 1}
 
 # The string generator moved into lib/layout/ unchanged. Its outline at the
@@ -559,4 +560,7 @@ test layout-string-outline-kept {the string keeps its outline after the move to 
     list [format %.2f $width] [format %.2f $height]
 } -result {73.46 132.48}
 
+if {[info exists ::sharedLayout]} {
+    file delete -force [lindex $::sharedLayout 0]
+}
 cleanupTests

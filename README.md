@@ -53,10 +53,12 @@ off. `SIGNOFF OPEN` means that every failing item stands in
 On a fresh machine, from the project's root:
 
     make          # characterisation, sizing, netlist, hold margin, layout and benches
-    make test     # the above, signoff's extraction of the core, the post-layout step,
-                  # the tcltest suite, the own layout rules, then signoff run signoff/rdac8.toml
+    make test     # the above but the hold margin, signoff's extraction of the cells,
+                  # the post-layout step, the tcltest suite, the own layout rules,
+                  # then signoff run signoff/rdac8.toml
 
-`make test` fails when a test fails or when `signoff run` fails.
+`make test` fails when a test fails or when `signoff run` fails. It leaves
+out the hold search, whose margin only the views will read.
 `bash .ci/run` does the same from a clean build folder, with an empty HOME,
 and prints `signoff/pending` at the end.
 
