@@ -35,7 +35,7 @@ $(BUILD)/sizing.tcl: $(SOURCES) build/char/$(KIT).tcl
 
 netlist: $(BUILD)/$(NAME).spice $(BUILD)/$(NAME)_switches.spice $(BUILD)/$(NAME)_core.spice
 hold:    $(BUILD)/hold.tcl
-LAYOUTS := $(foreach part,string switches core shifter delay latch bit coldriver leafdriver rowgate decoder filter strip,$(BUILD)/$(NAME)_$(part).gds)
+LAYOUTS := $(foreach part,string switches core shifter delay latch bit coldriver leafdriver rowgate decoder filter strip,$(BUILD)/$(NAME)_$(part).gds) $(BUILD)/$(NAME).gds
 layout:  $(LAYOUTS)
 benches: $(BUILD)/bench/refcurrent.sp
 
@@ -49,9 +49,9 @@ $(BUILD)/hold.tcl: $(SOURCES) $(BUILD)/sizing.tcl $(BUILD)/$(NAME).spice
 	$(TOOL) hold -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
 # One run draws the string, the switch array and the core that joins them,
-# and the cells of the code path: those of one bit, the line drivers, the
-# row decoder with its rows, the filtered branch and the strip that holds
-# them all beside the core.
+# the cells of the code path (those of one bit, the line drivers, the row
+# decoder with its rows, the filtered branch and the strip that holds them
+# all) and the top cell that sets the strip beside the core.
 $(LAYOUTS) &: $(SOURCES) $(BUILD)/sizing.tcl
 	$(TOOL) layout -spec $(SPEC) -sizing $(BUILD)/sizing.tcl -out $(BUILD)
 
@@ -63,11 +63,14 @@ $(BUILD)/bench/refcurrent.sp: $(SOURCES) $(BUILD)/sizing.tcl
 # ------------------------------------------------------------------------------
 
 # Signoff's extraction of the core, the level shifter, the bit slice, the
-# decoder and the strip, which tests/core.test, tests/cells.test,
-# tests/bounce.test, tests/decoder.test and tests/strip.test read. The
-# extraction, rules and sign-off targets are rdac8's, whatever NAME is.
-EXTRACTED := $(foreach cell,core shifter bit decoder strip,build/extracted/rdac8_$(cell).spice)
+# decoder, the strip and the top cell, which the tests and the post-layout
+# step read. The extraction, rules and sign-off targets are rdac8's,
+# whatever NAME is.
+EXTRACTED := $(foreach cell,core shifter bit decoder strip,build/extracted/rdac8_$(cell).spice) build/extracted/rdac8.spice
 extract: $(EXTRACTED)
+
+build/extracted/rdac8.spice: build/rdac8/rdac8.gds build/rdac8/rdac8.spice
+	signoff extract signoff/rdac8.toml rdac8
 
 build/extracted/rdac8_%.spice: build/rdac8/rdac8_%.gds build/rdac8/rdac8.spice
 	signoff extract signoff/rdac8.toml rdac8_$*
@@ -75,16 +78,16 @@ build/extracted/rdac8_%.spice: build/rdac8/rdac8_%.gds build/rdac8/rdac8.spice
 check:
 	tclsh tests/all.tcl
 
-# Own layout rules on the analog core. The folder rules/ shares the name, so
+# Own layout rules on the top cell. The folder rules/ shares the name, so
 # the target is declared phony here to keep it from reading as up to date.
 .PHONY: rules postlayout
-rules: build/rdac8/rdac8_core.gds
+rules: build/rdac8/rdac8.gds
 	$(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set))
-	$(PYTHON_EXE) rules/rdac8_rules.py build/rdac8/rdac8_core.gds
+	$(PYTHON_EXE) rules/rdac8_rules.py build/rdac8/rdac8.gds rdac8
 
-# Output node, bounce and wiring limit on the extracted core
-postlayout: build/extracted/rdac8_core.spice
-	$(TOOL) postlayout -spec specs/rdac8.tcl -sizing build/rdac8/sizing.tcl -out build/rdac8
+# Output node, bounce, rejection and coupling sum on the extracted top cell
+postlayout: build/extracted/rdac8.spice
+	$(TOOL) postlayout -spec specs/rdac8.tcl -sizing build/rdac8/sizing.tcl -out build/rdac8 -extracted $<
 
 # What the tests and sign-off read. The hold margin feeds the views alone,
 # which nothing reads yet, so make all builds it and make test does not.
@@ -99,6 +102,7 @@ test: $(CHECKED)
 	$(MAKE) check
 	$(MAKE) rules
 	$(MAKE) signoff
+	tclsh tests/all.tcl -file dcrows.test
 
 pending:
 	@echo "signoff/pending:"

@@ -7,28 +7,20 @@ design work began, R10 and R11 in a second reading, R12 against the landed
 string, R13 to R15 in a reading of the fixes made for R10 to R12, and R16 to
 R21 in a reading of the netlist, bench and layout steps against the landed
 sizing. R26 came from the measured cost of the linearity bench while it was
-built, R27 and R29 to R31 from a review of the strip and top plan, R32
-from a 6-bit specification taken through the layout, and R33 from the
-break-before-make test of the drawn decoder, and R34 from the selection
-bench of the drawn strip. R28, from the same
-review, concerns the extraction of the top cell and stands in
-signoff/pending until the top cell is built. R22 to R25 concern the next
-release and stand with r2r6 and trimr3 in signoff/pending. Each fault found is kept here with the case in which the
-plan fails, the change that removes it and the test or run that will show it
-removed. So far the characterisation, the sizing, the whole schematic of
-rdac8 with the delay stages of its code path and every bench of the
-specification have been built, and the analog core rdac8_core (the string,
-the switch array in its deep n-well and the output capacitor) is laid out,
-as are the code-input cells of one bit (level shifter, delay stage, latch
-and the bit slice rdac8_bit), the line drivers, the row decoder, the
-filtered branch and the strip rdac8_strip that holds all of the code path
-beside the core. These cells pass DRC, LVS and extraction in sign-off with
-the sizes that the sizing picks. The covering tests of R3 to
-R6, R12, R17 to R21, R26 and R32 exist, and those of R27 and R29 to R31
-exist for the analog core. R1, R2, R10, R11 and R14 to R16 are met on the
-schematic and wait for the layout, whose extracted netlist their rows must
-also meet. Everything else that covers a finding stands as a row of
-signoff/pending.
+built, R27 to R31 from a review of the strip and top plan, R32 from a 6-bit
+specification taken through the layout, R33 from the break-before-make test
+of the drawn decoder, R34 from the selection bench of the drawn strip, and
+R35 and R36 from a review of the area, CI and next-release plan. R22 to R25
+concern the next release and stand with r2r6 and trimr3 in signoff/pending,
+and R37 to R39, from the last review, stand there with the work that they
+concern. Each fault found is kept here with the case in which the plan
+fails, the change that removes it and the test or run that shows it
+removed. The characterisation, the sizing, the whole schematic of rdac8 and
+every bench of the specification are built, and rdac8 is laid out whole:
+the analog core, the code-path strip and the top cell pass DRC, LVS and
+extraction in sign-off, and every binding row is met on the extracted
+netlists. The views and the datasheet are not built yet, so R8, R9 and R13
+stand in signoff/pending, with whatever else covers a finding only in part.
 
 1 Findings
 ----------
@@ -41,7 +33,10 @@ devices with the keeper always on, and the times of R26 from a sweep of
 every code in signoff, on one core a run. The figures in the last column of
 R1, R2, R10, R11 and R14 to R16 come from ``signoff run signoff/rdac8.toml``
 on the schematic of commit 65965af, and the ratios from the decks of
-tests/predict.test run on that build. The loss of the old code without the
+tests/predict.test run on that build; their figures on the extracted top
+cell, and those of R27 to R36, come from the sign-off run and the
+post-layout step named in each row. The failing cases of R28, R35 and R36
+are the review's own figures. The loss of the old code without the
 delay stages comes from the loadtiming bench on the schematic of commit
 761bf18 at tt and ss_hot.
 
@@ -65,8 +60,8 @@ delay stages comes from the loadtiming bench on the schematic of commit
        of the schematic. tcltest size-hand-ripple holds the prediction against a hand sum,
        and predict-ripple-gain holds its gain at 100 kHz against the ripple bench at ss_hot
        (ratio 1.007; 1.003 to 1.014 at the other corners but sf_hot, 0.790). The psrr row
-       is met on the schematic (least 70.9 dB, sf_hot). The row on the extracted netlist
-       waits for the layout (project:review:R1).
+       is met on the schematic (least 70.9 dB, sf_hot) and on the extracted top cell (least
+       63.7 dB, ss_hot, in ``signoff run signoff/rdac8.toml`` on the build of 2026-12-21).
    * - R2 No upper bound on the string resistance
      - The head term of the mismatch model favours a narrow, long unit. The smallest area is
        reached at 0.35 um by 5.3 um (6.3 kohm, 1.6 Mohm in all), which settles at mid-scale in
@@ -76,8 +71,8 @@ delay stages comes from the loadtiming bench on the schematic of commit
        above by rejection and mid-scale settling at ss_hot. The smallest unit inside it is used.
      - A sizing tcltest whose area-optimal unit lies above the window and must be rejected
        (size-unit-above-window, passing), with the psrr and settling_mid rows, both met on
-       the schematic. Their rows on the extracted netlist wait for the layout
-       (project:review:R2).
+       the schematic. On the extracted top cell psrr reads 63.7 dB and settling_mid 0.864 us
+       at ss_hot (``signoff run signoff/rdac8.toml`` on the build of 2026-12-21).
    * - R3 Three sigma is the median worst INL of 40 samples
      - The worst INL of a string is the peak of a Brownian bridge. Over 40 samples its median
        is 3.0 and its 90th percentile 3.55 times the mid-scale spread. A unit sized at 3 sigma
@@ -136,7 +131,7 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - The budget is kept in core-minutes, with one characterisation deck per corner and short
        bench windows that set ``minutes``.
      - A 2-core timing under ``taskset -c 0,1`` of every landing that adds simulation time.
-       Not built yet (project:review:R7).
+       The run with the extracted top cell stands with R36 (project:review:R7).
    * - R8 Rebuilt-view check compared a file with itself
      - The build wrote into the committed views/ folder, so in the CI checkout a stale LEF was
        overwritten before [[rebuilt]] compared it.
@@ -162,8 +157,8 @@ delay stages comes from the loadtiming bench on the schematic of commit
        alone, and the bench runs with no external load and at 2 pF, printing the greater
        glitch (R14 replaced a first fix at 50 fF, R15 split the budget).
      - feedthrough row at both loads and every corner. Met on the schematic: 0.112 LSB at
-       ff_cold with nothing on VOUT, 0.0095 LSB at 2 pF. The row on the extracted netlist
-       waits for the layout (project:review:R10_feedthrough_load).
+       ff_cold with nothing on VOUT, 0.0095 LSB at 2 pF. Met on the extracted top cell:
+       0.0258 LSB at ff_cold with nothing on VOUT, 0.0029 LSB at 2 pF (``signoff run signoff/rdac8.toml`` on the build of 2026-12-21).
    * - R11 No setup or hold time of D[7:0] at the falling edge of LOAD
      - The decimator registers D and LOAD on one clock, so LOAD falls as D changes (0x80 to
        0x7F). LOAD passes its own level shifter and drives eight latches while each D bit drives
@@ -178,8 +173,8 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - loadtiming bench with both code transitions on the extracted netlist at every corner.
        The bench and the own rows hold_error and setup_error exist and are met on the
        schematic (greatest 0.0045 and 0.014 LSB, ss_hot). Without the delay stages the old
-       code was lost at tt and ss_hot (about 1.0 LSB). The rows on the extracted netlist wait
-       for the layout (project:review:R11_load_setup_hold).
+       code was lost at tt and ss_hot (about 1.0 LSB). On the extracted top cell the greatest
+       are 0.020 LSB (hold_error, sf_hot) and 0.020 LSB (setup_error, ss_hot) (``signoff run signoff/rdac8.toml`` on the build of 2026-12-21).
    * - R12 Row order does not turn a gradient into an alternating residue
      - The plan and the string's datasheet said that the order 0, 15, 1, 14, ... leaves a
        residue of alternating sign. At 0.1 % per row pitch it leaves an S-shaped bow of
@@ -209,8 +204,7 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - Serious
      - The feed-through bench runs with no external load and at 2 pF.
      - feedthrough row at both loads, met on the schematic with nothing on VOUT as well as at
-       2 pF. The row on the extracted netlist waits for the layout
-       (project:review:R14_feedthrough_no_load).
+       2 pF, and on the extracted top cell (R10).
    * - R15 Feed-through budget left nothing for supply bounce
      - A full bus toggle switches eight level shifters and delay stages at once, about 1.15 mA
        through the bench's 10 ohm VDDA feed if half of their 1.15 pC moves in 0.5 ns. The
@@ -228,8 +222,8 @@ delay stages comes from the loadtiming bench on the schematic of commit
        the resistors leaves nothing), and the predicted dip (24.2 mV) against the bench's
        (30.4 mV). The bounce stays under its 0.2 LSB share, so the gate drivers stay on
        VDDA. ``ocodacsizer postlayout`` recomputes it on the extracted rdac8_core (0.123 LSB
-       at ff_cold). The row on the extracted top cell waits for its layout
-       (project:review:R15_supply_bounce).
+       at ff_cold) and on the extracted top cell (0.022 LSB with the drivers on the filtered
+       branch), and the feedthrough row is met on the extracted top cell (R10).
    * - R16 The 0.2 pF bus allowance exists in no view
      - The sizing predicted the no-load feed-through against a 0.2 pF output node, but the
        schematic holds kit devices only, about 6.5 fF on that node. The 8.23 mV supply dip then
@@ -247,8 +241,9 @@ delay stages comes from the loadtiming bench on the schematic of commit
        bounce prediction is held on the netlist's node (R15). The capacitor is drawn in
        rdac8_core, and ``ocodacsizer postlayout`` adds the 34.9 fF of extracted VOUT wiring
        (node 214.3 fF at ff_cold, bounce 0.123 LSB, wiring limit 0.070 fF;
-       doc/rdac8_core.rst). The row on the extracted top cell waits for its layout
-       (project:review:R16).
+       doc/rdac8_core.rst). On the extracted top cell the output bus of the top cell adds its
+       part: 52.3 fF of VOUT wiring, node 231.7 fF at ff_cold, wiring limit 0.075 fF, and the
+       feedthrough row is met (R10).
    * - R17 The latch keeper beats the level-shifter pull-up
      - The shifter's output is held high only by its 0.5 um pfet_g5v0d10v5, and a 0.42 um
        keeper nfet holding a 0 sinks more than it sources, so the write fails. A transient
@@ -350,8 +345,9 @@ delay stages comes from the loadtiming bench on the schematic of commit
        schematic core, within 0.7 to 1.4, with the drivers on the branch and on VDDA
        (doc/rdac8_core.rst, section 4, gives the figures). tcltests size-bounce-hand,
        size-bounce-prediction and postlayout-bounce-hand hold the sums against hand sums.
-       The feedthrough row on the extracted top cell, with the strip's wiring, waits for the
-       top cell (project:review:R27).
+       The feedthrough row on the extracted top cell, with the strip's and the top cell's
+       wiring, reads 0.0258 LSB at ff_cold with nothing on VOUT (``signoff run signoff/rdac8.toml`` on the build of 2026-12-21), and ``ocodacsizer
+       postlayout`` on it predicts 0.022 LSB of bounce.
    * - R29 The rules script fails a legal top cell
      - Rule 2 took every thick-oxide NMOS gate as a switch, so the 454 gates of the code
        path, outside the deep n-well by design, would fail it. Rule 3 could not hold as
@@ -371,8 +367,14 @@ delay stages comes from the loadtiming bench on the schematic of commit
        fails a shield with a one-step gap, a shield on VSS, a shield on one side only and
        another net between line and shield, and passes a closed VREFL shield. ``make rules``
        on rdac8_core: "rule 3 output_shield: pass (2 edges of VOUT metal 3 over 237.5 um
-       shielded on VREFL)". Rule 4, rule 3 over the top cell's bus and the coupling sum wait
-       for the top cell (project:review:R29).
+       shielded on VREFL)". Rule 4 has its cases at 1.99 and 2.0 um and over 4 and 2.9 um
+       of parallel run with and without a shield. ``make rules`` on the top cell: rule 3
+       "2 edges of VOUT metal 3 over 237.5 um and 2 of metal 2 over 8.74 um shielded on
+       VREFL", rule 4 "144 code nets 2 um clear of rdac8_string, rdac8_switches and VOUT",
+       the nearest about 31 um away. The coupling sum of ``ocodacsizer postlayout`` on the
+       extracted top cell finds no capacitance from a toggling net into VOUT or the selected
+       path (0 fF against the 0.075 fF limit), tested against hand sums on a stand-in
+       netlist (tests/postlayout.test).
    * - R30 Shields on VSS carry the code path's return current
      - VOUT had 12.6 fF of wiring to VSS and 2.7 fF of row-switch junction to the VSS p-well,
        7.1 % of the 214 fF node. A full toggle returns about 2.4 mA peak through VSS, so
@@ -384,8 +386,9 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - Rule 3 refuses a shield on any net but VREFL (rules-shield-vss). In the core the
        shields join the output capacitor's bottom plate, and the extracted VOUT net now
        carries 35.1 fF to VREFL and 7.1 fF to VSS (``make postlayout``, which names each net
-       of the bounce). The top cell's shields and plane and the strip's own supply wires wait
-       for their layouts (project:review:R30).
+       of the bounce). In the top cell the metal 2 shields and the metal 1 plane of the output
+       bus sit on VREFL (rule 3 on the top cell, one VREFL net), and core and strip reach the
+       VDDA and VSS pins on wires of their own (tcltest top-supplies-apart, LVS of rdac8).
    * - R31 The column lines leave the core behind the output bus
      - The core took C1 to C3B as metal 3 stubs on its bottom edge (x 112.4 to 135.7 um),
        beside the VOUT stub at x 140.16 um, so all six would run under the core and cross the
@@ -398,8 +401,8 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - LVS of rdac8_switches and rdac8_core in signoff, and tcltest layout-core-edges (column
        ports on the top edge, the bus on the bottom edge). rdac8_strip takes every select and
        leaf line at the height of the core's pin (tcltest strip-pins-rows) and the column
-       lines at its top edge (strip-pins-edges); the top cell's wires between them wait for
-       the top cell (project:rdac8:top_cell).
+       lines at its top edge (strip-pins-edges); the top cell joins them with one metal 2 wire
+       a line at equal heights (tcltests top-gap-wires to top-gap-order, LVS of rdac8).
    * - R32 Unit lengths between two 0.01 um grid points drawn longer than sized
      - The sizing searched unit lengths on a 0.005 um grid. Magic's res_high_po generator grows
        the body by half the length each way from its centre on its 0.005 um internal grid, so
@@ -436,12 +439,57 @@ delay stages comes from the loadtiming bench on the schematic of commit
        without the core's gates on the lines. The drawn wiring of the cells on the branch
        (1.13 pF in the decoder alone) switches charge that the sizing does not count.
      - Moderate
-     - Not made yet. The selection check reads every line against the branch's voltage at
-       the same instant. The filter's charge estimate should take the drawn wiring of the
-       cells on the branch, and the top cell's benches must show the rows met with it.
-     - tcltest strip-selection-extracted prints the least branch voltage at a read; the
-       settling, feedthrough and hold rows on the extracted top cell wait for the top cell
-       (project:review:R34).
+     - The selection check reads every line against the branch's voltage at the same
+       instant. The filter is not resized: on the extracted top cell the branch falls to
+       1.719 V (0.57 of VDDA) at ss_hot and 1.811 V (0.50 of VDDA) at ff_cold after the
+       settling bench's code changes, and every row that the droop bears on is still met.
+       The sizing's charge estimate still leaves out the drawn wiring.
+     - The settling bench prints the branch's least voltage (vddf_least_v), and the rows on
+       the extracted top cell in ``signoff run signoff/rdac8.toml`` on the build of 2026-12-21: settling 0.885 us (ss_hot), feedthrough 0.0258 LSB
+       (ff_cold, nothing on VOUT), hold_error 0.020 LSB (sf_hot).
+   * - R28 R-C extraction of the top cell cannot run in CI
+     - One linearity operating point took 635 s on the R-C extracted core (4752 resistors up
+       to 707 Mohm, 20832 capacitors, 3025 nodes), 21 s with capacitance only and 6.7 s on
+       the schematic, so the 45 linearity runs of the _mc rows would take about 7.9
+       core-hours, and the strip adds to it.
+     - Serious
+     - The top cell is extracted with capacitance only. The string's wiring resistance, the
+       only wiring resistance that bears on DNL and INL at DC, is held by the own rows of
+       rdac8_string, extracted with R-C.
+     - signoff/rdac8.toml gives rdac8 parasitics "c", and the string's own rows are met
+       (step error 0.0092 LSB and tap error 0.0092 LSB at ff_cold, ``signoff run signoff/rdac8.toml`` on the build of 2026-12-21). Each bench's time on
+       its extracted netlist is in doc/rdac8_top.rst, section 5.
+   * - R35 Rejection after layout falls about 8 dB below its prediction
+     - signoff's ripple deck at 100 kHz with the capacitance-only extraction of rdac8_core
+       gave 63.7 dB at ss_hot and 64.2 dB at sf_hot, against 71.9 and 70.9 dB on the
+       schematic; the strip adds nothing. The sizing predicted 71.9 dB from closed gates
+       alone, 0.39 of the extracted gain, and would let the window's upper-bound unit
+       (2.85 by 5.24 um) sit near 57.8 dB after layout.
+     - Serious
+     - ``ocodacsizer postlayout`` takes the rejection through every coupling of the bounce
+       (lines held high and VDDA wiring on VOUT, the selected path, the other nodes of the
+       selected tree and the other taps, each through the string's transfer resistance) and
+       the closed gates. The sizing's window and the trade front are to take the drawn
+       coupling of each topology; that part is not built.
+     - tests/postlayout.test holds the post-layout rejection (64.7 dB) against an AC run of
+       the extracted core at ss_hot (63.7 dB), gain ratio 0.896; the psrr row on the
+       extracted top cell reads 63.7 dB at ss_hot (``signoff run signoff/rdac8.toml`` on the build of 2026-12-21). The sizing's window with the drawn
+       coupling and the case that refuses the 2.85 by 5.24 um unit are not built
+       (project:review:R35).
+   * - R36 The 2-core CI passes 60 minutes with the extracted top cell
+     - The bench stage took 1,701 s on 2 cores at 3699bd1, half operating points and half
+       transients. At the measured factors of the extracted netlists (1.5 and 2.8) it would
+       become about 3,650 s, and with tests, build and faults the run would near 62 minutes
+       before the top cell's own checks.
+     - Serious
+     - The DC rows run on rdac8_core's extraction, whose DC solution is the top cell's, with
+       the core's lines at the rails of the held code; one operating point of it takes 7 to
+       11 s on one core against 137 s on the extracted top cell. The transfer sweep, whose
+       every point needs gmin stepping at the cold corners of the extracted top cell, is
+       split into two benches of 16 codes that run side by side.
+     - tests/dcrows.test holds the core's DNL and INL against the top cell's at tt. The
+       2-core time of .ci/run on a clean clone stands in signoff/pending
+       (project:review:R36) with doc/rdac8_top.rst, section 5.
 
 2 Closing a row
 ---------------

@@ -115,7 +115,7 @@ area figures of signoff's LVS.
 
 The sizing estimates the area of the string alone, its ring outline of
 9322 um2 (doc/sizing.rst), and not that of the switches. The whole block is
-held to the 30000 um2 stretch row once the code path is drawn.
+held to the 30000 um2 stretch row (doc/rdac8_top.rst).
 
 3 Sign-off
 ----------
@@ -123,8 +123,8 @@ held to the 30000 um2 stretch row once the code path is drawn.
 DRC (the kit's KLayout deck and Magic's full rules), LVS with device sizes
 and extraction pass for rdac8_string, rdac8_switches and rdac8_core. The
 string and the switch array are extracted with R-C, and the core with
-capacitance only, as the top cell will be (design review R28). The own
-rules script (rules/rdac8_rules.py, ``make rules``) finds one closed p+
+capacitance only, as the top cell is (design review R28). The own
+rules script (rules/rdac8_rules.py, given the cell rdac8_core) finds one closed p+
 ring around the deep n-well, all 496 gates of the switch array inside it,
 and VREFL shields on both sides of the 118.75 um VOUT line, and the
 no_guard_ring fault, which leaves the ring out of the switch array, fails
@@ -159,8 +159,8 @@ changed since.
 4 Output node after extraction
 ------------------------------
 
-``ocodacsizer postlayout`` (``make postlayout``) adds the wiring capacitance
-of the extracted VOUT net, 50.9 fF, to the node that the sizing takes from
+``ocodacsizer postlayout -extracted build/extracted/rdac8_core.spice``
+adds the wiring capacitance of the extracted VOUT net, 50.9 fF, to the node that the sizing takes from
 the netlist (the output capacitor and the switch junctions, which the
 extraction keeps as devices). The wiring limit of the feed-through then
 follows from that node. The node at every corner is given below, from the
@@ -291,5 +291,5 @@ Without the shields and with the drivers on VDDA the uncut bench gave
 0.230 LSB on the extraction of the core of commit 9f9f172, against
 0.234 LSB from the post-layout step of this build on the same extraction
 (design review R27). The
-feedthrough row is held on the extracted top cell, whose strip adds its own
-wiring to the path, once that cell is drawn.
+feedthrough row is held on the extracted top cell, whose strip and output
+bus add their own wiring to the path (doc/rdac8_top.rst).

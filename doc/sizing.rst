@@ -123,8 +123,11 @@ strip's at tt; with it the ratio is 0.84 at tt and 0.81 at ff_cold
 The block's area is predicted as the bounding box of rdac8_core and
 rdac8_strip as their generators draw them from the sizing, side by side on
 the core's y frame with a 2 um gap for the top cell's wires. The figure
-leaves out the top cell's output bus, shields and pins. It is a stretch row,
-so the sizing reports it against the 30000 um2 row and picks nothing by it.
+leaves out the top cell's column-line tracks above the strip and its
+output bus band below the core, which together bring the drawn block to
+51576 um2 against the predicted 48257 um2 (doc/rdac8_top.rst). It is a
+stretch row, so the sizing reports it against the 30000 um2 row and picks
+nothing by it.
 
 The supply bounce of the feed-through is the dip of VDDA through the
 bench's ``supplyResistance`` when all eight D bits toggle at once. Every
@@ -477,10 +480,10 @@ bench on the schematic or by the extraction of the layout.
        follows from the structure of the trees and rows, not from an
        extracted netlist. tests/schematic.test holds the node at tt within
        10 % of the node that an AC run of the schematic sees, and the
-       extraction of the top cell will replace it.
+       post-layout step replaces it by the extracted top cell's.
    * - wiring of the output bus and the trees
-     - Not counted. The node holds only the output capacitor and the
-       junctions until the top cell is extracted.
+     - Not counted in the sizing. The post-layout step adds the extracted
+       wiring of the top cell (52.3 fF on VOUT, doc/rdac8_top.rst).
    * - stage delays of the code path
      - Each inverter swings its node through half its supply at the full
        current of its NMOS and then of its PMOS, times ``rampFactor``

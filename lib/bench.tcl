@@ -9,8 +9,8 @@ package require ocodacsizer::measure
 package provide ocodacsizer::bench 1.0
 
 namespace eval ::ocodacsizer::bench {
-    namespace export stringDcDeck blockHeader refcurrentDeck linearityDeck transferCodes \
-            transferDeck settlingDeck settleWindow rippleDeck noiseDeck feedthroughDeck \
+    namespace export stringDcDeck blockHeader coreHeader refcurrentDeck linearityDeck linearityBlockDeck \
+            transferCodes transferDeck settlingDeck settleWindow rippleDeck noiseDeck feedthroughDeck \
             feedthroughStart loadtimingDeck loadtimingWindow benches
 
     # bus driver of the code bus and LOAD, from the kit's standard cells
@@ -177,8 +177,9 @@ proc ::ocodacsizer::bench::BitSource {name node bit} {
 # Common part of the block benches: supplies through their series
 # resistors, the code bus and LOAD through kit bus drivers on an ideal
 # VCCD, the block, and its load. loadLevel is the level of LOAD's driver
-# input (high or low).
-proc ::ocodacsizer::bench::blockHeader {spec bench title loadLevel} {
+# input (high or low); reference puts VREFL on the bench ground (ground)
+# or on a source of 0 V of its own (source).
+proc ::ocodacsizer::bench::blockHeader {spec bench title loadLevel {reference ground}} {
     variable busDriver
     variable supplyOhms
     variable outputLoad
@@ -186,6 +187,9 @@ proc ::ocodacsizer::bench::blockHeader {spec bench title loadLevel} {
     set bits [dict get $spec bits]
     if {$loadLevel ni {high low}} {
         error "LOAD level '$loadLevel' is not high or low"
+    }
+    if {$reference ni {ground source}} {
+        error "VREFL reference '$reference' is not ground or source"
     }
 
     set out {}
@@ -198,6 +202,9 @@ proc ::ocodacsizer::bench::blockHeader {spec bench title loadLevel} {
     lappend out "VVCCD vccd_source 0 {vccd}"
     lappend out "RVCCD vccd_source vccd $supplyOhms"
     lappend out "VREFH vrefh 0 {vrefh}"
+    if {$reference eq "source"} {
+        lappend out "VREFL vrefl 0 0"
+    }
     lappend out "VBUS vbus 0 {vccd}"
     lappend out ""
     lappend out "* code bus and LOAD"
@@ -214,8 +221,9 @@ proc ::ocodacsizer::bench::blockHeader {spec bench title loadLevel} {
     set ports {}
     foreach port [::ocodacsizer::netlist::blockPorts $spec] {
         switch -- $port {
-            VSS - VREFL {lappend ports 0}
-            default     {lappend ports [string tolower $port]}
+            VSS     {lappend ports 0}
+            VREFL   {lappend ports [expr {$reference eq "source" ? "vrefl" : "0"}]}
+            default {lappend ports [string tolower $port]}
         }
     }
     lappend out {*}[::ocodacsizer::netlist::Card [concat XDUT $ports $name]]
@@ -231,22 +239,28 @@ proc ::ocodacsizer::bench::blockHeader {spec bench title loadLevel} {
     return $out
 }
 
+# Expression of the sweep index that gives the i-th value at index i
+proc ::ocodacsizer::bench::IndexExpression {values} {
+    set expression [lindex $values end]
+    for {set index [expr {[llength $values] - 2}]} {$index >= 0} {incr index -1} {
+        set expression "v(index) < [expr {$index + 0.5}] ? [lindex $values $index] : ($expression)"
+    }
+    return $expression
+}
+
 # Code source that steps through codes: index i of a sweep from 0 gives
 # the i-th code.
 proc ::ocodacsizer::bench::CodeSource {codes} {
-    set expression [lindex $codes end]
-    for {set index [expr {[llength $codes] - 2}]} {$index >= 0} {incr index -1} {
-        set expression "v(index) < [expr {$index + 0.5}] ? [lindex $codes $index] : ($expression)"
-    }
-    return [list "VINDEX index 0 0" "BCODE code 0 V = $expression"]
+    return [list "VINDEX index 0 0" "BCODE code 0 V = [IndexExpression $codes]"]
 }
 
 # End of a block bench's control script: the void line when VOUT lies
-# more than codeTolerance from its code, the lines of a valid run otherwise
-proc ::ocodacsizer::bench::VoidOr {bench valid} {
+# more than codeTolerance from its code (or from what reference names),
+# the lines of a valid run otherwise
+proc ::ocodacsizer::bench::VoidOr {bench valid {reference "its code"}} {
     variable codeTolerance
     set lines [list "if code_error_lsb gt $codeTolerance" \
-            "  echo \"$bench: void, VOUT lies \$&code_error_lsb LSB from its code\"" "else"]
+            "  echo \"$bench: void, VOUT lies \$&code_error_lsb LSB from $reference\"" "else"]
     foreach line $valid {
         lappend lines "  $line"
     }
@@ -254,17 +268,83 @@ proc ::ocodacsizer::bench::VoidOr {bench valid} {
     return $lines
 }
 
-# Reference current: operating points at codes 0, mid-scale and full scale
-# with LOAD high. VOUT is printed at each code, and iref_ua, the greatest
-# current from VREFH, only when every VOUT lies within codeTolerance of its
-# code; otherwise the run is void.
+# Lines that check VOUT at a held code and set code_error_lsb, VOUT being
+# v(vout) at index of the current plot, or the scalar of an operating
+# point where index is ""
+proc ::ocodacsizer::bench::CodeCheck {units code index} {
+    set at [expr {$index eq "" ? "" : "\[$index\]"}]
+    return [list "let lsb = v(vrefh)$at / $units" \
+            "let vout_code$code = v(vout)$at" \
+            "echo \"vout_code$code = \$&vout_code$code\"" \
+            "let code_error_lsb = abs(vout_code$code - $code * lsb) / lsb" \
+            "echo \"code_error_lsb = \$&code_error_lsb\""]
+}
+
+# ------------------------------------------------------------------------------
+# Core benches
+# ------------------------------------------------------------------------------
+
+# Common part of the core benches: VDDA through its series resistor, VREFH
+# and VREFL from sources of their own, the analog core, and its load. The
+# select, leaf and column lines each have a net of their own, which the
+# bench drives.
+proc ::ocodacsizer::bench::coreHeader {spec bench title} {
+    variable supplyOhms
+    variable outputLoad
+    set cell "[dict get $spec name]_core"
+
+    set out {}
+    lappend out "* $bench.sp  $title"
+    lappend out "* Written by ocodacsizer benches from [dict get $spec name]."
+    lappend out ""
+    lappend out "* supplies and references"
+    lappend out "VVDDA vdda_source 0 {vdd}"
+    lappend out "RVDDA vdda_source vdda $supplyOhms"
+    lappend out "VREFH vrefh 0 {vrefh}"
+    lappend out "VREFL vrefl 0 0"
+    lappend out ""
+    lappend out "* core and load"
+    set ports [lmap port [::ocodacsizer::netlist::corePorts $spec] {
+        expr {$port eq "VSS" ? "0" : [string tolower $port]}
+    }]
+    lappend out {*}[::ocodacsizer::netlist::Card [concat XDUT $ports $cell]]
+    lappend out "CLOAD vout 0 $outputLoad"
+    lappend out ""
+    return $out
+}
+
+# Sources of the core's select, leaf and column lines at the rails of held
+# codes, the i-th code at index i of a sweep: a line is at {vdd} where its
+# code keeps it high and at 0 otherwise. A line that no code moves gets a
+# plain source.
+proc ::ocodacsizer::bench::LineSources {spec codes} {
+    set held [lmap code $codes {dict get [::ocodacsizer::netlist::heldPath $spec $code] high}]
+    set out {}
+    foreach line [::ocodacsizer::netlist::LinePorts $spec] {
+        set levels [lmap high $held {expr {$line in $high}}]
+        set net [string tolower $line]
+        if {[llength [lsort -unique $levels]] == 1} {
+            lappend out "V$line $net 0 [expr {[lindex $levels 0] ? "{vdd}" : "0"}]"
+        } else {
+            lappend out "B$line $net 0 V = {vdd} * ([IndexExpression $levels])"
+        }
+    }
+    return $out
+}
+
+# Reference current: operating points of the core at codes 0, mid-scale
+# and full scale in one sweep, its lines at the rails of each code. VOUT
+# is printed at each code, and iref_ua, the greatest current from VREFH,
+# only when every VOUT lies within codeTolerance of its code; otherwise
+# the run is void.
 proc ::ocodacsizer::bench::refcurrentDeck {spec} {
     set units [dict get $spec units]
     set codes [list 0 [expr {$units / 2}] [expr {$units - 1}]]
 
-    set out [blockHeader $spec refcurrent "reference current of [dict get $spec name] at codes [join $codes {, }]" high]
-    lappend out "* codes"
+    set out [coreHeader $spec refcurrent "reference current of [dict get $spec name]_core at codes [join $codes {, }]"]
+    lappend out "* codes and their lines"
     lappend out {*}[CodeSource $codes]
+    lappend out {*}[LineSources $spec $codes]
     lappend out ""
     lappend out ".control"
     lappend out "dc vindex 0 [expr {[llength $codes] - 1}] 1"
@@ -283,43 +363,60 @@ proc ::ocodacsizer::bench::refcurrentDeck {spec} {
     return [join $out \n]
 }
 
-# Lines that check VOUT at a held code and set code_error_lsb, VOUT being
-# v(vout) at index of the current plot, or the scalar of an operating
-# point where index is ""
-proc ::ocodacsizer::bench::CodeCheck {units code index} {
-    set at [expr {$index eq "" ? "" : "\[$index\]"}]
-    return [list "let lsb = v(vrefh)$at / $units" \
-            "let vout_code$code = v(vout)$at" \
+# Control part of the linearity benches: one operating point gives the
+# voltage of every tap, which is the output of its code but for the
+# leakage of the selected path (the transfer bench holds that at every
+# code). Tap 0 is VREFL as the string sees it, the others are read below
+# instance, the cell that holds the string's taps. The taps go to
+# taps.txt, code against volts, for the post script, and only when VOUT
+# lies within codeTolerance of the held code's tap.
+#
+# VOUT is held against the tap and not against the code's ideal value,
+# because a string whose DNL fails by one LSB below mid-scale already moves
+# the mid-scale tap by about half an LSB, which would void the run and
+# leave the dnl row without its figure.
+proc ::ocodacsizer::bench::LinearityControl {units code instance} {
+    set out [list ".control" [CodesLine $units] "op"]
+    lappend out "let lsb = v(vrefh) / $units" \
+            "let vout_code$code = v(vout)" \
             "echo \"vout_code$code = \$&vout_code$code\"" \
-            "let code_error_lsb = abs(vout_code$code - $code * lsb) / lsb" \
-            "echo \"code_error_lsb = \$&code_error_lsb\""]
-}
-
-# Linearity from the string's taps: with LOAD high at mid-scale, one
-# operating point gives the voltage of every tap, which is the output of
-# its code but for the leakage of the selected path (the transfer bench
-# holds that at every code). The taps go to taps.txt, code against volts,
-# for the post script, and only when VOUT lies within codeTolerance of its
-# code.
-proc ::ocodacsizer::bench::linearityDeck {spec} {
-    set units [dict get $spec units]
-    set half [expr {$units / 2}]
-    set out [blockHeader $spec linearity "tap voltages of [dict get $spec name] at code $half" high]
-    lappend out "* code"
-    lappend out "VCODE code 0 $half"
-    lappend out ""
-    lappend out ".control"
-    lappend out [CodesLine $units]
-    lappend out "op"
-    lappend out {*}[CodeCheck $units $half ""]
+            "let code_error_lsb = abs(vout_code$code - v($instance.tap$code)) / lsb" \
+            "echo \"code_error_lsb = \$&code_error_lsb\""
     lappend out "let taps = vector($units)"
-    lappend out "let taps\[0\] = 0"
+    lappend out "let taps\[0\] = v(vrefl)"
     for {set tap 1} {$tap < $units} {incr tap} {
-        lappend out "let taps\[$tap\] = v(xdut.xcore.tap$tap)"
+        lappend out "let taps\[$tap\] = v($instance.tap$tap)"
     }
     lappend out "let code = vector($units)"
     lappend out "setscale code"
-    lappend out {*}[VoidOr linearity [list "wrdata taps.txt taps"]]
+    lappend out {*}[VoidOr linearity [list "wrdata taps.txt taps"] "the tap of its code"]
+    return $out
+}
+
+# Linearity on the core: its lines at the rails of mid-scale. At DC the
+# core alone is the block's circuit, since the code path's outputs sit at
+# a rail and no DC path leads from them into the string.
+proc ::ocodacsizer::bench::linearityDeck {spec} {
+    set units [dict get $spec units]
+    set half [expr {$units / 2}]
+    set out [coreHeader $spec linearity "tap voltages of [dict get $spec name]_core at code $half"]
+    lappend out "* lines of code $half"
+    lappend out {*}[LineSources $spec [list $half]]
+    lappend out ""
+    lappend out {*}[LinearityControl $units $half xdut]
+    return [join $out \n]
+}
+
+# Linearity on the whole block with LOAD high at mid-scale, VREFL on a
+# source of its own as in the core bench
+proc ::ocodacsizer::bench::linearityBlockDeck {spec} {
+    set units [dict get $spec units]
+    set half [expr {$units / 2}]
+    set out [blockHeader $spec linearity "tap voltages of [dict get $spec name] at code $half" high source]
+    lappend out "* code"
+    lappend out "VCODE code 0 $half"
+    lappend out ""
+    lappend out {*}[LinearityControl $units $half xdut.xcore]
     return [join $out \n]
 }
 
@@ -327,13 +424,20 @@ proc ::ocodacsizer::bench::linearityDeck {spec} {
 # row is the row's number and the one whose position is its mirror, so
 # every row and every leaf of a tree is selected twice, codes 0 and full
 # scale among them.
-proc ::ocodacsizer::bench::transferCodes {spec} {
+proc ::ocodacsizer::bench::transferCodes {spec {part both}} {
     set rows [dict get $spec rows]
     set columns [dict get $spec columns]
+    if {$part ni {both diagonal mirror}} {
+        error "transfer codes '$part' are not both, diagonal or mirror"
+    }
     set codes {}
     for {set row 0} {$row < $rows} {incr row} {
-        lappend codes [expr {$row * $columns + $row % $columns}] \
-                [expr {$row * $columns + $columns - 1 - $row % $columns}]
+        if {$part ne "mirror"} {
+            lappend codes [expr {$row * $columns + $row % $columns}]
+        }
+        if {$part ne "diagonal"} {
+            lappend codes [expr {$row * $columns + $columns - 1 - $row % $columns}]
+        }
     }
     return [lsort -integer -unique $codes]
 }
@@ -341,11 +445,14 @@ proc ::ocodacsizer::bench::transferCodes {spec} {
 # Transfer: LOAD high and a DC sweep of the transferCodes. At DC only
 # leakage separates VOUT from the tap that its code selects, and
 # path_error_lsb is the greatest distance between them; path_code is the
-# code at which it lies.
-proc ::ocodacsizer::bench::transferDeck {spec} {
+# code at which it lies. Every operating point of the sweep is solved
+# from nothing, so the codes are split into two benches that run side by
+# side, the diagonal (transfer) and its mirror (transfer_mirror).
+proc ::ocodacsizer::bench::transferDeck {spec {part diagonal}} {
     set units [dict get $spec units]
-    set codes [transferCodes $spec]
-    set out [blockHeader $spec transfer "output of [dict get $spec name] against its taps at [llength $codes] codes" high]
+    set codes [transferCodes $spec $part]
+    set bench [expr {$part eq "mirror" ? "transfer_mirror" : "transfer"}]
+    set out [blockHeader $spec $bench "output of [dict get $spec name] against its taps at [llength $codes] codes" high]
     lappend out "* codes"
     lappend out {*}[CodeSource $codes]
     lappend out ""
@@ -368,7 +475,7 @@ proc ::ocodacsizer::bench::transferDeck {spec} {
         lappend out "if path\[$index\] ge path_error_lsb" "  let worst = $code" "end"
         incr index
     }
-    lappend out {*}[VoidOr transfer [list "echo \"path_error_lsb = \$&path_error_lsb\"" "echo \"path_code = \$&worst\""]]
+    lappend out {*}[VoidOr $bench [list "echo \"path_error_lsb = \$&path_error_lsb\"" "echo \"path_code = \$&worst\""]]
     return [join $out \n]
 }
 
@@ -459,7 +566,15 @@ proc ::ocodacsizer::bench::settlingDeck {spec} {
     lappend out ".control"
     lappend out [CodesLine $units]
     lappend out {*}[FinalLines $ends]
-    lappend out {*}[TransientLines settling $units 0 $settleStep $stop "" settling.txt {v(vout) v(load) v(vbus)}]
+    set lines [TransientLines settling $units 0 $settleStep $stop "" settling.txt {v(vout) v(load) v(vbus)}]
+
+    # least voltage of the filtered branch over the code changes (R34)
+    if {[dict exists $spec filteredSupply] && [dict get $spec filteredSupply]} {
+        set at [expr {[lsearch -glob $lines "tran *"] + 1}]
+        set lines [linsert $lines $at "let vddf_least_v = vecmin(v(xdut.xstrip.vddf))" \
+                "echo \"vddf_least_v = \$&vddf_least_v\""]
+    }
+    lappend out {*}$lines
     return [join $out \n]
 }
 
@@ -703,7 +818,8 @@ proc ::ocodacsizer::bench::loadtimingDeck {spec {events ""} {probes ""}} {
 # Benches of a block: name and deck text
 proc ::ocodacsizer::bench::benches {spec} {
     return [dict create string_dc [stringDcDeck $spec] refcurrent [refcurrentDeck $spec] \
-            linearity [linearityDeck $spec] transfer [transferDeck $spec] settling [settlingDeck $spec] \
+            linearity [linearityDeck $spec] transfer [transferDeck $spec diagonal] \
+            transfer_mirror [transferDeck $spec mirror] settling [settlingDeck $spec] \
             ripple [rippleDeck $spec] noise [noiseDeck $spec] feedthrough [feedthroughDeck $spec] \
             loadtiming [loadtimingDeck $spec]]
 }

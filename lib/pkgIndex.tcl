@@ -15,6 +15,7 @@ foreach {name file} {
     ocodacsizer::layout::drivers layout/drivers.tcl
     ocodacsizer::layout::filter layout/filter.tcl
     ocodacsizer::layout::strip layout/strip.tcl
+    ocodacsizer::layout::top layout/top.tcl
     ocodacsizer::output    output.tcl
     ocodacsizer::bench     bench.tcl
     ocodacsizer::budget    budget.tcl

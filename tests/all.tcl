@@ -2,9 +2,11 @@
 # all.tcl     runs every tcltest file of the project
 # ------------------------------------------------------------------------------
 #
-# Every test runs. A failure of a test named in tests/misses.txt is printed
-# as a listed miss and does not fail the run; any other failure does, and so
-# does a listed miss that now passes, so the list is kept true.
+# Every test runs but those of the files that make test runs after
+# sign-off, which run when named. A failure of a test named in
+# tests/misses.txt is printed as a listed miss and does not fail the run;
+# any other failure does, and so does a listed miss that now passes, so the
+# list is kept true.
 
 package require Tcl 8.6
 package require tcltest 2.5
@@ -77,10 +79,19 @@ if {[file isfile $missFile]} {
     close $channel
 }
 
+# Files that make test runs after sign-off, each by name with -file; a
+# run that names no file leaves them out, and their listed misses with
+# them.
+set afterSignoff {dcrows.test}
+set leftOut {}
+if {"-file" ni $argv} {
+    set leftOut $afterSignoff
+}
+
 set tempDir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ocodacsizer-tests-[pid]]
 file mkdir $tempDir
 ::tcltest::configure -testdir $testDir -tmpdir $tempDir -singleproc 1 \
-        -verbose {body error} {*}$argv
+        -verbose {body error} -notfile [concat l.*.test $leftOut] {*}$argv
 set output [::tcltest::outputChannel]
 
 # The output files stay with this process, which prints every file's text.
@@ -308,10 +319,26 @@ foreach name $failedNames {
         lappend unexpected $name
     }
 }
+
+# The misses of a file run after sign-off are known by its name, so they
+# are held to the list whenever that file runs, and left alone when it
+# does not.
 set mended {}
+set mendedNamed {}
 dict for {name reason} $misses {
-    if {$name ni $failedNames} {
+    if {$name in $failedNames} {
+        continue
+    }
+    set owner ""
+    foreach file $afterSignoff {
+        if {[string match "[file rootname $file]-*" $name]} {
+            set owner $file
+        }
+    }
+    if {$owner eq ""} {
         lappend mended $name
+    } elseif {[lsearch -glob $files */$owner] >= 0} {
+        lappend mendedNamed $name
     }
 }
 if {[llength $errorFiles]} {
@@ -322,8 +349,9 @@ if {[llength $unexpected]} {
     puts "FAILED: $unexpected"
     exit 1
 }
-if {[llength $mended] && ![llength $argv]} {
-    puts "FAILED: listed misses that passed or did not run, to take off tests/misses.txt: $mended"
+if {[llength $mendedNamed] || ([llength $mended] && ![llength $argv])} {
+    set listed [concat $mendedNamed [expr {[llength $argv] ? {} : $mended}]]
+    puts "FAILED: listed misses that passed or did not run, to take off tests/misses.txt: $listed"
     exit 1
 }
 puts "tests: all passed but the listed misses"

@@ -6,6 +6,7 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require ocodacsizer::spec
 package require ocodacsizer::netlist
 package require ocodacsizer::bench
+package require ocodacsizer::measure
 
 set spec [testSpec]
 
@@ -101,47 +102,127 @@ test bench-4 {a string short of one tap fails the run} -body {
 } -returnCodes error -match glob -result {bench run failed*}
 
 # ------------------------------------------------------------------------------
-# Reference-current bench
+# Core benches: reference current and linearity
 # ------------------------------------------------------------------------------
 
-set kitCells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-set stub [file join $::projectRoot tests cases rdac8_stub.spice]
 set refcurrent [::ocodacsizer::bench::refcurrentDeck $spec]
+set linearity [::ocodacsizer::bench::linearityDeck $spec]
 
-# The bench on the stand-in of rdac8 at tt, with its parameters
-proc stubDeck {offset slope} {
+# Lines of a deck, trimmed
+proc deckLines {deck} {
+    return [lmap line [split $deck \n] {string trim $line}]
+}
+
+# Stand-in of rdac8_core: the code is read from the select, leaf and column
+# lines at half VDDA, VOUT is that code plus stub_offset LSB, and the
+# current from VREFH is stub_iref, scaled by 1 + stub_slope code/255. Odd
+# rows run right to left, so their trees take LEAFB for the lowest bit. A
+# string of 1 Gohm units gives the taps; its 4 pA is lost in the figures.
+proc coreStub {spec} {
+    set high {v(VDDA) / 2}
+    set rows [dict get $spec rows]
+    set terms {}
+    for {set row 1} {$row < $rows} {incr row} {
+        lappend terms "16 * $row * (v(SEL$row) > $high ? 1 : 0)"
+    }
+    foreach bit {3 2 1} {
+        lappend terms "[expr {1 << $bit}] * (v(C$bit) > $high ? 1 : 0)"
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend terms "(v([expr {$row % 2 ? "LEAFB" : "LEAF"}]$row) > $high ? 1 : 0)"
+    }
+    set lines [::ocodacsizer::netlist::Card [concat .subckt rdac8_core [::ocodacsizer::netlist::corePorts $spec]]]
+    lappend lines "BCODE code VSS V = [join $terms { + }]"
+    lappend lines "BOUT VOUT VREFL V = v(VREFH, VREFL) * (v(code, VSS) + stub_offset) / 256"
+    lappend lines "BREF VREFH VREFL I = stub_iref * (1 + stub_slope * v(code, VSS) / 255)"
+    lappend lines "RSUPPLY VDDA VSS 1meg"
+    set units [dict get $spec units]
+    for {set unit 0} {$unit < $units} {incr unit} {
+        lappend lines "RS$unit [::ocodacsizer::strplan::tapNet $units $unit] [::ocodacsizer::strplan::tapNet $units [expr {$unit + 1}]] 1g"
+    }
+    lappend lines ".ends rdac8_core" ""
+    return [join $lines \n]
+}
+
+# The deck with its line sources replaced by those of other codes, one a
+# sweep index
+proc withCodes {deck codes} {
+    set kept [lsearch -all -inline -not -regexp [split $deck \n] {^[VB](C[0-9]+B?|LEAFB?[0-9]+|SEL[0-9]+) }]
+    set cut [lsearch -exact $kept ".control"]
+    return [join [concat [lrange $kept 0 $cut-1] [::ocodacsizer::bench::LineSources $::spec $codes] \
+            [lrange $kept $cut end]] \n]
+}
+
+set stubFolder [scratchDir]
+set stub [file join $stubFolder rdac8_core_stub.spice]
+::ocodacsizer::output::writeText $stub [coreStub $spec]
+
+# A deck on the stand-in at tt, with its parameters
+proc stubDeck {deck offset slope} {
     set body [concat [list ".param stub_offset=$offset stub_iref=10u stub_slope=$slope"] \
-            [benchBody $::refcurrent [list $::stub $::kitCells]]]
-    return [cornerDeck tt "refcurrent bench on the stand-in" $body]
+            [benchBody $deck [list $::stub]]]
+    return [cornerDeck tt "core bench on the stand-in" $body]
 }
 
-# the bench on the built schematic, as written and with LOAD held low
-set loadLow [string map {"VLOAD busload 0 {vccd}" "VLOAD busload 0 0"} $refcurrent]
+# the decks on the stand-in, and on the built schematic as written and
+# with the lines of code 127 in place of those of 128
 set jobs [dict create \
-    offset_inside_high [stubDeck 0.49 0] offset_past_high [stubDeck 0.51 0] \
-    offset_inside_low [stubDeck -0.49 0] offset_past_low [stubDeck -0.51 0] \
-    rising [stubDeck 0 0.5] falling [stubDeck 0 -0.5]]
+    offset_inside_high [stubDeck $refcurrent 0.49 0] offset_past_high [stubDeck $refcurrent 0.51 0] \
+    offset_inside_low [stubDeck $refcurrent -0.49 0] offset_past_low [stubDeck $refcurrent -0.51 0] \
+    rising [stubDeck $refcurrent 0 0.5] falling [stubDeck $refcurrent 0 -0.5] \
+    linearity_inside [stubDeck [string map {taps.txt inside.txt} $linearity] 0.49 0] \
+    linearity_past [stubDeck [string map {taps.txt past.txt} $linearity] 0.51 0]]
 if {![catch {builtNetlist} netlist]} {
-    dict set jobs schematic [cornerDeck tt "refcurrent bench" [benchBody $refcurrent [list $netlist $kitCells]]]
-    dict set jobs load_low [cornerDeck tt "refcurrent bench, LOAD low" [benchBody $loadLow [list $netlist $kitCells]]]
+    dict set jobs schematic [cornerDeck tt "refcurrent bench" [benchBody $refcurrent [list $netlist]]]
+    dict set jobs wrong_code [cornerDeck tt "refcurrent bench, lines of code 127 for 128" \
+            [benchBody [withCodes $refcurrent {0 127 255}] [list $netlist]]]
+    dict set jobs linearity_schematic [cornerDeck tt "linearity bench" \
+            [benchBody [string map {taps.txt schematic.txt} $linearity] [list $netlist]]]
+    dict set jobs linearity_wrong [cornerDeck tt "linearity bench, lines of code 127 for 128" \
+            [benchBody [string map {taps.txt wrong.txt} [withCodes $linearity 127]] [list $netlist]]]
 }
-if {[catch {runDecks $jobs refLogs} refFigures]} {
-    puts "bench.test: $refFigures"
-    set refFigures {}
-    set refLogs {}
+set coreFolder [scratchDir]
+if {[catch {runDecksIn $coreFolder $jobs coreLogs} coreFigures]} {
+    puts "bench.test: $coreFigures"
+    set coreFigures {}
+    set coreLogs {}
 }
 
 # {iref void} of a run: its figure or "", and whether it printed the void line
 proc refRun {run} {
-    if {![dict exists $::refLogs $run]} {
+    if {![dict exists $::coreLogs $run]} {
         error "run $run did not end"
     }
     set iref ""
-    if {[dict exists $::refFigures $run iref_ua]} {
-        set iref [format %.4g [dict get $::refFigures $run iref_ua]]
+    if {[dict exists $::coreFigures $run iref_ua]} {
+        set iref [format %.4g [dict get $::coreFigures $run iref_ua]]
     }
-    return [list $iref [string match "*refcurrent: void, VOUT lies*" [dict get $::refLogs $run]]]
+    return [list $iref [string match "*refcurrent: void, VOUT lies*" [dict get $::coreLogs $run]]]
 }
+
+# {taps void} of a linearity run: how many taps it wrote, and whether it
+# printed the void line
+proc linearityRun {run file} {
+    if {![dict exists $::coreLogs $run]} {
+        error "run $run did not end"
+    }
+    set found [glob -nocomplain -directory $::coreFolder */$file]
+    set taps [expr {[llength $found] == 1 ? [llength [::ocodacsizer::measure::readColumns [lindex $found 0] 2]] : 0}]
+    return [list $taps [string match "*linearity: void, VOUT lies*" [dict get $::coreLogs $run]]]
+}
+
+test refcurrent-core {the reference-current deck instantiates rdac8_core in its port order, VREFL on a source of its own} -body {
+    set lines [deckLines $refcurrent]
+    regexp {XDUT [^\n]*(?:\n\+[^\n]*)*} $refcurrent card
+    set card [string map {"\n+" ""} $card]
+    list [lindex $card end] [llength [lrange $card 1 end-1]] [lsearch -all -inline -glob $lines "VREFL *"] \
+         [lsearch -all -inline -glob $lines "RVDDA *"] [llength [lsearch -all -glob $lines "XBUS*"]]
+} -result {rdac8_core 59 {{VREFL vrefl 0 0}} {{RVDDA vdda_source vdda 10}} 0}
+
+test refcurrent-lines {the line sources follow the sweep index: code 0, 128 and 255 hold their own lines high} -body {
+    set lines [deckLines $refcurrent]
+    list [lsearch -all -inline -glob $lines "BSEL*"] [llength [lsearch -all -regexp $lines {^V(C[0-9]|LEAF|SEL)\S* \S+ 0 0$}]]
+} -result {{{BSEL0 sel0 0 V = {vdd} * (v(index) < 0.5 ? 1 : (v(index) < 1.5 ? 0 : (0)))} {BSEL8 sel8 0 V = {vdd} * (v(index) < 0.5 ? 0 : (v(index) < 1.5 ? 1 : (0)))} {BSEL15 sel15 0 V = {vdd} * (v(index) < 0.5 ? 0 : (v(index) < 1.5 ? 0 : (1)))}} 42}
 
 test refcurrent-offset-inside {VOUT 0.49 LSB above or below its code leaves the run valid} -body {
     list [refRun offset_inside_high] [refRun offset_inside_low]
@@ -155,16 +236,14 @@ test refcurrent-greatest {iref is the greatest current, whether it rises or fall
     list [refRun rising] [refRun falling]
 } -result {{15 0} {10 0}}
 
-test refcurrent-codes {the bench prints VOUT at codes 0, 128 and 255 of the stand-in} -body {
+test refcurrent-codes {the stand-in reads codes 0, 128 and 255 from the lines of the sweep} -body {
     lmap name {vout_code0 vout_code128 vout_code255} {
-        format %.5f [dict get $refFigures rising $name]
+        format %.5f [dict get $coreFigures rising $name]
     }
 } -result {0.00000 0.50000 0.99609}
 
-# R5: with LOAD low the latches keep whatever code the operating point
-# found, so the bench does not see its codes.
-test refcurrent-wrong-code {the bench on the schematic with LOAD low voids its run} -body {
-    refRun load_low
+test refcurrent-wrong-code {the lines of code 127 in place of those of 128 void the run on the schematic} -body {
+    refRun wrong_code
 } -result {{} 1}
 
 test refcurrent-hand {iref of the schematic at tt against VREFH over 256 units by hand, within 2 %} -body {
@@ -180,6 +259,42 @@ test refcurrent-hand {iref of the schematic at tt against VREFH over 256 units b
     expr {$iref ne "" && abs($iref / $hand - 1) < 0.02 ? "within 2 %" : [format "%s uA against %.4g uA" $iref $hand]}
 } -result {within 2 %}
 
+test linearity-core {the linearity deck instantiates rdac8_core and no bus driver} -body {
+    regexp {XDUT [^\n]*(?:\n\+[^\n]*)*} $linearity card
+    set card [string map {"\n+" ""} $card]
+    list [lindex $card end] [lrange $card 1 end-1] [llength [lsearch -all -glob [deckLines $linearity] "XBUS*"]]
+} -result [list rdac8_core [lmap port [::ocodacsizer::netlist::corePorts $spec] {
+    expr {$port eq "VSS" ? "0" : [string tolower $port]}
+}] 0]
+
+test linearity-held-lines {exactly the lines of code 128 are at {vdd}, every other line at 0} -body {
+    set lines [deckLines $linearity]
+    list [lmap line [lsearch -all -inline -glob $lines "V* {vdd}"] {lindex $line 0}] \
+         [llength [lsearch -all -regexp $lines {^V(C[0-9]B?|LEAFB?[0-9]+|SEL[0-9]+) \S+ 0 0$}]] \
+         [llength [lsearch -all -regexp $lines {^B}]]
+} -result {{VVDDA VC1B VC2B VC3B VLEAFB8 VSEL8} 49 0}
+
+test linearity-tap-zero {tap 0 is read from VREFL's net, and every tap from the core's taps} -body {
+    set lines [deckLines $linearity]
+    list [lsearch -all -inline -glob $lines {let taps\[0\] = *}] \
+         [llength [lsearch -all -regexp $lines {^let taps\[([1-9][0-9]*)\] = v\(xdut\.tap\1\)$}]] \
+         [lsearch -all -inline -glob $lines "VREFL *"]
+} -result {{{let taps[0] = v(vrefl)}} 255 {{VREFL vrefl 0 0}}}
+
+test linearity-offset {VOUT 0.49 LSB from the tap of its code writes the taps, 0.51 LSB voids the run} -body {
+    list [linearityRun linearity_inside inside.txt] [linearityRun linearity_past past.txt]
+} -result {{256 0} {0 1}}
+
+test linearity-schematic {the lines of code 128 give a valid run on the schematic, those of 127 a void one} -body {
+    list [linearityRun linearity_schematic schematic.txt] [linearityRun linearity_wrong wrong.txt]
+} -result {{256 0} {0 1}}
+
+test linearity-block {the block variant holds LOAD high at code 128 and reads the taps inside its core} -body {
+    set lines [deckLines [::ocodacsizer::bench::linearityBlockDeck $spec]]
+    list [lsearch -all -inline -glob $lines "VCODE *"] [lsearch -all -inline -glob $lines "VLOAD *"] \
+         [lsearch -all -inline -glob $lines {let taps\[[01]\] = *}] [lsearch -all -inline -glob $lines "VREFL *"]
+} -result {{{VCODE code 0 128}} {{VLOAD busload 0 {vccd}}} {{let taps[0] = v(vrefl)} {let taps[1] = v(xdut.xcore.tap1)}} {{VREFL vrefl 0 0}}}
+
 # ------------------------------------------------------------------------------
 # Ripple, noise, feed-through and load-timing decks
 # ------------------------------------------------------------------------------
@@ -188,11 +303,6 @@ set ripple [::ocodacsizer::bench::rippleDeck $spec]
 set noise [::ocodacsizer::bench::noiseDeck $spec]
 set feedthrough [::ocodacsizer::bench::feedthroughDeck $spec]
 set loadtiming [::ocodacsizer::bench::loadtimingDeck $spec]
-
-# Lines of a deck, trimmed
-proc deckLines {deck} {
-    return [lmap line [split $deck \n] {string trim $line}]
-}
 
 # Times and values of a PWL source of a deck, {vccd} read as 1
 proc pwlOf {deck source} {
@@ -239,7 +349,7 @@ proc valueAt {pairs instant} {
 
 test bench-names {the benches of a block are the nine decks} -body {
     lsort [dict keys [::ocodacsizer::bench::benches $spec]]
-} -result {feedthrough linearity loadtiming noise refcurrent ripple settling string_dc transfer}
+} -result {feedthrough linearity loadtiming noise refcurrent ripple settling string_dc transfer transfer_mirror}
 
 test ripple-source {the ripple deck puts AC 1 on the VDDA source, ahead of its resistor} -body {
     set lines [deckLines $ripple]
@@ -371,9 +481,10 @@ test bench-nodeset-filtered {with the drivers on the filtered branch every block
     set filtered $spec
     dict set filtered filteredSupply 1
     set decks [::ocodacsizer::bench::benches $filtered]
+    dict set decks linearity_block [::ocodacsizer::bench::linearityBlockDeck $filtered]
     set without {}
     dict for {name text} $decks {
-        if {$name ne "string_dc" && ".nodeset v(xdut.xstrip.vddf)={vdd}" ni [split $text \n]} {
+        if {$name ni {string_dc refcurrent linearity} && ".nodeset v(xdut.xstrip.vddf)={vdd}" ni [split $text \n]} {
             lappend without $name
         }
     }
@@ -392,4 +503,31 @@ test bench-nodeset-direct {with the drivers on VDDA no deck names the branch} -b
     list $named [string match -nocase *vddf* [::ocodacsizer::bench::transferDeck $spec]]
 } -result {{} 0}
 
+test bench-transfer-halves {the two transfer benches share out every row and leaf position twice} -body {
+    set diagonal [::ocodacsizer::bench::transferCodes $spec diagonal]
+    set mirror [::ocodacsizer::bench::transferCodes $spec mirror]
+    set both [lsort -integer [concat $diagonal $mirror]]
+    set leaves [lsort -integer -unique [lmap code $diagonal {expr {$code % 16}}]]
+    list [llength $diagonal] [llength $mirror] [expr {$both eq [::ocodacsizer::bench::transferCodes $spec]}] \
+            [llength $leaves] [expr {0 in $diagonal && 255 in $diagonal && 15 in $mirror && 240 in $mirror}]
+} -result {16 16 1 16 1}
+
+test bench-transfer-part {a transfer part that is neither half fails} -body {
+    ::ocodacsizer::bench::transferCodes $spec anti
+} -returnCodes error -result {transfer codes 'anti' are not both, diagonal or mirror}
+
+test bench-settling-branch {the settling bench prints the filtered branch's least voltage after its transient, only where the branch exists} -body {
+    set filtered $spec
+    dict set filtered filteredSupply 1
+    set lines [split [::ocodacsizer::bench::settlingDeck $filtered] \n]
+    set tran [lsearch -glob $lines "tran *"]
+    set least [lsearch -glob $lines "let vddf_least_v = *"]
+    set direct $spec
+    dict set direct filteredSupply 0
+    list [expr {$least == $tran + 1}] [lindex $lines $least] \
+            [string match *vddf_least* [::ocodacsizer::bench::settlingDeck $direct]]
+} -result {1 {let vddf_least_v = vecmin(v(xdut.xstrip.vddf))} 0}
+
+file delete -force $stubFolder $coreFolder
 cleanupTests
+

@@ -77,7 +77,7 @@ set jobs {}
 dict for {variant includes} $variants {
     set head [lmap path $includes {set path ".include $path"}]
     lappend jobs linearity_$variant [cornerDeck tt "linearity operating point, $variant" \
-            [concat {".param cload=2p"} $head [benchLines [::ocodacsizer::bench::linearityDeck $spec] \
+            [concat {".param cload=2p"} $head [benchLines [::ocodacsizer::bench::linearityBlockDeck $spec] \
             {.control op {echo "vout = $&v(vout)"} .endc}]]]
     lappend jobs feedthrough_$variant [cornerDeck ff_cold "feed-through, nothing on VOUT, $variant" \
             [concat {".param cload=0"} $head [benchLines [::ocodacsizer::bench::feedthroughDeck $spec]]]]

@@ -52,6 +52,36 @@ proc shieldFail {detail} {
             "rule 3 output_shield: FAIL ($detail)" "rules: FAIL (1 of 3)"] {}]
 }
 
+# Top cell: rule 3 on both bus layers and rule 4
+set routePass "rule 3 output_shield: pass (2 edges of VOUT metal 3 over 40 um and 2 of metal 2 over 61.2 um shielded on VREFL)"
+
+proc codePass {count} {
+    return "rule 4 code_spacing: pass ($count 2 um clear of rdac8_string, rdac8_switches and VOUT, no unshielded run over 3 um within 10 um)"
+}
+
+# Expected result of a top cell case from its rule 3 and rule 4 lines
+proc topResult {route spacing} {
+    set failures 0
+    foreach line [list $route $spacing] {
+        if {[string match "*: FAIL *" $line]} {
+            incr failures
+        }
+    }
+    set summary [expr {$failures ? "rules: FAIL ($failures of 4)" : "rules: pass"}]
+    return [list [expr {$failures ? 1 : 0}] \
+            [list $::ringPass $::coverPass $route $spacing $summary] {}]
+}
+
+proc routeFail {detail} {
+    return "rule 3 output_shield: FAIL ($detail)"
+}
+
+proc codeFail {detail} {
+    return "rule 4 code_spacing: FAIL ($detail)"
+}
+
+set busOpen [routeFail "VOUT metal 2 edge at -30,30.6 um unshielded over 30.6 of 30.6 um"]
+
 # ------------------------------------------------------------------------------
 # Passing layouts
 # ------------------------------------------------------------------------------
@@ -153,6 +183,134 @@ test rules-output-short {VOUT joined to its shield fails} -body {
 } -result [shieldFail "net VOUT joined to VREFL"]
 
 # ------------------------------------------------------------------------------
+# Top cell output route
+# ------------------------------------------------------------------------------
+
+test rules-top-pass {a top cell with the bus shielded on metal 3 and metal 2 passes} -body {
+    runRules [caseGds top_pass] rdac8
+} -result [topResult $routePass [codePass "1 code net"]]
+
+test rules-top-core {the core of a top cell is checked alone when named} -body {
+    runRules [caseGds top_pass] rdac8_core
+} -result [list 0 [list $ringPass $coverPass $shieldPass "rules: pass"] {}]
+
+test rules-top-shield-one-side {a metal 2 shield on one side only fails} -body {
+    runRules [caseGds top_shield_one_side] rdac8
+} -result [topResult [routeFail "VOUT metal 2 edge at -30,30 um unshielded over 30.6 of 30.6 um"] \
+        [codePass "1 code net"]]
+
+test rules-top-shield-vss {metal 2 shields on VSS fail} -body {
+    runRules [caseGds top_shield_vss] rdac8
+} -result [topResult [routeFail "net VSS beside VOUT metal 2 at -30,29.2 um"] [codePass "1 code net"]]
+
+test rules-top-shield-short {a shield on VREFL joined to VSS fails} -body {
+    runRules [caseGds top_shield_short] rdac8
+} -result [topResult [routeFail "net VREFL joined to VSS"] [codePass "1 code net"]]
+
+test rules-top-no-pin {a route without its VOUT pin label fails} -body {
+    runRules [caseGds top_no_pin] rdac8
+} -result [topResult [routeFail "no VOUT pin (metal 2 label) in rdac8"] [codePass "1 code net"]]
+
+test rules-top-route-open {a route cut one grid step short of the pin fails} -body {
+    runRules [caseGds top_route_open] rdac8
+} -result [topResult [routeFail "net VOUT in 2 pieces"] [codePass "1 code net"]]
+
+test rules-top-gaps-metal2 {of gaps on both bus layers the lowest-left is named, on metal 2} -body {
+    runRules [caseGds top_gaps_metal2_first] rdac8
+} -result [topResult \
+        [routeFail "2 of 4 VOUT edges unshielded, first on metal 2 at -30,30 um over 30.6 of 30.6 um"] \
+        [codePass "1 code net"]]
+
+test rules-top-gaps-metal3 {of gaps on both bus layers the lowest-left is named, on metal 3} -body {
+    runRules [caseGds top_gaps_metal3_first] rdac8
+} -result [topResult \
+        [routeFail "2 of 4 VOUT edges unshielded, first on metal 3 at 0,30.6 um over 20 of 20 um"] \
+        [codePass "1 code net"]]
+
+# ------------------------------------------------------------------------------
+# Code-net spacing
+# ------------------------------------------------------------------------------
+
+test rules-code-bus-199 {a code net 1.99 um from the bus fails} -body {
+    runRules [caseGds code_bus_199] rdac8
+} -result [topResult $routePass [codeFail "net Q 1.99 um from VOUT at -25,32.59 um"]]
+
+test rules-code-bus-200 {a code net 2.0 um from the bus passes} -body {
+    runRules [caseGds code_bus_200] rdac8
+} -result [topResult $routePass [codePass "2 code nets"]]
+
+test rules-code-label {a net labelled D3 is a code net outside any code cell} -body {
+    runRules [caseGds code_label_199] rdac8
+} -result [topResult $routePass [codeFail "net D3 1.99 um from VOUT at -25,32.59 um"]]
+
+test rules-code-supply {a supply rail in a latch is no code net} -body {
+    runRules [caseGds code_supply] rdac8
+} -result [topResult $routePass [codePass "1 code net"]]
+
+test rules-code-cross {a code net crossing the bus on another metal fails} -body {
+    runRules [caseGds code_cross] rdac8
+} -result [topResult $routePass [codeFail "net Q 0 um from VOUT at -20,30 um"]]
+
+test rules-code-near-order {the nearer of two code nets is named} -body {
+    runRules [caseGds code_near_order] rdac8
+} -result [topResult $routePass \
+        [codeFail "2 code nets fail, worst net Q 1.5 um from VOUT at -25,32.1 um"]]
+
+test rules-code-near-reverse {the nearer of two code nets is named, drawn in the other order} -body {
+    runRules [caseGds code_near_reverse] rdac8
+} -result [topResult $routePass \
+        [codeFail "2 code nets fail, worst net Q 1.5 um from VOUT at -25,32.1 um"]]
+
+test rules-code-run-4 {a code net 5 um from the bus over 4 um without a shield fails} -body {
+    runRules [caseGds code_run_4] rdac8
+} -result [topResult $busOpen \
+        [codeFail "net Q runs 4 um unshielded within 10 um of VOUT from -25,35.6 um"]]
+
+test rules-code-run-29 {a code net 5 um from the bus over 2.9 um without a shield passes} -body {
+    runRules [caseGds code_run_29] rdac8
+} -result [topResult $busOpen [codePass "2 code nets"]]
+
+test rules-code-run-shielded {a code net 5 um from the bus over 4 um behind its shield passes} -body {
+    runRules [caseGds code_run_shielded] rdac8
+} -result [topResult $routePass [codePass "2 code nets"]]
+
+test rules-code-run-vrefl {a VREFL wire on another metal between bus and run shields it} -body {
+    runRules [caseGds code_run_vrefl_wire] rdac8
+} -result [topResult $busOpen [codePass "2 code nets"]]
+
+test rules-code-run-vss {a VSS wire between bus and run is no shield} -body {
+    runRules [caseGds code_run_vss_wire] rdac8
+} -result [topResult $busOpen \
+        [codeFail "net Q runs 4 um unshielded within 10 um of VOUT from -25,35.6 um"]]
+
+test rules-code-runs-order {the longer of two runs is named} -body {
+    runRules [caseGds code_runs_order] rdac8
+} -result [topResult $busOpen \
+        [codeFail "2 code nets fail, worst net Q runs 5 um unshielded within 10 um of VOUT from -25,35.6 um"]]
+
+test rules-code-runs-reverse {the longer of two runs is named, drawn in the other order} -body {
+    runRules [caseGds code_runs_reverse] rdac8
+} -result [topResult $busOpen \
+        [codeFail "2 code nets fail, worst net Q runs 5 um unshielded within 10 um of VOUT from -25,35.6 um"]]
+
+test rules-code-array-run-4 {a code net 5 um from the switch array over 4 um fails} -body {
+    runRules [caseGds code_array_run_4] rdac8
+} -result [topResult $routePass \
+        [codeFail "net Q runs 4 um unshielded within 10 um of rdac8_switches from 6,22.5 um"]]
+
+test rules-code-array-run-29 {a code net 5 um from the switch array over 2.9 um passes} -body {
+    runRules [caseGds code_array_run_29] rdac8
+} -result [topResult $routePass [codePass "2 code nets"]]
+
+test rules-code-string-199 {a code net 1.99 um from the string fails} -body {
+    runRules [caseGds code_string_199] rdac8
+} -result [topResult $routePass [codeFail "net Q 1.99 um from rdac8_string at -6.01,5 um"]]
+
+test rules-code-string-200 {a code net 2.0 um from the string passes} -body {
+    runRules [caseGds code_string_200] rdac8
+} -result [topResult $routePass [codePass "2 code nets"]]
+
+# ------------------------------------------------------------------------------
 # Errors
 # ------------------------------------------------------------------------------
 
@@ -218,6 +376,36 @@ test rules-truncated {a GDS file cut short is an error} -setup {
 } -body {
     lassign [runRules [caseGds cut]] code output errors
     list $code $output [llength $errors] [string match "rules: error: cut.gds: *" [lindex $errors 0]]
+} -result {2 {} 1 1}
+
+test rules-top-no-code {a top cell without code nets is an error} -body {
+    runRules [caseGds top_no_code] rdac8
+} -result {2 {} {{rules: error: no code nets (cells *_bit, *_shifter, *_delay, *_latch or labels D0 to D7, LOAD) in rdac8}}}
+
+test rules-top-no-string {a top cell without a _string cell is an error} -body {
+    runRules [caseGds top_no_string] rdac8
+} -result {2 {} {{rules: error: top_no_string.gds has no string cell (*_string)}}}
+
+test rules-top-missing {a missing top cell file is an error} -body {
+    runRules [caseGds absent] rdac8
+} -result {2 {} {{rules: error: absent.gds not found}}}
+
+test rules-top-folder {a folder in place of the file is an error} -setup {
+    file mkdir [caseGds folder]
+} -body {
+    runRules [caseGds folder] rdac8
+} -result {2 {} {{rules: error: folder.gds is not a file}}}
+
+test rules-top-truncated {a top cell file cut short is an error} -setup {
+    set channel [open [caseGds code_bus_199] rb]
+    set head [read $channel 600]
+    close $channel
+    set channel [open [caseGds top_cut] wb]
+    puts -nonewline $channel $head
+    close $channel
+} -body {
+    lassign [runRules [caseGds top_cut] rdac8] code output errors
+    list $code $output [llength $errors] [string match "rules: error: top_cut.gds: *" [lindex $errors 0]]
 } -result {2 {} 1 1}
 
 test rules-usage {no arguments is an error} -body {

@@ -201,7 +201,7 @@ foreach bits {6 4} {
                  lindex [gdsBox [file join $folder $cell.gds]] 0
              }]
     } -result [list {{size 0 {}} {netlist 0 {}} {benches 0 {}} {layout 0 {}}} {} \
-            {feedthrough linearity loadtiming noise refcurrent ripple settling string_dc transfer} \
+            {feedthrough linearity loadtiming noise refcurrent ripple settling string_dc transfer transfer_mirror} \
             [list rdac${bits}_string rdac${bits}_switches rdac${bits}_core]]
 
     # The sizing's area estimate is the string's ring outline; the drawn

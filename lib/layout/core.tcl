@@ -380,8 +380,15 @@ proc ::ocodacsizer::layout::TapLines {g tap} {
         lappend out [Wire $net via1 $vertical $outPad $via1 $via1]
         lappend out [Wire $net metal1 $vertical $outPad $via1Long $via1]
     }
-    lappend out [Span $net $layer $vertical [expr {$portY - $portHalf}] \
+    set run [list $vertical [expr {$portY - $portHalf}] \
             [expr {[dict get $g switchX] + [dict get $g portOverlap]}] [expr {$portY + $portHalf}]]
+    lappend out [Span $net $layer {*}$run]
+
+    # The tap's name goes on its run in the core's own cell, where an
+    # extraction that does not match the schematic still finds it.
+    if {$net ne "VREFL"} {
+        lappend out "netLabel $net $layer [lindex $run 0] [lindex $run 1] [lindex $run 2] [lindex $run 3]"
+    }
     return $out
 }
 
@@ -565,6 +572,11 @@ proc expectCorner {name expected} {
 
 proc wire {net layer left bottom right top} {
     rect $layer $left $bottom $right $top
+}
+
+proc netLabel {net layer left bottom right top} {
+    box $left $bottom $right $top
+    label $net c $layer
 }
 }]
 }

@@ -895,23 +895,26 @@ proc ::ocodacsizer::layout::stripScript {spec sizing} {
         lappend out "placeCell [dict get $inst cell] [dict get $inst name] $word $x $y"
     }
     lappend out ""
-    lappend out "# wiring"
+    lappend out {*}[WiringAndPins $g [::ocodacsizer::netlist::stripPorts $spec] strip $cell]
+    return [join $out \n]
+}
+
+# End of an assembly's script: its wiring, a pin for every port, and the
+# GDS written
+proc ::ocodacsizer::layout::WiringAndPins {g ports owner cell} {
+    set out [list "# wiring"]
     foreach shape [dict get $g shapes] {
         lappend out "rect [lindex $shape 1] [lrange $shape 2 end]"
     }
-    lappend out ""
-    lappend out "# pins"
-    foreach port [::ocodacsizer::netlist::stripPorts $spec] {
+    lappend out "" "# pins"
+    foreach port $ports {
         if {![dict exists $g pins $port]} {
-            error "the strip's layout has no pin for port $port"
+            error "the $owner's layout has no pin for port $port"
         }
         lappend out "pinOn {*}[lreplace [dict get $g pins $port] 1 0 $port]"
     }
-    lappend out ""
-    lappend out "gds write $cell.gds"
-    lappend out "\} message\]"
-    lappend out [ScriptEnd]
-    return [join $out \n]
+    lappend out "" "gds write $cell.gds" "\} message\]" [ScriptEnd]
+    return $out
 }
 
 # Width and height of the strip, um

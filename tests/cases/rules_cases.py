@@ -357,8 +357,14 @@ def write_shield_cases(folder):
 
 
 def write_cases(folder):
+    # imported here, as rules_top_cases imports this module; no bytecode is
+    # left in the source tree
+    sys.dont_write_bytecode = True
+    from rules_top_cases import write_top_cases
+
     write_well_cases(folder)
     write_shield_cases(folder)
+    write_top_cases(folder)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ device coefficients in ngspice, sizes the whole DAC from them, and writes
 the whole schematic of rdac8 from kit devices, with the reference-current,
 linearity, transfer, settling, ripple, noise, feed-through and load-timing
 benches that sign-off runs on it, and bisects the hold margin of the code
-path once for the views (`hold`, build/NAME/hold.tcl). The analog core
+path once for the views (`hold`, build/NAME/hold.tcl). The block is laid out whole. The analog core
 `rdac8_core` is laid out from two cells. The resistor string `rdac8_string` is drawn with the unit that the
 sizing picks: 256 res_high_po units in 16 interleaved rows of 16, with dummy
 units at the row ends, a dummy row above and below, and a VSS substrate
@@ -22,9 +22,12 @@ in one isolated p-well inside a deep n-well, each tree in a strip at the
 height of its string row, with an n-well ring on VDDA and a closed p+ ring
 on VSS around it. The core places the switch array beside the string,
 wires every tap to its leaf switch across a channel between them, and
-draws the 0.2 pF output capacitor over the switch array. Everything else of
-rdac8 (the code path's layout, the shielded output bus and the top cell)
-and the next blocks are listed in `signoff/pending`.
+draws the 0.2 pF output capacitor over the switch array. The code-path
+strip `rdac8_strip` sits beside the core with every select, leaf and
+column line at the height or edge where the core takes it, and the top
+cell `rdac8` joins the two, runs the shielded output bus to the VOUT pin
+and labels every port (doc/rdac8_top.rst). The views, the datasheet and
+the next blocks are listed in `signoff/pending`.
 
 ## 1 Tools
 
@@ -55,7 +58,8 @@ On a fresh machine, from the project's root:
     make          # characterisation, sizing, netlist, hold margin, layout and benches
     make test     # the above but the hold margin, signoff's extraction of the cells,
                   # the post-layout step, the tcltest suite, the own layout rules,
-                  # then signoff run signoff/rdac8.toml
+                  # then signoff run signoff/rdac8.toml and the test of the
+                  # DC rows on the core against the top cell (tests/dcrows.test)
 
 `make test` fails when a test fails or when `signoff run` fails. It leaves
 out the hold search, whose margin only the views will read.
@@ -77,6 +81,8 @@ The tool takes a command and its options:
                                   [-sizing build/rdac8/sizing.tcl]
     tclsh bin/ocodacsizer hold    [-spec specs/rdac8.tcl] [-out build/rdac8] [-j N]
                                   [-sizing build/rdac8/sizing.tcl] [-netlist FILE] [-corner NAME]
+    tclsh bin/ocodacsizer postlayout [-spec specs/rdac8.tcl] [-out build/rdac8]
+                                  [-sizing build/rdac8/sizing.tcl] [-extracted build/extracted/rdac8.spice]
 
 `size` reads the specification and the coefficient file and writes
 build/NAME/sizing.tcl with every chosen size and every predicted figure,
@@ -91,8 +97,8 @@ the form of its decks. They are listed below.
 | Bench | Analysis | Figures |
 |-------|----------|---------|
 | string_dc | operating point of the string alone | step and tap error, string current, wiring |
-| refcurrent | operating points at codes 0, 128 and 255 | iref_ua |
-| linearity | operating point at code 128, every tap of the string read | dnl_lsb, inl_lsb and their codes |
+| refcurrent | operating points of rdac8_core at codes 0, 128 and 255, its lines at the rails of each code | iref_ua |
+| linearity | operating point of rdac8_core at code 128, every tap of the string read, tap 0 from VREFL's net | dnl_lsb, inl_lsb and their codes |
 | transfer | DC sweep of 32 codes, every row and leaf position twice | path_error_lsb, the greatest distance of VOUT from its tap |
 | settling | transient of steps 0, 255, 0, 128, 0, each from a LOAD pulse | settle_us, settle_mid_us |
 | ripple | AC on the VDDA source at code 128, 1 Hz to 100 kHz | psrr_db, the least rejection |
@@ -114,15 +120,22 @@ stage, latch and the bit slice that abuts them, doc/rdac8_bit.rst) and of
 the line drivers (column and leaf drivers, the row gate, the row decoder
 and the filtered branch's resistor and capacitor, doc/rdac8_drivers.rst),
 and of the strip that joins all of the code path beside the core
-(rdac8_strip, doc/rdac8_strip.rst), and runs them to GDS. A device of the code-input
+(rdac8_strip, doc/rdac8_strip.rst) and of the top cell (rdac8,
+doc/rdac8_top.rst), and runs them to GDS. A device of the code-input
 cells under the kit's least width or length stops it with one line before
-anything is written. `postlayout` reads the extracted analog core
-(by default build/extracted/NAME_core.spice, which `signoff extract` writes)
-and recomputes the output node, the bounce share and the wiring limit of
-the feed-through on it, into build/NAME/postlayout.tcl. The bounce sums
-every extracted capacitance from VOUT and the selected path of mid-scale
-to VDDA and to the lines that the code keeps high, with the closed gates,
-and prints each net with its share. Where the sizing entry
+anything is written. `postlayout` reads the extracted top cell (by default
+build/extracted/rdac8.spice, which `signoff extract` writes; `-extracted
+PATH` names another, and an extracted rdac8_core is read the same way
+without the code path) and recomputes on it the output node, the bounce
+of the feed-through, the rejection at the top of the ripple band and the
+wiring limit, into build/NAME/postlayout.tcl. The bounce and the rejection
+sum every extracted capacitance from VOUT and the selected path of
+mid-scale to VDDA and to the lines that the code keeps high, with the
+closed gates. The coupling sum adds every capacitance into VOUT and the
+selected path from a net that toggles while the code is held (the code
+bus, LOAD, the latch enables and every inner net of the bit slices and the
+LOAD shifter), names each aggressor, largest first, and reports the sum
+as within or over the wiring limit. Where the sizing entry
 `filteredSupply` is 1, the column drivers, the decoder and the row gates
 run from an RC-filtered branch of VDDA (the cell NAME_filter of the
 netlist, doc/sizing.rst).
@@ -157,26 +170,34 @@ views. A margin outside that bracket, a missing netlist or prediction, or
 a run that fails stops it with one line and exit code 1.
 
 `make extract` runs `signoff extract` on rdac8_core, rdac8_shifter,
-rdac8_bit, rdac8_decoder and rdac8_strip into build/extracted/, which
-tests/core.test, tests/cells.test, tests/bounce.test, tests/decoder.test
-and tests/strip.test read: the taps of the core, the thin-oxide devices of
-the shifter, the write test and D-path delay of the bit slice at every
-corner, the feed-through bench at ff_cold with the core's extraction
-(capacitance only) in place of its schematic, the decoder's break before
-make at ff_cold and ss_hot, and the strip's selection of 32 codes at tt and
-its LOAD path at tt and ff_cold. tests/probe_cost.tcl, which make and CI
-do not run, times
-one linearity operating point and the ff_cold feed-through run on the top
-schematic with the extracted strip and core against the schematic.
+rdac8_bit, rdac8_decoder, rdac8_strip and the top cell rdac8 into
+build/extracted/, which tests/core.test, tests/cells.test,
+tests/bounce.test, tests/decoder.test, tests/strip.test and the post-layout
+step read: the taps of the core, the thin-oxide devices of the shifter,
+the write test and D-path delay of the bit slice at every corner, the
+feed-through bench at ff_cold with the core's extraction (capacitance
+only) in place of its schematic, the decoder's break before make at
+ff_cold and ss_hot, and the strip's selection of 32 codes at tt and its
+LOAD path at tt and ff_cold. tests/dcrows.test runs after sign-off and
+holds the linearity bench at tt on the extracted core against the same
+bench on the extracted top cell. tests/probe_cost.tcl, which make and CI
+do not run, times one linearity operating point and the ff_cold
+feed-through run on the top schematic with the extracted strip and core
+against the schematic.
 
-`make rules` runs `$PYTHON_EXE rules/rdac8_rules.py build/rdac8/rdac8_core.gds`,
-which checks that a closed p+ guard ring surrounds the deep n-well, that
-the deep n-well covers every gate of the switch array cell, and that the
-output line VOUT on metal 3 has metal 3 shields on VREFL on both sides over
-its whole length. It prints each rule with its verdict
-and exits non-zero on a failure, and with a one-line reason on a missing or
-unreadable file or a layout without the layers it checks. `make test` runs
-it, and the no_guard_ring fault must fail it.
+`make rules` runs `$PYTHON_EXE rules/rdac8_rules.py build/rdac8/rdac8.gds rdac8`,
+which checks the four layout rules of the block: a closed p+ guard ring
+surrounds the deep n-well; the deep n-well covers every gate of the switch
+array cell; the output line VOUT has shields on VREFL on both sides over
+its whole route, on metal 3 inside the core and on metal 2 in the top
+cell; and no net of the code bus, the level shifters, the delay stages or
+the latches comes within 2 um of the string, the switch array or the
+output bus, nor runs beside them within 10 um for more than 3 um without a
+VREFL shield between. It prints each rule with its verdict and exits
+non-zero on a failure, and with a one-line reason on a missing or
+unreadable file or a layout without the layers it checks. Given the cell
+rdac8_core it checks the first three rules alone. `make test` runs it,
+and the no_guard_ring fault must fail it.
 
 `characterise` measures every device coefficient of the kit in ngspice at
 the locked corners and writes build/char/KIT.tcl (doc/characterisation.rst).
@@ -202,12 +223,12 @@ The folders hold the following.
 | Path | Contents |
 |------|----------|
 | bin/ocodacsizer | command-line entry |
-| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, bench, measure, hold, postlayout, cellcheck, stripcheck, output; lib/layout/ holds the layout generators: string.tcl, switches.tcl and core.tcl, one file a cell, gates.tcl (rows of CMOS gates from the kit's device generators), bit.tcl (the code-input cells of one bit), drivers.tcl (the line drivers), filter.tcl (the filtered branch) and strip.tcl (the code-path strip) |
+| lib/ | Tcl packages: budget, char, spicerun, size, toml, spec, strplan, netlist, bench, measure, hold, postlayout, cellcheck, stripcheck, output; lib/layout/ holds the layout generators: string.tcl, switches.tcl and core.tcl, one file a cell, gates.tcl (rows of CMOS gates from the kit's device generators), bit.tcl (the code-input cells of one bit), drivers.tcl (the line drivers), filter.tcl (the filtered branch), strip.tcl (the code-path strip) and top.tcl (the top cell) |
 | char/ | characterisation decks (SPICE with ngspice control scripts) |
-| rules/ | rdac8_rules.py, the own layout rules on the GDS of the analog core (KLayout Python, run with `$PYTHON_EXE`) |
+| rules/ | rdac8_rules.py, the own layout rules on the GDS of the top cell (KLayout Python, run with `$PYTHON_EXE`) |
 | specs/ | DAC specifications as Tcl dictionaries |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | the reference budget, the characterisation, the sizing report, the datasheets of the string, the analog core, the code-input cells, the line drivers and decoder and the code-path strip, the design review table and the generators of their tables |
+| doc/ | the reference budget, the characterisation, the sizing report, the datasheets of the string, the analog core, the code-input cells, the line drivers and decoder, the code-path strip and the top cell, the design review table and the generators of their tables |
 | tests/ | tcltest suite, including schematic.test and predict.test on the built schematic in ngspice, cases/, faults/ |
 | build/ | everything generated; never committed |
 
