@@ -61,7 +61,7 @@ delay stages comes from the loadtiming bench on the schematic of commit
        and predict-ripple-gain holds its gain at 100 kHz against the ripple bench at ss_hot
        (ratio 1.007; 1.003 to 1.014 at the other corners but sf_hot, 0.790). The psrr row
        is met on the schematic (least 70.9 dB, sf_hot) and on the extracted top cell (least
-       63.7 dB, ss_hot, in ``signoff run signoff/rdac8.toml`` on the build of 2026-12-21).
+       63.7 dB, ss_hot, in the sign-off of ``.ci/run`` on a clean clone of commit cc6e147).
    * - R2 No upper bound on the string resistance
      - The head term of the mismatch model favours a narrow, long unit. The smallest area is
        reached at 0.35 um by 5.3 um (6.3 kohm, 1.6 Mohm in all), which settles at mid-scale in
@@ -72,7 +72,7 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - A sizing tcltest whose area-optimal unit lies above the window and must be rejected
        (size-unit-above-window, passing), with the psrr and settling_mid rows, both met on
        the schematic. On the extracted top cell psrr reads 63.7 dB and settling_mid 0.864 us
-       at ss_hot (``signoff run signoff/rdac8.toml`` on the build of 2026-12-21).
+       at ss_hot (the sign-off of ``.ci/run`` on a clean clone of commit cc6e147).
    * - R3 Three sigma is the median worst INL of 40 samples
      - The worst INL of a string is the peak of a Brownian bridge. Over 40 samples its median
        is 3.0 and its 90th percentile 3.55 times the mid-scale spread. A unit sized at 3 sigma
@@ -158,7 +158,7 @@ delay stages comes from the loadtiming bench on the schematic of commit
        glitch (R14 replaced a first fix at 50 fF, R15 split the budget).
      - feedthrough row at both loads and every corner. Met on the schematic: 0.112 LSB at
        ff_cold with nothing on VOUT, 0.0095 LSB at 2 pF. Met on the extracted top cell:
-       0.0258 LSB at ff_cold with nothing on VOUT, 0.0029 LSB at 2 pF (``signoff run signoff/rdac8.toml`` on the build of 2026-12-21).
+       0.0258 LSB at ff_cold with nothing on VOUT, 0.0029 LSB at 2 pF (the sign-off of ``.ci/run`` on a clean clone of commit cc6e147).
    * - R11 No setup or hold time of D[7:0] at the falling edge of LOAD
      - The decimator registers D and LOAD on one clock, so LOAD falls as D changes (0x80 to
        0x7F). LOAD passes its own level shifter and drives eight latches while each D bit drives
@@ -174,7 +174,7 @@ delay stages comes from the loadtiming bench on the schematic of commit
        The bench and the own rows hold_error and setup_error exist and are met on the
        schematic (greatest 0.0045 and 0.014 LSB, ss_hot). Without the delay stages the old
        code was lost at tt and ss_hot (about 1.0 LSB). On the extracted top cell the greatest
-       are 0.020 LSB (hold_error, sf_hot) and 0.020 LSB (setup_error, ss_hot) (``signoff run signoff/rdac8.toml`` on the build of 2026-12-21).
+       are 0.020 LSB (hold_error, sf_hot) and 0.020 LSB (setup_error, ss_hot) (the sign-off of ``.ci/run`` on a clean clone of commit cc6e147).
    * - R12 Row order does not turn a gradient into an alternating residue
      - The plan and the string's datasheet said that the order 0, 15, 1, 14, ... leaves a
        residue of alternating sign. At 0.1 % per row pitch it leaves an S-shaped bow of
@@ -346,7 +346,7 @@ delay stages comes from the loadtiming bench on the schematic of commit
        (doc/rdac8_core.rst, section 4, gives the figures). tcltests size-bounce-hand,
        size-bounce-prediction and postlayout-bounce-hand hold the sums against hand sums.
        The feedthrough row on the extracted top cell, with the strip's and the top cell's
-       wiring, reads 0.0258 LSB at ff_cold with nothing on VOUT (``signoff run signoff/rdac8.toml`` on the build of 2026-12-21), and ``ocodacsizer
+       wiring, reads 0.0258 LSB at ff_cold with nothing on VOUT (the sign-off of ``.ci/run`` on a clean clone of commit cc6e147), and ``ocodacsizer
        postlayout`` on it predicts 0.022 LSB of bounce.
    * - R29 The rules script fails a legal top cell
      - Rule 2 took every thick-oxide NMOS gate as a switch, so the 454 gates of the code
@@ -445,7 +445,7 @@ delay stages comes from the loadtiming bench on the schematic of commit
        settling bench's code changes, and every row that the droop bears on is still met.
        The sizing's charge estimate still leaves out the drawn wiring.
      - The settling bench prints the branch's least voltage (vddf_least_v), and the rows on
-       the extracted top cell in ``signoff run signoff/rdac8.toml`` on the build of 2026-12-21: settling 0.885 us (ss_hot), feedthrough 0.0258 LSB
+       the extracted top cell in the sign-off of ``.ci/run`` on a clean clone of commit cc6e147: settling 0.885 us (ss_hot), feedthrough 0.0258 LSB
        (ff_cold, nothing on VOUT), hold_error 0.020 LSB (sf_hot).
    * - R28 R-C extraction of the top cell cannot run in CI
      - One linearity operating point took 635 s on the R-C extracted core (4752 resistors up
@@ -457,8 +457,8 @@ delay stages comes from the loadtiming bench on the schematic of commit
        only wiring resistance that bears on DNL and INL at DC, is held by the own rows of
        rdac8_string, extracted with R-C.
      - signoff/rdac8.toml gives rdac8 parasitics "c", and the string's own rows are met
-       (step error 0.0092 LSB and tap error 0.0092 LSB at ff_cold, ``signoff run signoff/rdac8.toml`` on the build of 2026-12-21). Each bench's time on
-       its extracted netlist is in doc/rdac8_top.rst, section 5.
+       (step error 0.0092 LSB and tap error 0.0092 LSB at ff_cold, the sign-off of ``.ci/run`` on a clean clone of commit cc6e147). Each bench's time on
+       its extracted netlist is in doc/rdac8_top.rst, section 6.
    * - R35 Rejection after layout falls about 8 dB below its prediction
      - signoff's ripple deck at 100 kHz with the capacitance-only extraction of rdac8_core
        gave 63.7 dB at ss_hot and 64.2 dB at sf_hot, against 71.9 and 70.9 dB on the
@@ -473,7 +473,7 @@ delay stages comes from the loadtiming bench on the schematic of commit
        coupling of each topology; that part is not built.
      - tests/postlayout.test holds the post-layout rejection (64.7 dB) against an AC run of
        the extracted core at ss_hot (63.7 dB), gain ratio 0.896; the psrr row on the
-       extracted top cell reads 63.7 dB at ss_hot (``signoff run signoff/rdac8.toml`` on the build of 2026-12-21). The sizing's window with the drawn
+       extracted top cell reads 63.7 dB at ss_hot (the sign-off of ``.ci/run`` on a clean clone of commit cc6e147). The sizing's window with the drawn
        coupling and the case that refuses the 2.85 by 5.24 um unit are not built
        (project:review:R35).
    * - R36 The 2-core CI passes 60 minutes with the extracted top cell
@@ -489,7 +489,7 @@ delay stages comes from the loadtiming bench on the schematic of commit
        split into two benches of 16 codes that run side by side.
      - tests/dcrows.test holds the core's DNL and INL against the top cell's at tt. The
        2-core time of .ci/run on a clean clone stands in signoff/pending
-       (project:review:R36) with doc/rdac8_top.rst, section 5.
+       (project:review:R36) with doc/rdac8_top.rst, section 6.
 
 2 Closing a row
 ---------------

@@ -122,3 +122,214 @@ and 4.37 um on metal 2 in the top cell), and the 2 um and 10 um distances
 of every code-bus, level-shifter, delay-stage and latch net from the
 string, the switch array and the output bus. The nearest such net lies
 about 31 um from them.
+
+5 Figures after extraction
+--------------------------
+
+The rows of the specification and the project's own rows are listed
+below with their worst figure over the corners (and the 40 samples of the
+_mc rows) on the extracted netlists, beside the schematic's and the
+sizing's. The extracted figures come from ``signoff run`` in ``.ci/run``
+on a clean clone of commit cc6e147, the schematic's from the sign-off runs
+on the schematic recorded in signoff/pending before the top cell, and the
+predictions from build/rdac8/sizing.tcl of the same build (the DNL and INL
+predictions are the 90th percentile of the worst of 40 samples).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 22 22 22
+
+   * - Row
+     - Limit
+     - Extracted
+     - Schematic
+     - Sizing
+   * - dnl
+     - 0.25 LSB
+     - 4.3e-5 LSB, sf_hot
+     - 2.7e-5 LSB, sf_hot
+     -
+   * - dnl_mc
+     - 0.25 LSB
+     - 0.060 LSB, tt
+     - 0.055 LSB, tt
+     - 0.063 LSB
+   * - inl
+     - 0.5 LSB
+     - 0.0034 LSB, sf_hot
+     - 0.0022 LSB, sf_hot
+     -
+   * - inl_mc
+     - 0.5 LSB
+     - 0.308 LSB, tt
+     - 0.339 LSB, tt
+     - 0.400 LSB
+   * - psrr
+     - 60 dB least
+     - 63.7 dB, ss_hot
+     - 70.9 dB, sf_hot
+     - 71.9 dB, ss_hot
+   * - feedthrough
+     - 0.5 LSB
+     - 0.0258 LSB, ff_cold, nothing on VOUT
+     - 0.0052 LSB, ff_cold, nothing on VOUT
+     - 0.0055 LSB bounce, ff_cold
+   * - settling
+     - 2.0 us
+     - 0.885 us, ss_hot
+     - 0.82 us, ss_hot
+     - 0.971 us, ss_hot
+   * - iref
+     - 20 uA
+     - 13.73 uA, ff_cold
+     - 13.73 uA, ff_cold
+     - 13.73 uA, ff_cold
+   * - area (stretch)
+     - 30000 um2
+     - 51576 um2
+     -
+     - 48257 um2
+   * - noise (stretch)
+     - 156 uV
+     - 4.21 uV, ss_hot
+     - 4.21 uV, ss_hot
+     - 4.21 uV, ss_hot
+   * - settling_mid (stretch)
+     - 2.0 us
+     - 0.864 us, ss_hot
+     - 0.82 us, ss_hot
+     - 0.941 us, ss_hot
+   * - path_error, path_error_mirror
+     - 0.025 LSB
+     - 0.0158 LSB, sf_hot
+     - 0.016 LSB, sf_hot
+     -
+   * - hold_error
+     - 0.5 LSB
+     - 0.020 LSB, sf_hot
+     - 0.0034 LSB, ss_hot
+     -
+   * - setup_error
+     - 0.5 LSB
+     - 0.020 LSB, ss_hot
+     - 0.013 LSB, ss_hot
+     -
+
+The DC rows (dnl to inl_mc and iref) are taken on rdac8_core's extraction,
+whose tap voltages at tt agree with the extracted top cell's at every code
+(tests/dcrows.test: DNL 1.054e-5 and INL 6.41e-4 LSB on both). The
+rejection loses 7 to 8 dB to the wiring of the core, as design review R35
+found; ``ocodacsizer postlayout`` on the extracted top cell predicts
+64.7 dB at ss_hot through the extracted couplings, against 63.7 dB from the
+ripple bench. The same step finds 52.3 fF of wiring on VOUT (a node of
+231.7 fF at ff_cold), 0.022 LSB of bounce and no capacitance at all from a
+net that toggles while the code is held into VOUT or the selected path,
+against a wiring limit of 0.075 fF.
+
+The filtered branch of the line drivers falls, after the settling bench's
+code changes, to the least voltages below (vddf_least_v of the settling
+bench in the same run), far past the 0.2 of VDDA that the sizing allows
+(design review R34). Every row that the droop bears on is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - VDDA (V)
+     - Least branch voltage (V)
+     - Share of VDDA
+   * - ss_hot
+     - 3.0
+     - 1.719
+     - 0.57
+   * - sf_hot
+     - 3.0
+     - 1.648
+     - 0.55
+   * - tt
+     - 3.3
+     - 1.800
+     - 0.55
+   * - ff_cold
+     - 3.6
+     - 1.811
+     - 0.50
+   * - fs_cold
+     - 3.6
+     - 1.901
+     - 0.53
+
+6 Cost of sign-off
+------------------
+
+Each bench's runs on their extracted netlists in the same sign-off run
+took the core-seconds below, summed over corners, loads and samples; the
+run had six cores (taskset -c 2-7) while a 2-core run of ``.ci/run`` used
+the other two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 18 18 32
+
+   * - Bench
+     - Runs
+     - Core-seconds
+     - Longest run (s)
+     - Netlist
+   * - feedthrough
+     - 10
+     - 2334
+     - 319
+     - top cell
+   * - settling
+     - 5
+     - 2033
+     - 570
+     - top cell
+   * - transfer
+     - 5
+     - 1878
+     - 723
+     - top cell
+   * - transfer_mirror
+     - 5
+     - 1584
+     - 571
+     - top cell
+   * - loadtiming
+     - 5
+     - 819
+     - 286
+     - top cell
+   * - ripple
+     - 5
+     - 321
+     - 183
+     - top cell
+   * - linearity
+     - 45
+     - 327
+     - 17
+     - rdac8_core
+   * - noise
+     - 5
+     - 277
+     - 159
+     - top cell
+   * - refcurrent
+     - 5
+     - 23
+     - 5
+     - rdac8_core
+   * - string_dc
+     - 5
+     - 12
+     - 3
+     - rdac8_string
+
+The benches take some 9,600 core-seconds, against about 5,000 on the
+schematic, although the 45 linearity runs fell from 1,336 to 327 on the
+core's extraction. Every operating point of the transfer sweeps at
+ff_cold and fs_cold needs gmin stepping on the extracted top cell, about
+45 s each, so the 32 codes run as two benches of 16 side by side.
