@@ -333,3 +333,30 @@ schematic, although the 45 linearity runs fell from 1,336 to 327 on the
 core's extraction. Every operating point of the transfer sweeps at
 ff_cold and fs_cold needs gmin stepping on the extracted top cell, about
 45 s each, so the 32 codes run as two benches of 16 side by side.
+
+The stages of ``.ci/run`` on clean clones of commit cc6e147, run side by
+side on the same machine, are given below. The 2-core run is past the
+60-minute bound, and design review R36 stays in signoff/pending with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Stage
+     - 6 cores (taskset -c 2-7)
+     - 2 cores (taskset -c 0,1)
+   * - build and extraction
+     - 70 s
+     - 98 s
+   * - tcltests and rules
+     - about 500 s
+     - about 870 s
+   * - sign-off: DRC, LVS, extraction, spec and faults
+     - about 2010 s (spec 1894 s, faults 116 s)
+     - 5752 s (spec 5528 s, faults 224 s)
+   * - tests/dcrows.test
+     - 100 s
+     - 101 s
+   * - whole run
+     - 2680 s
+     - 6818 s
