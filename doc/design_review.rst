@@ -4,16 +4,17 @@ rdac8 design review
 
 The rdac8 plan and specification were read for faults, R1 to R9 before
 design work began, R10 and R11 in a second reading, R12 against the landed
-string, R13 to R15 in a reading of the fixes made for R10 to R12, and R16 to
-R21 in a reading of the netlist, bench and layout steps against the landed
-sizing. R26 came from the measured cost of the linearity bench while it was
-built, R27 to R31 from a review of the strip and top plan, R32 from a 6-bit
-specification taken through the layout, R33 from the break-before-make test
-of the drawn decoder, R34 from the selection bench of the drawn strip, and
-R35 and R36 from a review of the area, CI and next-release plan. R22 to R25
-concern the next release and stand with r2r6 and trimr3 in signoff/pending,
-and R37 to R39, from the last review, stand there with the work that they
-concern. Each fault found is kept here with the case in which the plan
+string, R13 to R15 in a reading of the fixes made for R10 to R12, and R16
+to R21 in a reading of the netlist, bench and layout steps against the
+landed sizing. R26 came from the measured cost of the linearity bench while
+it was built, R27 to R31 from a review of the strip and top plan, R32 from
+a 6-bit specification taken through the layout, R33 from the
+break-before-make test of the drawn decoder, R34 from the selection bench
+of the drawn strip, and R35 and R36 from a review of the area, CI and
+next-release plan. R22 to R25 concern the next release and stand with r2r6
+and trimr3 in signoff/pending, and R37 to R39, from the last review, stand
+there with the work that they concern. R40 came from runs on the extracted
+top cell. Each fault found is kept here with the case in which the plan
 fails, the change that removes it and the test or run that shows it
 removed. The characterisation, the sizing, the whole schematic of rdac8 and
 every bench of the specification are built, and rdac8 is laid out whole:
@@ -490,6 +491,12 @@ delay stages comes from the loadtiming bench on the schematic of commit
      - tests/dcrows.test holds the core's DNL and INL against the top cell's at tt. The
        2-core time of .ci/run on a clean clone stands in signoff/pending
        (project:review:R36) with doc/rdac8_top.rst, section 6.
+   * - R40 The documents claimed more than the block holds
+     - Break before make holds on the decoder's bench only, and the feedthrough row holds
+       with VSS at its pin.
+     - Moderate
+     - Both conditions are stated.
+     - doc/rdac8_drivers.rst and doc/rdac8_top.rst, section 3.
 
 2 Closing a row
 ---------------

@@ -205,8 +205,8 @@ average, which ``nodeWiring`` takes. L and LB carry the most, 6.3 fF and
 5 Open items
 ------------
 
-The slices are not yet stacked into the bit column, and the LOAD shifter,
-the decoder, the row gates and the drivers are not placed (signoff/pending,
-project:rdac8:strip). The LOAD path's wiring therefore is not drawn: L and
-LB will run through eight slices, and the hold margin on the drawn block
-is held by the loadtiming rows on the extracted top cell.
+The slices are stacked into the bit column of rdac8_strip
+(doc/rdac8_strip.rst), where L and LB run through all eight, and the hold
+margin on the drawn block is held by the loadtiming rows on the extracted
+top cell. The strip is extracted with capacitance only; its R-C
+extraction is not signed off (signoff/pending, project:rdac8:strip_rc).

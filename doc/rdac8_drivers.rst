@@ -3,22 +3,21 @@ rdac8 line-driver and decoder cells
 ====================================
 
 The line-driver cells turn the latched code into the lines that enter the
-analog core. rdac8_coldriver drives one pair of column lines (C1 and C1B
-to C3 and C3B) from a latch's Q and QB, rdac8_leafdriver drives the leaf
-address lines A0 and A0B from bit 0, rdac8_rowgate gates a row's leaf
-lines LEAF and LEAFB with its select line, and rdac8_decoder drives the 16
-select lines SEL0 to SEL15 from bits 4 to 7, breaking one row before it
-makes the next. rdac8_filter is the RC-filtered branch of VDDA from which
-the column drivers, the row gates and the decoder run. ``ocodacsizer layout`` draws
-each from the sizing file with the gate generator of lib/layout/gates.tcl
-(lib/layout/drivers.tcl), in the row style of the code-input cells
-(doc/rdac8_bit.rst, section 2), the decoder as a stack of such rows
-(lib/layout/drivers.tcl) and the filter from the kit's resistor and
-capacitor generators (lib/layout/filter.tcl), and ``ocodacsizer netlist``
-writes the matching subcircuits into build/rdac8/rdac8.spice. The column
-drivers, the row gates and the decoder take their supply port from the
-filtered branch in the block (doc/sizing.rst, section 1); the cells name
-that port VDDA.
+analog core. rdac8_coldriver drives one pair of column lines (C1 and C1B to
+C3 and C3B) from a latch's Q and QB, rdac8_leafdriver drives the leaf
+address lines A0 and A0B from bit 0, rdac8_rowgate gates a row's leaf lines
+LEAF and LEAFB with its select line, and rdac8_decoder drives the 16 select
+lines SEL0 to SEL15 from bits 4 to 7. rdac8_filter is the RC-filtered
+branch of VDDA from which the column drivers, the row gates and the decoder
+run. ``ocodacsizer layout`` draws each from the sizing file with the gate
+generator of lib/layout/gates.tcl (lib/layout/drivers.tcl), in the row
+style of the code-input cells (doc/rdac8_bit.rst, section 2), the decoder
+as a stack of such rows (lib/layout/drivers.tcl) and the filter from the
+kit's resistor and capacitor generators (lib/layout/filter.tcl), and
+``ocodacsizer netlist`` writes the matching subcircuits into
+build/rdac8/rdac8.spice. The column drivers, the row gates and the decoder
+take their supply port from the filtered branch in the block
+(doc/sizing.rst, section 1); the cells name that port VDDA.
 
 1 Ports
 -------
@@ -76,7 +75,7 @@ hold the address drivers of bits 4 and 5 and of bits 6 and 7, whose true
 and complement outputs A4 to A7B run up through the whole stack as metal 3
 lines right of the gates. Each of the eight rows above serves two rows of
 the core: for each of them the NAND4 of its four address lines, the
-break-before-make chain of ``breakStages`` least inverters (8, design
+delay chain of ``breakStages`` least inverters (8, design
 review R33) and the NOR2 of the NAND4 and its delayed copy, which drives
 SEL. Two metal 3 straps beyond the address lines join every VSS and every
 VDDA rail. The filter is the res_high_po of the sizing inside a p+ ring on
@@ -157,12 +156,16 @@ below from the run of ``tclsh tests/all.tcl`` on the same build. With
      - 0.403
      - 0.261
 
+The bench loads each select with the sizing's select load and moves Q and
+QB together. In the block the select lines carry their drawn wiring and
+the latch's QB leads its Q, so where a row bit falls alone (0x10, 0x40 or
+0x80 to 0x00) the new select rises before the old one falls and two rows
+conduct for a moment. The break-before-make margin fails there; no row of
+the specification depends on it.
+
 4 Open items
 ------------
 
-The strip that places every cell of the code path beside the core is not
-drawn: the eight bit slices and the LOAD shifter in a column, the row
-gates at the core's row pitch with the routing of SEL from the decoder's
-pair rows to each row, the column and leaf drivers, the filter and the
-supply wiring (signoff/pending, project:rdac8:strip). The sizing holds no
-prediction of the break-before-make margin (project:review:R33).
+The strip rdac8_strip places these cells beside the core
+(doc/rdac8_strip.rst). The sizing holds no prediction of the
+break-before-make margin (project:review:R33).

@@ -103,6 +103,13 @@ strip's VSS drops on metal 4 from its VSS trunk. tcltest
 top-supplies-apart holds that each net falls into two pieces once its pin
 bar is taken away.
 
+The figures of section 5 are taken with VDDA and VCCD fed through 10 ohm
+each and VSS and VREFL held at 0 V at their pins. The code path and the
+switch array share the VSS pin, so the feedthrough row needs VSS held at
+that pin and VDDA decoupled to it at the block. A resistance of 10 ohm in
+the VSS return, or a bond wire with no decoupling, makes the held output
+fail the row.
+
 4 Sign-off
 ----------
 
@@ -171,7 +178,7 @@ predictions are the 90th percentile of the worst of 40 samples).
      - 71.9 dB, ss_hot
    * - feedthrough
      - 0.5 LSB
-     - 0.0258 LSB, ff_cold, nothing on VOUT
+     - 0.0258 LSB, ff_cold, nothing on VOUT, supplies as in section 3
      - 0.0052 LSB, ff_cold, nothing on VOUT
      - 0.0055 LSB bounce, ff_cold
    * - settling

@@ -76,11 +76,12 @@ every PMOS is wider by the VDDA logic ratio.
 The row decoder is a NAND4 per row, its NMOS widened by the height of the
 stack. Each row select is a NOR2 of the NAND4 output and a copy of it
 delayed by ``breakStages`` minimum inverters. A select therefore falls as
-soon as its NAND4 output rises, and rises only after the delay, which makes
-the rows break before make. ``breakStages`` must be even for the copy to
-keep the sense of the NAND4. The NOR2 is sized as an inverter that drives
-the row line at a fan-out of ``fanout``, with its PMOS doubled for the
-series stack.
+soon as its NAND4 output rises, and rises only after the delay, so the rows
+break before make on the decoder's own bench, but not in the block where a
+row bit falls alone (doc/rdac8_drivers.rst, section 3). ``breakStages``
+must be even for the copy to keep the sense of the NAND4. The NOR2 is sized
+as an inverter that drives the row line at a fan-out of ``fanout``, with
+its PMOS doubled for the series stack.
 
 The two leaf lines of a row are the leaf address lines gated by the row
 select, each through a NAND2 whose NMOS is doubled for its stack. The leaf
@@ -130,13 +131,14 @@ stretch row, so the sizing reports it against the 30000 um2 row and picks
 nothing by it.
 
 The supply bounce of the feed-through is the dip of VDDA through the
-bench's ``supplyResistance`` when all eight D bits toggle at once. Every
-node of a bit's code path draws from VDDA about half its capacitance times
-VDDA an edge, and a group of stages draws its charge over its own predicted
-delay. The shifter with its buffers switches as one group and the delay
-stages one after another, so the greatest current of a bit is the larger of
-the two groups' charge over time, and the dip is eight times that current
-through the supply resistance.
+bench's ``supplyResistance``, which sits in series with VDDA and VCCD while
+VSS is held at 0 V (doc/rdac8_top.rst, section 3), when all eight D bits
+toggle at once. Every node of a bit's code path draws from VDDA about half
+its capacitance times VDDA an edge, and a group of stages draws its charge
+over its own predicted delay. The shifter with its buffers switches as one
+group and the delay stages one after another, so the greatest current of a
+bit is the larger of the two groups' charge over time, and the dip is eight
+times that current through the supply resistance.
 
 The dip reaches the output through every capacitance from VOUT and the
 selected path to VDDA and to the lines that the held code keeps high. In
@@ -497,7 +499,7 @@ bench on the schematic or by the extraction of the layout.
        the latch still closes after its enables cross half of VDDA. The
        logic delay of the settling figures, at most 0.95 ns (ss_hot), uses
        the same stage delays and leaves out the decoder and the
-       break-before-make delay of the row select.
+       delay chain of the row select.
    * - supply bounce
      - The charge of a bit's edge is half the capacitance of each of its
        nodes times VDDA. Against a transient of one bit's shifter, buffer,

@@ -16,7 +16,7 @@ namespace eval ::ocodacsizer::bench {
     # bus driver of the code bus and LOAD, from the kit's standard cells
     variable busDriver sky130_fd_sc_hd__buf_2
 
-    # resistance in series with each supply of the block, ohm
+    # resistance in series with VDDA and VCCD, ohm (VSS on the bench ground)
     variable supplyOhms 10
 
     # load on VOUT, farad
@@ -174,11 +174,11 @@ proc ::ocodacsizer::bench::BitSource {name node bit} {
     return "B$name $node 0 V = {vccd} * (floor(v(code) / $low + 1e-6) - 2 * floor(v(code) / $high + 1e-6))"
 }
 
-# Common part of the block benches: supplies through their series
-# resistors, the code bus and LOAD through kit bus drivers on an ideal
-# VCCD, the block, and its load. loadLevel is the level of LOAD's driver
-# input (high or low); reference puts VREFL on the bench ground (ground)
-# or on a source of 0 V of its own (source).
+# Common part of the block benches: VDDA and VCCD through their series
+# resistors, VSS on the bench ground, the code bus and LOAD through kit bus
+# drivers on an ideal VCCD, the block, and its load. loadLevel is the level
+# of LOAD's driver input (high or low); reference puts VREFL on the bench
+# ground (ground) or on a source of 0 V of its own (source).
 proc ::ocodacsizer::bench::blockHeader {spec bench title loadLevel {reference ground}} {
     variable busDriver
     variable supplyOhms

@@ -359,7 +359,7 @@ proc ::ocodacsizer::netlist::DecoderPorts {spec} {
 
 # Row decoder: address drivers, a NAND of the row's lines and a NOR2 of
 # that and its delayed copy, so a select falls at once and rises only after
-# the delay chain (break before make).
+# the delay chain.
 proc ::ocodacsizer::netlist::DecoderCell {spec sizing} {
     set gates [dict get $sizing gates]
     set delay [dict get $gates delay]

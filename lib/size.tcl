@@ -873,7 +873,7 @@ proc ::ocodacsizer::size::size {spec char} {
 
     # decoder NAND4 and gating NAND2, stacks widened by their height; the
     # row select is a NOR2 of the NAND4 and its delayed copy, so a row
-    # opens at once and closes only after the delay (break before make)
+    # closes at once and opens only after the delay
     set gates [dict create \
         decoder [dict create nmos [Grid [expr {4 * $minimum}] 0.01] pmos [Grid [expr {$beta * $minimum}] 0.01]] \
         gating [dict create nmos [Grid [expr {2 * $minimum}] 0.01] pmos [Grid [expr {$beta * $minimum}] 0.01]] \

@@ -124,7 +124,7 @@ proc ::ocodacsizer::layout::driverSizes {spec sizing} {
 # Rows of the decoder, bottom up: the address drivers of two row bits a
 # row, then one row for each pair of rows of the core. A pair row holds,
 # for each of its two rows, the NAND4 of the row's address lines, its
-# break-before-make chain and the NOR2 of both that drives SEL. The address lines run through
+# delay chain and the NOR2 of both that drives SEL. The address lines run through
 # every row on metal 3, right of the gates, in the order of the row bits,
 # true before complement. Each entry is a dict of cell, columns, pins,
 # the address lines that the row taps or drives, and ports.

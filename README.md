@@ -103,7 +103,7 @@ the form of its decks. They are listed below.
 | settling | transient of steps 0, 255, 0, 128, 0, each from a LOAD pulse | settle_us, settle_mid_us |
 | ripple | AC on the VDDA source at code 128, 1 Hz to 100 kHz | psrr_db, the least rejection |
 | noise | AC current into VOUT at code 128, 1 Hz to 12.8 kHz | vn_uv, from 4kT Re(Z_out) |
-| feedthrough | transient at code 128 with LOAD low, D toggling 0x00 and 0xFF, then a LOAD pulse at 0x80; VOUT loaded with {cload} | glitch_lsb |
+| feedthrough | transient at code 128 with LOAD low, D toggling 0x00 and 0xFF, then a LOAD pulse at 0x80; VOUT loaded with {cload}; VDDA and VCCD through 10 ohm, VSS and VREFL at 0 V | glitch_lsb |
 | loadtiming | transient, D from 0x80 to 0x7F and back 0.5 ns and 100 ns before LOAD falls | hold_error_lsb, setup_error_lsb |
 
 Every bench of the block holds LOAD high on a known code first and is void
@@ -173,17 +173,17 @@ a run that fails stops it with one line and exit code 1.
 rdac8_bit, rdac8_decoder, rdac8_strip and the top cell rdac8 into
 build/extracted/, which tests/core.test, tests/cells.test,
 tests/bounce.test, tests/decoder.test, tests/strip.test and the post-layout
-step read: the taps of the core, the thin-oxide devices of the shifter,
-the write test and D-path delay of the bit slice at every corner, the
-feed-through bench at ff_cold with the core's extraction (capacitance
-only) in place of its schematic, the decoder's break before make at
-ff_cold and ss_hot, and the strip's selection of 32 codes at tt and its
+step read: the taps of the core, the thin-oxide devices of the shifter, the
+write test and D-path delay of the bit slice at every corner, the
+feed-through bench at ff_cold with the core's extraction (capacitance only)
+in place of its schematic, the decoder's break before make on its own bench
+at ff_cold and ss_hot, and the strip's selection of 32 codes at tt and its
 LOAD path at tt and ff_cold. tests/dcrows.test runs after sign-off and
 holds the linearity bench at tt on the extracted core against the same
-bench on the extracted top cell. tests/probe_cost.tcl, which make and CI
-do not run, times one linearity operating point and the ff_cold
-feed-through run on the top schematic with the extracted strip and core
-against the schematic.
+bench on the extracted top cell. tests/probe_cost.tcl, which make and CI do
+not run, times one linearity operating point and the ff_cold feed-through
+run on the top schematic with the extracted strip and core against the
+schematic.
 
 `make rules` runs `$PYTHON_EXE rules/rdac8_rules.py build/rdac8/rdac8.gds rdac8`,
 which checks the four layout rules of the block: a closed p+ guard ring
